@@ -1,0 +1,1 @@
+"""Measurement code of the KOMET-XTAL benches and model."""
