@@ -1,0 +1,216 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it, and
+again after each revision. They worked concrete cases by hand and with short
+calculations from the crystal model, the kit's capacitor model and its Liberty
+file. The table keeps each failing case, its severity, the fix taken into the
+plan, and the bench or run that covers it. A cover marked *pending* is not built
+yet and has its row in ``signoff/pending``.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A binary coarse array with the centre at 8 pF reaches only -18.5 ppm, and
+       widening its LSB puts the all-zero step at 0.063 ppm.
+     - Serious
+     - 63 unary coarse segments graded along the pulling curve, decoded by the
+       logic.
+     - tuning bench, every corner (pending)
+   * - R2
+     - The unit MIM moves +25 % and -21 % over the cap corners, so a fixed load
+       that does not track it gives 0.065 ppm steps at cap high.
+     - Serious
+     - The fixed load is MIM in the coarse array, and the fine LSB is set from the
+       cap corners.
+     - tuning bench at ss_cold and ff_hot, mismatch rows (pending)
+   * - R3
+     - One wide switch per thermometer segment has less drain junction per unit
+       than a unit switch, so every 32-code boundary steps 1.13 to 1.66 LSB.
+     - Serious
+     - Every unit has its own switch, drawn identically.
+     - fine_step_max on the extracted array (pending)
+   * - R4
+     - A 1 Mohm pull on an off unit's floating plate leaves bit 0 with 0.45 LSB.
+     - Serious
+     - The switch's own drain junction is the DC path, and no pull device is
+       added.
+     - fine_step_min and fine_step_max (pending)
+   * - R5
+     - A 2.5 MHz high-pass pole makes the high-pass mode as strong as the crystal
+       mode (ratio 0.7 to 1.4 against 4).
+     - Serious
+     - x of 0.7 to 1 at 26 MHz, with the fixed MIM sized for the running state.
+     - loop_gain_ratio (pending), negative_resistance
+   * - R6
+     - Without a tail the core's current rises with swing past 1 mA.
+     - Serious
+     - A tail source from the bias, set by an amplitude regulator.
+     - supply_current at the final amplitude in the whole bench
+   * - R7
+     - A standard PMOS load puts the drains near 0.4 V at ss and -40 C.
+     - Serious
+     - pfet_01v8_lvt load, drains at 0.8 V or more at ss_cold.
+     - whole bench at ss_cold, driven-sine run of the core at the crossings
+   * - R8
+     - A 23 us transient measures the seed, Gear integration kills the crystal, and
+       the trapezoidal rule shifts its frequency by 329 ppm.
+     - Serious
+     - The whole bench seeds just below the final amplitude, uses the trapezoidal
+       rule and reports no frequency. The crystal alone is checked against its
+       decay rate.
+     - whole bench, crystal known-answer test
+   * - R9
+     - 600,000 time points of the whole circuit do not fit in CI.
+     - Serious
+     - About 150 points a cycle, 50 cycles of settling and a 200-cycle window.
+     - CI time of the whole bench, recorded in the README
+   * - R10
+     - Pulling had no allocation, and the squarer's input capacitance moves by 3
+       to 4 fF when powered.
+     - Moderate
+     - 2 fF and 0.37 uS a pin for the row. The squarer's first stage stays
+       powered, and neither squarer nor detector takes the core's bias.
+     - pulling bench (pending)
+   * - R11
+     - Waking from PD at steady VDD was never shown, and a runt clock edge could
+       load some registers and not others.
+     - Moderate
+     - The startup bench adds PD release at steady VDD and a 100 us ramp. The
+       registers clock only on UPDATE.
+     - bias_startup, decoder bench (pending)
+   * - R12
+     - A rounded L1 puts the crystal at +0.46 ppm at 8 pF.
+     - Moderate
+     - L1 is written once in the crystal model and read by the Python model.
+     - test of the model's values against the crystal equations
+   * - R13
+     - The cap-high all-one load is above 13.9 pF.
+     - Moderate
+     - The negres bench judges the real all-one load, raised to 13.9 pF only
+       where it falls short.
+     - negative_resistance at ss_cold
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Tuning rows taken with the core's small-signal negative capacitance (7.65
+       pF at the centre) put the running oscillator tens of ppm low with a fine
+       range of a few ppm, while every row passes.
+     - Serious
+     - The fixed MIM is sized for the running state, and the tuning bench uses the
+       core's driven-sine admittance at each code's own C_T.
+     - every tuning row (pending)
+   * - R15
+     - The MIM that cancelled the small-signal capacitance moved the centre by
+       +23 ppm at cap low, so coarse 63 reached only -7 ppm.
+     - Serious
+     - That MIM shrinks to about 2 pF a pin with R14, and the trim reach must be
+       at least 10 ppm each way at every corner.
+     - trim_reach row of the project's own configuration (pending)
+   * - R16
+     - The loop gain ratio was judged at the centre codes only, where it could
+       pass.
+     - Serious
+     - mode_ratio is the smallest ratio over the centre codes and both code
+       extremes. If it stays below 4 after three recorded attempts it stays
+       printed as unmet.
+     - loop_gain_ratio at every corner (pending)
+   * - R17
+     - A core bias that followed the coarse code would make a jump of about 17
+       ppm up where a 0.7 ppm step down is due, unseen by a tuning bench that
+       adds the arrays to one fixed part.
+     - Serious
+     - One bias and one HP_SEL setting serve every code.
+     - coarse_step_ratio (pending)
+   * - R18
+     - READY was both latched and a level, and no bench read it.
+     - Serious
+     - READY is a level with hysteresis that falls when the swing is lost.
+     - detector bench (errors row), whole bench requires READY high
+   * - R19
+     - Equal fine units under the kit's MIM mismatch give a largest step of 0.063
+       ppm over ten samples.
+     - Serious
+     - 32 thermometer segments with graded units, the binary LSBs taken from the
+       filling segment.
+     - fine_step_max_mismatch at every corner and on the extracted array (pending)
+   * - R20
+     - With one bias for every code the high-pass mode's own loop gain is at least
+       2.0 at codes 0,0, so it can't be held below 1.
+     - Serious
+     - The crystal's incremental negative resistance at 26 MHz is measured while
+       the high-pass oscillation runs, and must stay above 90 ohm.
+     - crystal_under_high_pass row of the project's own configuration (pending)
+
+Third reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Clipping set the final amplitude, so the running capacitance followed the
+       tail current and the largest fine step at coarse 0 rose to 0.051 ppm.
+     - Serious
+     - An amplitude regulator holds about 0.3 V peak a pin at every code.
+     - regulator bench (pending), whole bench, driven-sine runs of the tuning
+       bench (pending)
+   * - R22
+     - The high-pass mode runs near 3 MHz with most of a volt a pin at power-up,
+       and READY would report it.
+     - Serious
+     - READY and the regulator's sense sit behind a high-pass filter of second
+       order that passes 3.5 MHz at least seven times less than 26 MHz.
+     - 3.5 MHz case of the detector bench, start-up from 5 % recorded outside CI
+       (pending)
+   * - R23
+     - The pulling budget left out the squarer's loss, worth 0.068 ppm for 1 uS a
+       pin.
+     - Moderate
+     - 2 fF and 0.37 uS a pin for the row, both changes printed.
+     - pulling and pulling_stretch (pending)
+   * - R24
+     - A READY that needs 11.5 us to rise passes its own bench and zeroes the
+       whole bench's count.
+     - Moderate
+     - READY rises within 2 us and falls within 20 us.
+     - detector bench
+   * - R25
+     - Clocking 131 flops every cycle costs 78 uA.
+     - Moderate
+     - The registers clock through the kit's clock-gating cell only on UPDATE.
+     - supply_current, flow (pending)
+   * - R26
+     - 6,500 array devices and 131 registered decoded lines make the whole
+       transient 30 minutes or more a corner.
+     - Moderate
+     - Each unit's DC path is its switch's junction, the logic registers its two
+       words and decodes after them, and the bench saves only what it measures.
+     - CI time of the whole bench, recorded in the README
