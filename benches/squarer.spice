@@ -9,9 +9,9 @@ vpd sq_pd 0 0
 vcm cm 0 1.1
 
 * Drive each pin through the core's load and the pin capacitance
-* The two 8 pF MIMs halve the 0.8 V source, so the pin swings 0.4 V peak behind 16 pF and 15 kohm, as it does on the core.
-vsp sp 0 sin(0 0.8 26e6 0 0 0)
-vsn sn 0 sin(0 0.8 26e6 0 0 180)
+* The two 8 pF MIMs halve the 0.6 V source, so the pin swings 0.3 V peak, the regulated amplitude, behind 16 pF and 15 kohm.
+vsp sp 0 sin(0 0.6 26e6 0 0 0)
+vsn sn 0 sin(0 0.6 26e6 0 0 180)
 xc1p sp xp sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 xc2p xp vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 xrlp xp cm vss sky130_fd_pr__res_high_po w=0.35 l=12
