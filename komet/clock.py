@@ -1,0 +1,82 @@
+"""Clock and envelope figures of the whole-circuit transient."""
+
+import numpy as np
+
+from komet import envelope
+
+
+def crossings(time_s, signal, level, rising=True):
+    """Interpolated times at which `signal` crosses `level`."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != signal.shape or time_s.size < 3:
+        raise ValueError("time and signal must be equal 1-D arrays of at least 3 samples")
+    if not np.all(np.isfinite(signal)) or not np.all(np.diff(time_s) > 0):
+        raise ValueError("signal is not finite or time is not increasing")
+    below = signal < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time_s[index] + share * (time_s[index + 1] - time_s[index])
+
+
+def sustained_cycles(time_s, clock, ready, vdd, period_s, start_s, cycles, tolerance=0.01):
+    """Full-swing clock cycles within `tolerance` of `period_s` in a window.
+
+    A cycle runs from one rising mid-supply crossing to the next. It counts when
+    its length is within the tolerance, the clock went below 10 % and above 90 %
+    of the supply inside it, and READY was above mid-supply over the whole cycle.
+    The window holds `cycles` nominal periods from `start_s`.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if ready.shape != time_s.shape:
+        raise ValueError("READY record does not match the time axis")
+    if not np.all(np.isfinite(ready)):
+        raise ValueError("READY record is not finite")
+    stop_s = start_s + cycles * period_s
+    if time_s[0] > start_s or time_s[-1] < stop_s:
+        raise ValueError(f"record from {time_s[0]:.4g} to {time_s[-1]:.4g} s does not cover the window")
+    edges = crossings(time_s, clock, vdd / 2, rising=True)
+    edges = edges[(edges >= start_s) & (edges <= stop_s)]
+    count = 0
+    for begin, end in zip(edges[:-1], edges[1:]):
+        if abs((end - begin) / period_s - 1.0) > tolerance:
+            continue
+        inside = (time_s >= begin) & (time_s <= end)
+        if not np.any(inside):
+            continue
+        if clock[inside].min() > 0.1 * vdd or clock[inside].max() < 0.9 * vdd:
+            continue
+        if ready[inside].min() < vdd / 2:
+            continue
+        count += 1
+    return count
+
+
+def amplitude_at(time_s, signal, start_s, stop_s):
+    """Mean positive peak of `signal` between two times."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if np.count_nonzero(inside) < 5:
+        raise ValueError(f"no samples between {start_s:.4g} and {stop_s:.4g} s")
+    _, heights = envelope.peaks(time_s[inside], signal[inside] - np.mean(signal[inside]))
+    return float(np.mean(heights))
+
+
+def mean_over(time_s, signal, start_s, stop_s):
+    """Time average of `signal` between two times, trapezoidal."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time_s.shape != signal.shape or not np.all(np.isfinite(signal)):
+        raise ValueError("signal does not match the time axis or is not finite")
+    if time_s[0] > start_s or time_s[-1] < stop_s or stop_s <= start_s:
+        raise ValueError("the record does not cover the averaging window")
+    grid = np.linspace(start_s, stop_s, 20001)
+    values = np.interp(grid, time_s, signal)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(area / (stop_s - start_s))
