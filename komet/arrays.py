@@ -1,0 +1,361 @@
+"""Coarse and fine array sizing"""
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from komet import crystal
+
+ROOT = Path(__file__).resolve().parent.parent
+COARSE_FILE = ROOT / "circuits" / "coarse_array.spice"
+FINE_FILE = ROOT / "circuits" / "fine_array.spice"
+
+# Running-state load of the core
+LOAD_CONDUCTANCE_S = 25e-6
+HIGH_PASS_X = 1.0
+
+# Code map at tt, fine 512
+COARSE_SEGMENTS = 63
+COARSE_TOP_PPM = 24.0
+COARSE_BOTTOM_PPM = -24.0
+CENTRE_COARSE = 32
+
+# Fine array at coarse 32
+FINE_SEGMENTS = 32
+UNITS_PER_SEGMENT = 32
+CENTRE_FINE = 512
+FINE_HALF_RANGE_PPM = 11.5
+FINE_STEP_PPM = FINE_HALF_RANGE_PPM / CENTRE_FINE
+
+# Pin loads that are not the arrays', per pin
+PAD_F = 1.0e-12
+PARASITIC_F = 1.0e-12
+BLOCKS_F = 0.5e-12
+
+# Kit MIM at tt, square plates
+# The model grows each side by 0.15 um, which is its whole perimeter term (0.15 fF/um).
+MIM_AREA_F_PER_UM2 = 2.0e-15
+MIM_GROWTH_UM = 0.15
+MIM_MIN_SIDE_UM = 1.0
+MIM_MAX_SIDE_UM = 40.0
+GRID_UM = 0.005
+
+# Switch geometry
+SWITCH_UM_PER_F = 0.42 / 4.2e-15
+SWITCH_MIN_UM = 0.42
+SWITCH_LENGTH_UM = 0.15
+DIFFUSION_UM = 0.29
+
+# Off switch's plate capacitance at 0 V, from .ac of single units at tt
+PLATE_F_PER_UM = 0.911e-15
+PLATE_F = 0.026e-15
+
+FIXED_INSTANCES = 4
+
+
+def omega(frequency_hz=crystal.NOMINAL_HZ):
+    return 2.0 * math.pi * frequency_hz
+
+
+def core_capacitance(load_f, model):
+    """Negative capacitance the running core adds across the pins."""
+    total = model.c0 + load_f
+    loss = model.r1 * (omega() * total) ** 2 + LOAD_CONDUCTANCE_S
+    return loss / (omega() * HIGH_PASS_X)
+
+
+def physical_load(load_f, model):
+    """Differential physical capacitance (C_pin / 2) that gives C_L."""
+    return load_f + core_capacitance(load_f, model)
+
+
+def load_at_offset(offset_ppm, model):
+    """C_L that pulls the crystal to offset_ppm from 26 MHz."""
+    ratio = crystal.NOMINAL_HZ * (1.0 + offset_ppm * 1e-6) / model.series_hz
+    if ratio <= 1.0:
+        raise ValueError(f"offset {offset_ppm} ppm is at or below series resonance")
+    return model.c1 / (ratio ** 2 - 1.0) - model.c0
+
+
+def pin_capacitance_at(offset_ppm, model):
+    return 2.0 * physical_load(load_at_offset(offset_ppm, model), model)
+
+
+def coarse_offset(code):
+    step = (COARSE_TOP_PPM - COARSE_BOTTOM_PPM) / COARSE_SEGMENTS
+    return COARSE_TOP_PPM - code * step
+
+
+def fine_offset(code):
+    """Offset at coarse 32 and fine code, in equal ppm steps."""
+    return coarse_offset(CENTRE_COARSE) + FINE_STEP_PPM * (CENTRE_FINE - code)
+
+
+def coarse_steps(model):
+    """Per-pin step C_on - C_off of each coarse segment."""
+    return [
+        pin_capacitance_at(coarse_offset(j + 1), model) - pin_capacitance_at(coarse_offset(j), model)
+        for j in range(COARSE_SEGMENTS)
+    ]
+
+
+def fine_unit_steps(model):
+    """Per-pin step of one unit in each fine segment, averaged over its 32 codes."""
+    steps = []
+    for k in range(FINE_SEGMENTS):
+        first = k * UNITS_PER_SEGMENT
+        span = pin_capacitance_at(fine_offset(first + UNITS_PER_SEGMENT), model) - pin_capacitance_at(
+            fine_offset(first), model
+        )
+        steps.append(span / UNITS_PER_SEGMENT)
+    return steps
+
+
+def mim_capacitance(side_um, area=MIM_AREA_F_PER_UM2, growth=MIM_GROWTH_UM):
+    if side_um < MIM_MIN_SIDE_UM:
+        raise ValueError(f"MIM side {side_um} um is below the kit's {MIM_MIN_SIDE_UM} um")
+    return area * (side_um + growth) ** 2
+
+
+def mim_side(capacitance_f, area=MIM_AREA_F_PER_UM2, growth=MIM_GROWTH_UM):
+    """Square MIM side for a capacitance, on the manufacturing grid."""
+    if capacitance_f <= 0:
+        raise ValueError(f"capacitance {capacitance_f!r} F is not positive")
+    side = math.sqrt(capacitance_f / area) - growth
+    side = round(side / GRID_UM) * GRID_UM
+    if not MIM_MIN_SIDE_UM <= side <= MIM_MAX_SIDE_UM:
+        raise ValueError(f"MIM side {side:.3f} um for {capacitance_f * 1e15:.2f} fF is outside the kit's limits")
+    return side
+
+
+def switch_width(capacitance_f):
+    width = max(SWITCH_MIN_UM, capacitance_f * SWITCH_UM_PER_F)
+    return round(width / GRID_UM) * GRID_UM
+
+
+def off_capacitance(capacitance_f, width_um):
+    """MIM in series with the off switch's plate capacitance."""
+    plate = PLATE_F_PER_UM * width_um + PLATE_F
+    return capacitance_f * plate / (capacitance_f + plate)
+
+
+@dataclass(frozen=True)
+class Switched:
+    side_um: float
+    width_um: float
+
+    @property
+    def on_f(self):
+        return mim_capacitance(self.side_um)
+
+    @property
+    def off_f(self):
+        return off_capacitance(self.on_f, self.width_um)
+
+    @property
+    def step_f(self):
+        return self.on_f - self.off_f
+
+
+def size_switched(step_f):
+    """MIM and switch whose C_on - C_off is step_f."""
+    if step_f <= 0:
+        raise ValueError(f"step {step_f!r} F is not positive")
+    capacitance = step_f
+    for _ in range(50):
+        width = capacitance * SWITCH_UM_PER_F
+        plate = PLATE_F_PER_UM * width + PLATE_F
+        capacitance = step_f + capacitance * plate / (capacitance + plate)
+    side = mim_side(capacitance)
+    return Switched(side, switch_width(mim_capacitance(side)))
+
+
+@dataclass(frozen=True)
+class Design:
+    coarse: list
+    fine: list
+    fixed_side_um: float
+    fixed_f: float
+
+
+def off_state(design):
+    """Per-pin capacitance of both arrays with every line low, fixed MIM excluded."""
+    coarse = sum(segment.off_f for segment in design.coarse)
+    fine = sum(unit.off_f for unit in design.fine) * UNITS_PER_SEGMENT
+    return coarse + fine
+
+
+def arrays_at(design, coarse_code, fine_code):
+    """Per-pin capacitance of both arrays at a code pair, fixed MIM excluded."""
+    total = 0.0
+    for j, segment in enumerate(design.coarse):
+        total += segment.on_f if j < coarse_code else segment.off_f
+    for k, unit in enumerate(design.fine):
+        on = min(max(fine_code - k * UNITS_PER_SEGMENT, 0), UNITS_PER_SEGMENT)
+        total += on * unit.on_f + (UNITS_PER_SEGMENT - on) * unit.off_f
+    return total
+
+
+def size(model=None):
+    """Size both arrays and the fixed MIM for the tt code map."""
+    model = model or crystal.load_model()
+    coarse = [size_switched(step) for step in coarse_steps(model)]
+    fine = [size_switched(step) for step in fine_unit_steps(model)]
+    partial = Design(coarse, fine, 0.0, 0.0)
+
+    # Fill the centre codes' pin capacitance with the fixed MIM
+    target = pin_capacitance_at(coarse_offset(CENTRE_COARSE), model)
+    known = PAD_F + PARASITIC_F + BLOCKS_F + arrays_at(partial, CENTRE_COARSE, CENTRE_FINE)
+    fixed = target - known
+    side = mim_side(fixed / FIXED_INSTANCES)
+    return Design(coarse, fine, side, FIXED_INSTANCES * mim_capacitance(side))
+
+
+def pin_capacitance(design, coarse_code, fine_code):
+    """Modelled per-pin capacitance at a code pair, pad and blocks included."""
+    return PAD_F + PARASITIC_F + BLOCKS_F + design.fixed_f + arrays_at(design, coarse_code, fine_code)
+
+
+def offset_from_pin(pin_f, model):
+    """Running-state offset for a per-pin physical capacitance."""
+    physical = pin_f / 2.0
+    low, high = 0.1e-12, physical
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if physical_load(middle, model) < physical:
+            low = middle
+        else:
+            high = middle
+    return model.offset_ppm(0.5 * (low + high))
+
+
+# SPICE writers
+
+def switch_geometry(width):
+    area = DIFFUSION_UM * width
+    perimeter = 2.0 * (width + DIFFUSION_UM)
+    return f"w={width:.3f} l={SWITCH_LENGTH_UM} ad={area:.4f} as={area:.4f} pd={perimeter:.3f} ps={perimeter:.3f}"
+
+
+def wrap(words, indent="+ ", width=100):
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = indent + word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def coarse_text(design):
+    lines = [
+        "* Coarse array, generated by komet/arrays.py",
+        "",
+        ".subckt coarse_array_segment pin vss gate side=10 width=1",
+        "xcap pin plate sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
+        "* 0.1 um of switch per fF of MIM keeps R_on C near 2e-3 rad at 26 MHz and C_off near 9% of the MIM.",
+        "xswitch plate gate vss vss sky130_fd_pr__nfet_01v8 w={width} l=0.15",
+        "+ ad={0.29*width} as={0.29*width} pd={2*(width+0.29)} ps={2*(width+0.29)}",
+        ".ends",
+        "",
+        wrap([".subckt coarse_array pin vss"] + [f"csel{j}" for j in range(COARSE_SEGMENTS)]),
+        "",
+        "* Fixed load",
+        f"* {design.fixed_f * 1e12:.3f} pF sets coarse 32, fine 512 at C_L = "
+        f"{load_at_offset(coarse_offset(CENTRE_COARSE), crystal.load_model()) * 1e12:.2f} pF at tt. It assumes",
+        f"* {PAD_F * 1e12:.1f} pF of pad, {PARASITIC_F * 1e12:.1f} pF of wiring and "
+        f"{BLOCKS_F * 1e12:.1f} pF for the core, squarer and detector on",
+        "* each pin besides both arrays, and the core's running negative capacitance at x = 1.",
+        "* It is trimmed once the whole pin network is measured. Four plates keep each side",
+        f"* under the kit's {MIM_MAX_SIDE_UM:.0f} um limit.",
+        f".param fixed_side={design.fixed_side_um:.3f}",
+    ]
+    for index in range(FIXED_INSTANCES):
+        lines.append(f"xfixed{index} pin vss sky130_fd_pr__cap_mim_m3_1 w={{fixed_side}} l={{fixed_side}}")
+    lines += ["", "* Segments graded along the pulling curve, 0.76 ppm each at fine 512"]
+    for j, segment in enumerate(design.coarse):
+        lines.append(
+            f"xseg{j} pin vss csel{j} coarse_array_segment side={segment.side_um:.3f} width={segment.width_um:.3f}"
+        )
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def fine_text(design):
+    ports = ["pin", "vss", "full", "sub0", "sub1", "sub2", "sub3", "sub4"]
+    gates = []
+    for i in range(5):
+        gates += [f"sub{i}"] * (2 ** i)
+    gates.append("full")
+    lines = [
+        "* Fine array, generated by komet/arrays.py",
+        "",
+        ".subckt fine_array_unit pin vss gate side=1.3 width=0.42",
+        "xcap pin plate sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
+        "* 0.1 um of switch per fF of MIM keeps R_on C near 2e-3 rad at 26 MHz and C_off near 9% of the MIM.",
+        "* Its drain junction is the off plate's only DC path, to avoid a pull device per unit.",
+        "xswitch plate gate vss vss sky130_fd_pr__nfet_01v8 w={width} l=0.15",
+        "+ ad={0.29*width} as={0.29*width} pd={2*(width+0.29)} ps={2*(width+0.29)}",
+        ".ends",
+        "",
+        "* Sub-groups of 1, 2, 4, 8 and 16 units, then the 32nd unit",
+        ".subckt fine_array_segment " + " ".join(ports) + " side=1.3 width=0.42",
+    ]
+    for index, gate in enumerate(gates):
+        lines.append(f"xunit{index} pin vss {gate} fine_array_unit side={{side}} width={{width}}")
+    lines += [
+        ".ends",
+        "",
+        wrap(
+            [".subckt fine_array pin vss"]
+            + [f"full{k}" for k in range(FINE_SEGMENTS - 1)]
+            + [f"sub{n}" for n in range(5 * FINE_SEGMENTS)]
+        ),
+        "",
+        "* Dummy units around the array are drawn in the layout only.",
+        "* Segments graded for equal ppm steps at coarse 32",
+    ]
+    for k, unit in enumerate(design.fine):
+        full = f"full{k}" if k < FINE_SEGMENTS - 1 else "vss"
+        subs = " ".join(f"sub{5 * k + i}" for i in range(5))
+        if k == FINE_SEGMENTS - 1:
+            lines.append("* The last segment's 32nd unit is held off, so every segment is drawn alike.")
+        lines.append(
+            f"xseg{k} pin vss {full} {subs} fine_array_segment side={unit.side_um:.3f} width={unit.width_um:.3f}"
+        )
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def write(design=None, coarse_path=COARSE_FILE, fine_path=FINE_FILE):
+    design = design or size()
+    Path(coarse_path).write_text(coarse_text(design))
+    Path(fine_path).write_text(fine_text(design))
+    return design
+
+
+def report(design, model):
+    print(f"fixed MIM {design.fixed_f * 1e12:.3f} pF per pin, side {design.fixed_side_um:.3f} um x {FIXED_INSTANCES}")
+    print(f"off-state arrays {off_state(design) * 1e12:.3f} pF per pin")
+    for j, segment in enumerate(design.coarse):
+        print(f"coarse {j:2d} side {segment.side_um:7.3f} um width {segment.width_um:6.3f} um "
+              f"on {segment.on_f * 1e15:7.2f} fF off {segment.off_f * 1e15:6.2f} fF step {segment.step_f * 1e15:7.2f} fF")
+    for k, unit in enumerate(design.fine):
+        print(f"fine {k:2d} side {unit.side_um:6.3f} um width {unit.width_um:5.3f} um "
+              f"on {unit.on_f * 1e15:5.2f} fF off {unit.off_f * 1e15:5.3f} fF step {unit.step_f * 1e15:5.2f} fF")
+    for codes in [(0, 0), (0, 512), (32, 512), (63, 512), (63, 1023)]:
+        pin = pin_capacitance(design, *codes)
+        print(f"codes {codes}: C_pin {pin * 1e12:.3f} pF, offset {offset_from_pin(pin, model):+.2f} ppm")
+
+
+if __name__ == "__main__":
+    model = crystal.load_model()
+    print("sizing arrays")
+    sized = size(model)
+    report(sized, model)
+    if "--write" in sys.argv:
+        write(sized)
+        print(f"wrote {COARSE_FILE.relative_to(ROOT)} and {FINE_FILE.relative_to(ROOT)}")
