@@ -1,17 +1,28 @@
 # KOMET-XTAL build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build setup signoff test ci whole tables clean
+.PHONY: all build setup signoff test ci whole tables clean FORCE
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build:
-	@echo "build: nothing to compile yet"
+build: logic/xtal_logic_gates.spice
+
+# Synthesise the tuning logic to a kit-cell SPICE netlist
+# Yosys scripts expand no environment variables, so the Liberty file is linked under build/logic.
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Rebuild it on every run, because a fresh clone gives the committed copy a new time stamp
+logic/xtal_logic_gates.spice: logic/xtal_logic.sv logic/synth.ys logic/gates_to_spice.py FORCE
+	@mkdir -p build/logic
+	ln -sf $(LIBERTY) build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib
+	yosys -q -l build/logic/synth.log logic/synth.ys
+	$(PYTHON) logic/gates_to_spice.py build/logic/xtal_logic_gates.v $@
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do \
@@ -31,3 +42,5 @@ tables:
 
 clean:
 	rm -rf build
+
+FORCE:

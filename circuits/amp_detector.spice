@@ -1,0 +1,126 @@
+* Amplitude detector
+
+.subckt amp_detector vdd vss xp xn pd ready vpeak
+
+* Switch the analog supply
+* The header carries 11 to 32 uA over the corners and drops 36 mV at tt and 49 mV at ff_hot,
+* which every threshold figure includes.
+xmhead vdda pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bias chain with threshold taps
+* The diode runs at ten times a follower's current on ten times its width (gm/ID 23, 0.2 uA/um at tt),
+* so the follower sources sit at the chain's bottom node at zero swing.
+* The taps sit 11 and 20 mV above the filter bias and set the lower and upper thresholds.
+xra vdda taph vss sky130_fd_pr__res_high_po w=0.35 l=118
+xrh taph tapl vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrl tapl vbias vss sky130_fd_pr__res_high_po w=0.69 l=4.9
+xmdiode vbias vbias vzero vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrb vzero vss vss sky130_fd_pr__res_high_po w=0.35 l=145
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* High-pass filter and amplifier, one chain a pin
+* Two RC sections, a capacitive-feedback inverter and one more RC section give a fourth-order
+* high-pass. Driven differentially, the chain passes 0.45 to 0.56 at 26 MHz over the corners and
+* the 3.5 MHz mode 32 to 124 times less. A common-mode signal leaks through the bias node and is
+* rejected less, which is safe because the high-pass mode is differential.
+xc1p xp fp1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xr1p fp1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=165
+xc2p fp1 fp2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xr2p fp2 vbias vss sky130_fd_pr__res_high_po w=0.35 l=262
+xc1n xn fn1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xr1n fn1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=165
+xc2n fn1 fn2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xr2n fn2 vbias vss sky130_fd_pr__res_high_po w=0.35 l=262
+
+* Amplify the filtered swing
+* 40 fF over 13 fF sets a midband gain near 3, and 600 kohm biases each inverter at its own trip point.
+* The larger swing at the followers makes their rectification less dependent on n kT/q, which
+* narrows the threshold spread between ss_cold and ff_hot.
+* LVT devices keep the inverters out of starvation at 1.7 V and -40 C, and L=1 holds them
+* at 3 to 11 uA each over the corners.
+xcap fp2 gp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xcfp gp ap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xrfp gp ap vss sky130_fd_pr__res_high_po w=0.35 l=600
+xmanp ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmapp ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcan fn2 gn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xcfn gn an sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xrfn gn an vss sky130_fd_pr__res_high_po w=0.35 l=600
+xmann an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmapn an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Return the swing to the filter bias
+xc3p ap fp3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xr3p fp3 vbias vss sky130_fd_pr__res_high_po w=0.35 l=330
+xc3n an fn3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xr3n fn3 vbias vss sky130_fd_pr__res_high_po w=0.35 l=330
+
+* Peak detector
+* Two followers share one hold node, so it follows the higher of the two filtered pins.
+* Each runs at 0.4 uA in weak inversion (gm/ID 23), where its exponential law rectifies best,
+* and its 6 fF of gate stays small against the last filter capacitor.
+* 0.8 uA into 1 pF droops 30 mV a cycle and lets the node fall to zero swing in under 1 us.
+xmfp vdda fp3 peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfn vdda fn3 peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchold peak vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrpeak peak vss vss sky130_fd_pr__res_high_po w=0.35 l=725
+
+* Smooth the peak into vpeak
+* 250 kohm and 0.5 pF take the 26 MHz ripple down about 20 times.
+xrsmooth peak vpeak vss sky130_fd_pr__res_high_po w=0.35 l=245
+xcsmooth vpeak vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* Replica of the peak detector at the selected threshold
+xmrp vdda vref replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn vdda vref replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrreplica replica vss vss sky130_fd_pr__res_high_po w=0.35 l=725
+
+* Select the threshold tap from READY
+xtghn taph ready_n vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtghp taph ready_int vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgln tapl ready_int vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtglp tapl ready_n vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Comparator, PMOS pair with a resistor tail
+* The pair runs at 0.3 to 1.1 uA a side over the corners (gm/ID 15 at tt), and L=1 keeps the
+* gain high enough to decide a few mV within 0.2 us.
+xrtail vdda tail vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmcp1 cdiode vpeak tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp2 cout replica tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn2 cout cdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Delay the power-down release
+* The comparator output floats up for about 40 ns while the bias wakes, so the clamp and the
+* gate hold READY low for about 0.3 us more through 600 kohm and 0.5 pF.
+xmd1n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd1p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdelay pd_n pd_rc vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcdelay pd_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmd2n pd_late pd_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd2p pd_late pd_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Hold the comparator output low in power-down
+xmclamp cout pd_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Square the comparator output
+* L=0.5 limits the crossing current while the comparator output slews.
+xmi1n cout_n cout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi1p cout_n cout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Gate with PD
+xmnor1 ready_int cout_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnor2 ready_int pd_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnor3 ready_int cout_n norp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnor4 norp pd_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* Output buffer
+* The last stage drives 0.2 pF of pin with 10 to 90 % edges of 0.4 to 0.8 ns (tt, ss_cold).
+xmb1n ready_n ready_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb1p ready_n ready_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2n ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2p ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+
+.ends amp_detector
