@@ -2,50 +2,85 @@
 
 * One side of the cross-coupled pair. The gate is brought out twice, so the
 * loop-gain testbench can break the loop at the gate and load the coupling
-* network with a replica gate; the core ties gate_drive to gate_sense.
+* network with a replica gate. The core ties gate_drive to gate_sense.
 .subckt xtal_core_half vdd vss pin cin gate_drive gate_sense source vb pg hp_sel0 hp_sel1
 
-* pair device
-* gm/ID 20 at 0.8 uA/um, L = 0.5 um like the bias pair: gm 4.9 mS at 240 uA
-xpair pin gate_drive source vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=43.5 pd=309 ps=309
+* Drive the pin
+* gm/ID 20 at 0.76 uA/um, gm 6.8 mS at 335 uA a side with the tail at full current
+xpair pin gate_drive source vss sky130_fd_pr__nfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=63.8 pd=453 ps=453
 
-* load
-* lvt keeps the drain near 1.1 V at 240 uA, and above 0.8 V at ss_cold
-xload pin pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=8.7 pd=66 ps=66
-* 20 kohm each side, 2 R_L = 40 kohm differential, 25 uS of loss
-xrload pin pg vss sky130_fd_pr__res_high_po w=1 l=62.5
+* Load the drain
+* lvt at 1.05 uA/um keeps the drain at 0.8 V or more at ss_cold, L = 2 and 78 kohm of R_L keep the load's own loss to 28 uS a side
+xload pin pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=46.4 as=46.4 pd=330 ps=330
+xrload pin pg vss sky130_fd_pr__res_high_po w=1 l=250
 
-* coupling capacitor
-* 3.9 pF keeps 85% of the pin swing on the gate against 0.7 pF of Cgg
-xcouple gate_sense cin sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* Couple the opposite pin
+* 6 pF against about 1.6 pF of gate load keeps 0.8 of the pin swing. A larger MIM adds as much loss through R_hp as it adds drive
+xcouple gate_sense cin sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* high-pass resistors
-* 3 kohm alone sets tau_hp near 14 ns (x near 2.3 at 26 MHz)
-xrhp0 gate_sense vb vss sky130_fd_pr__res_high_po w=1 l=9.375
-xrhp1 gate_sense leg1 vss sky130_fd_pr__res_high_po w=1 l=37.5
-xrhp2 gate_sense leg2 vss sky130_fd_pr__res_high_po w=1 l=18.75
-xsw1 leg1 hp_sel0 vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw2 leg2 hp_sel1 vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias the gate through R_hp
+* The default trim is hp_sel0 = hp_sel1 = 0, both switches open, so x (0.99 at tt) rests on one poly resistor and the MIMs
+xrhp0 gate_sense vb vss sky130_fd_pr__res_high_po w=2 l=4
+xrhp1 gate_sense leg1 vss sky130_fd_pr__res_high_po w=2 l=16
+xrhp2 gate_sense leg2 vss sky130_fd_pr__res_high_po w=2 l=32
+xsw1 leg1 hp_sel0 vb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xsw2 leg2 hp_sel1 vb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 .ends xtal_core_half
 
-.subckt xtal_core vdd vss xp xn ibias pd hp_sel0 hp_sel1
+.subckt xtal_core vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1
 
-* tail mirror
-* 1 uA/um on both sides, 25:1 gives 500 uA
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=5.8 pd=12 ps=24
-xtail source ibias vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=100 ad=72.5 as=72.5 pd=510 ps=510
-xoff ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror ibias
+* 1 uA/um at L = 1 in every NMOS mirror device
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xcopy pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xotatail otasource ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* gate bias
-* replica of the pair at its density on 30 kohm, so the tail keeps 0.3 V
-xsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12 ps=12
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9 ps=9
-xpsource vb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9 ps=9
-xreplica vb vb replica vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14 ps=14
-xrreplica replica vss vss sky130_fd_pr__res_high_po w=1 l=93.75
+* Copy to the PMOS side
+xpmirror pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xptail tailgate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xpgate vb pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpref vref pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Set the tail
+* 70:1 from the 10 uA tail diode gives 700 uA of full tail current
+xtaildiode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
+xtail source tailgate vss vss sky130_fd_pr__nfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=721 ps=721
+
+* Bias the gates
+* The replica runs at the pair's density over 60 kohm, so the tail keeps 0.3 V
+xreplica vb vb replica vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xrreplica replica vss vss sky130_fd_pr__res_high_po w=1 l=187
 xdecouple vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* pair halves
+* Derive the amplitude reference
+* Trim the set point with xrset alone. 11.5 kohm at 5 uA over the diode puts the tail at 400 uA with vpeak
+* at 0.90 V (0.3 V peak a pin) at tt, and vpeak moves by the same step as vref
+xrset vref refdiode vss sky130_fd_pr__res_high_po w=1 l=36
+xrefdiode refdiode refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Compare vpeak with vref
+* 5 uA tail and lvt devices, so the inputs work from 0.6 V and the load keeps its headroom at ss_cold
+xinsense otaload vpeak otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinref reg vref otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadd otaload otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadm reg otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Filter the control
+* RC of 200 kohm and 5 pF is the regulator's one pole (1 us), far above the envelope's bandwidth
+xrreg reg vss vss sky130_fd_pr__res_high_po w=1 l=625
+xcreg reg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Lower the tail
+* The steal device takes the tail diode's current as reg rises, so reg at zero is full current.
+* It is lvt because the amplifier's output stops near 0.7 V at ss_cold
+xsteal tailgate reg vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Clamp on power-down
+xoff ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xofftail tailgate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffreg reg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Place the halves
 xhalfp vdd vss xp xn gatep gatep source vb pg hp_sel0 hp_sel1 xtal_core_half
 xhalfn vdd vss xn xp gaten gaten source vb pg hp_sel0 hp_sel1 xtal_core_half
 .ends xtal_core
