@@ -15,8 +15,8 @@ vhp1 hp_sel1 0 0
 vcode codesrc 0 0
 rcode codesrc code 1k
 
-* Hold vpeak at zero swing, so the regulator keeps the tail at full current
-rpeaktop vdd vpeak 200k
+* Hold vpeak below the detector's zero-swing level at every corner, so the regulator keeps the tail at full current
+rpeaktop vdd vpeak 250k
 rpeakbot vpeak vss 100k
 
 * Load the pins with every block

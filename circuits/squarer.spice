@@ -35,19 +35,20 @@ xm7n an on tn vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xm8n tn sq_pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * Delay each phase for the edge pulses
-* L=0.5 gives about 0.4 ns over three stages, long enough to flip the latch at ss_cold.
-xm9p dp1 ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm10p dp1 ap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm11p dp2 dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm12p dp2 dp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm13p dp3 dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm14p dp3 dp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm9n dn1 an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm10n dn1 an vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm11n dn2 dn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm12n dn2 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm13n dn3 dn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm14n dn3 dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* L=2.5 stretches each edge pulse past the whole-circuit bench's largest time step (0.64 ns), which
+* skipped pulses at L=0.5 and dropped clock edges. The pulse still ends well inside a half period.
+xm9p dp1 ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm10p dp1 ap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm11p dp2 dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm12p dp2 dp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm13p dp3 dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm14p dp3 dp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm9n dn1 an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm10n dn1 an vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm11n dn2 dn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm12n dn2 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm13n dn3 dn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm14n dn3 dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Form set and reset pulses on rising edges
 * Only rising edges are used, so both clock edges come from the same kind of transition and the stages' threshold offsets cancel.

@@ -39,7 +39,6 @@ xotatail otasource ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45
 xpmirror pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
 xptail tailgate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
 xpgate vb pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpref vref pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Set the tail
 * 70:1 from the 10 uA tail diode gives 700 uA of full tail current
@@ -53,10 +52,13 @@ xrreplica replica vss vss sky130_fd_pr__res_high_po w=1 l=187
 xdecouple vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Derive the amplitude reference
-* Trim the set point with xrset alone. 11.5 kohm at 5 uA over the diode puts the tail at 400 uA with vpeak
-* at 0.90 V (0.3 V peak a pin) at tt, and vpeak moves by the same step as vref
-xrset vref refdiode vss sky130_fd_pr__res_high_po w=1 l=36
-xrefdiode refdiode refdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The chain copies the detector's own bias chain, so vref follows the detector's zero-swing level over supply
+* and process. Trim the set point with xrefb alone: 152 squares put the tail's half-way point at vpeak 0.650 V
+* at tt, 0.606 V at ss_cold and 0.716 V at ff_hot, which the detector reaches at 0.30 to 0.36 V peak a pin.
+xrefa vdd refbias vss sky130_fd_pr__res_high_po w=0.35 l=118
+xreft refbias reftap vss sky130_fd_pr__res_high_po w=0.69 l=8.1
+xrefdiode reftap reftap vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrefb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=152
 
 * Compare vpeak with vref
 * 5 uA tail and lvt devices, so the inputs work from 0.6 V and the load keeps its headroom at ss_cold
@@ -66,9 +68,10 @@ xloadd otaload otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.
 xloadm reg otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Filter the control
-* RC of 200 kohm and 5 pF is the regulator's one pole (1 us), far above the envelope's bandwidth
-xrreg reg vss vss sky130_fd_pr__res_high_po w=1 l=625
-xcreg reg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* RC of 400 kohm and 2.5 pF is the regulator's one pole (1 us), far above the envelope's bandwidth. The high
+* resistance doubles the amplifier's gain, so the set point moves little with the steal device's threshold
+xrreg reg vss vss sky130_fd_pr__res_high_po w=1 l=1250
+xcreg reg vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * Lower the tail
 * The steal device takes the tail diode's current as reg rises, so reg at zero is full current.

@@ -9,3 +9,133 @@ Sizing tables
 
 The first sweep of pfet_01v8_lvt at L = 0.15 um stopped ngspice with no valid
 model. The kit bins that device from L = 0.35 um only, so its table starts there.
+
+Arrays
+------
+
+The kit's MIM model is not the area-and-perimeter form that the plan assumed.
+It computes C = ca (side + dw)^2 with ca of 2.0, 2.23 and 1.78 fF/um^2 and dw of
++0.15, +0.245 and +0.055 um at the typical, high and low cap corners, and its
+mismatch is 0.47 % over the square root of the area in um^2. A 4.2 fF unit
+therefore moves +27 % and -22 % over the cap corners, and the largest fine step
+at ss_cold came out at 0.044 ppm (scratch decks of the arrays alone, schematic)
+instead of the planned 0.041 ppm. The sizing code uses the kit's own equation,
+which matched .ac to 0.001 fF.
+
+The fixed MIM came out at 7.01 pF a pin, not the 9.2 pF of the plan, once the
+on and off arrays were measured and 2.5 pF a pin of pad, wiring and blocks was
+assumed. A single plate of that size would break the kit's largest MIM side,
+so the fixed MIM is four plates of 29.455 um.
+
+Equal coarse steps from +24 to -24 ppm put coarse 32 at C_L = 8.04 pF, which
+is -0.38 ppm and not 0. The fixed MIM will be trimmed once the tuning bench
+measures the whole pin network.
+
+At ss_cold the first operating point of a deck gave 0.05 to 0.09 fF more
+off-state capacitance than every later one, which skewed single-line results by
+1 %. Take the off-state baseline from a second operating point.
+
+An off unit's floating plate never fully settles on its junction. Its average
+creeps up by about 0.1 V over 300 us, with the junction forward-biased by up to
+0.27 V on the negative peaks early on. The estimated drift of the off-state
+capacitance is about 0.2 ppm over the first milliseconds, a static offset that
+changes a step by under 0.5 %.
+
+Core and bias
+-------------
+
+The beta multiplier stuck at 0.65 uA at ss_cold because its start-up device tied
+vp to vn, and the 1.15 V PMOS threshold plus vn needed the whole 1.7 V supply.
+The start-up device now pulls vp to vss. An earlier weak-current state came
+from a kick sense device too weak to pull its node low, and it is now a copy of
+the reference NMOS.
+
+A pfet of L = 20 um gave a negative Pclm model error at ss_cold, so the
+start-up sense device is L = 8 um.
+
+The regulator's set-point resistor had no effect because the amplifier compared
+vpeak with the diode node instead of the top of the resistor. With a standard
+PMOS load the regulator's gain fell to 19 uA/V at ss_cold, because the 1.15 V
+threshold starved the inputs. The load and the steal device are lvt now.
+
+The drains sat at 0.79 V at ss_cold, so the load was widened to W = 320 um,
+which gives 0.82 V.
+
+The regulator was first set for vpeak of 0.90 V at the set point, while the
+detector gives 0.649 V at 0.3 V peak a pin at tt. The reference diode is now an
+lvt device with 2.6 kohm above it, which moves the set point to about 0.655 V at
+tt (DC sweep of vpeak on the core and bias, scratch deck, schematic). The
+detector's zero-swing level and slope move over the corners (0.50 V at ss_cold,
+0.65 V at ff_hot) while the reference does not follow them, so at ff_hot the
+tail is cut below the detector's zero-swing level and at ss_cold the set point
+lies beyond the swing the core can reach. Both need a reference that tracks the
+detector.
+
+R_neg at the all-one code is 182.5 ohm at tt, 174.3 ohm at ss_cold and 163.8
+ohm at ff_hot (negres bench, schematic, full tail). The high-pass resistor loads
+each pin through the coupling capacitor (about 0.3 mS), the gate sees about 0.8
+of the pin swing, and x falls to 0.79 at ff_hot. Larger or smaller coupling
+capacitors and a wider pair each made it worse in scratch runs. The pair's output
+conductance at L = 0.5 um keeps the differential load resistance at 19 to 26
+kohm, against the 40 kohm that the budget assumed.
+
+Detector
+--------
+
+vpeak first moved by only 58 mV for 0.45 V of swing. The two equal RC sections
+loaded each other, the resistors' own capacitance loaded the nodes, and the
+followers in moderate inversion rectified weakly. Each later section now has a
+higher impedance, and the followers run in weak inversion.
+
+With a second-order filter the high-pass mode came near the lower threshold at
+ss_cold. The filter is now of fourth order, with an AC-coupled inverter
+amplifier ahead of the last section. With standard devices that amplifier was
+starved at ss_cold, so it uses lvt devices. An lvt comparator pair widened the
+threshold spread, so the comparator keeps the standard pfet pair.
+
+The upper threshold reached 0.197 V at ff_hot, because rectifying a swing of a
+few kT/q depends on temperature and the RC corner moves the filter gain. The
+amplifier brought it to 0.170 V.
+
+READY pulsed high for 37 ns when pd was released, while the bias woke. The
+comparator clamp and the READY gate now use pd delayed by about 0.3 us.
+
+Logic
+-----
+
+Yosys' abc mapped some gates to lpflow cells, which the flow does not expect.
+The synthesis script excludes them.
+
+Amplitude regulator reference
+-----------------------------
+
+The first reference (an lvt diode and 2.6 kohm fed from ibias) moved against
+the detector over the corners: the tail's half-way point sat at vpeak 0.76 V at
+ss_cold and 0.62 V at ff_hot, while the detector's zero-swing level is 0.50 V and
+0.65 V there. At ff_hot the tail would have been cut with no swing at all, and at
+ss_cold the set point lay beyond the swing the core can reach (DC sweeps of vpeak
+on the core and bias, scratch decks, schematic). The reference is now a copy of
+the detector's own bias chain, so it follows the same supply and threshold
+terms, and the regulator's filter resistor was doubled to 400 kohm (with 2.5 pF,
+keeping the 1 us pole) so that the steal device's threshold moves the set point
+less. The half-way point is now at vpeak 0.650, 0.606 and 0.716 V at tt,
+ss_cold and ff_hot, which the detector reaches at 0.30 to 0.36 V peak a pin.
+
+Start-up and negres benches
+---------------------------
+
+Both benches hold vpeak with a divider so that the tail stays at full current.
+At vdd/3 the divider sat only 31 mV below the new set point at ss_cold, and R_neg
+there read 174.3 ohm. The divider now puts vpeak below the detector's zero-swing
+level at every corner, and R_neg at ss_cold reads 186.2 ohm (negres bench,
+schematic). At ff_hot it stays at 168.4 ohm because x falls to 0.79 there.
+
+Whole-circuit run time
+----------------------
+
+The first whole-circuit run at 150 points a cycle timed out after 30 minutes.
+ngspice spends about 6.5 minutes setting up the kit's models for the arrays and
+the logic (1.3 and 1.7 minutes alone), and the sparse solver was not the limit
+(KLU changed nothing). At 150 points a cycle 100 ns of the run took 26 s, at 60
+points 16 s. The bench now uses 60 points a cycle, which the trapezoidal rule
+allows because no frequency is read from it.

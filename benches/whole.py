@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Whole-circuit bench."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from komet import clock, code, crystal, describing, spice  # noqa: E402
+
+ROOT = spice.ROOT
+PERIOD = 1.0 / crystal.NOMINAL_HZ
+# The trapezoidal rule adds no loss, and no frequency is read, so 60 points a cycle serve.
+# The step still shrinks at every clock edge.
+POINTS = 60
+SETTLE_CYCLES = 50
+WINDOW_CYCLES = 200
+AMPLITUDES = [0.15, 0.25, 0.35, 0.45]
+DRIVEN_CYCLES = 200
+COARSE_RESET, FINE_RESET, FINE_UPDATED = 32, 512, 513
+UPDATE_CYCLE = 120
+SEED_SHARE = 0.85
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def header(vdd):
+    return "\n".join(spice.header_lines() + [f".param vdd={vdd}", f".include {ROOT}/benches/crystal_26m.spice"])
+
+
+# Measure the arrays, pads and wires at the reset codes
+def passive_admittance(vdd):
+    levels = code.lines(COARSE_RESET, FINE_RESET)
+    lines = [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+    csel = " ".join(f"csel{j}" for j in range(63))
+    fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
+    deck = f"""Pin network at the reset codes
+{header(vdd)}
+{chr(10).join(lines)}
+vxp xp 0 dc 1.0 ac 0.5
+vxn xn 0 dc 1.0 ac 0.5 180
+xcoarsep xp 0 {csel} coarse_array
+xcoarsen xn 0 {csel} coarse_array
+xfinep xp 0 {fine} fine_array
+xfinen xn 0 {fine} fine_array
+xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xwirep xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xwiren xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+.control
+set num_threads=1
+ac lin 1 {crystal.NOMINAL_HZ} {crystal.NOMINAL_HZ}
+let ydiff = -i(vxp)
+let yr = real(ydiff)
+let yi = imag(ydiff)
+echo "yr = $&yr"
+echo "yi = $&yi"
+.endc
+.end
+"""
+    text = spice.run(deck, "whole_passive")
+    values = spice.figures(text)
+    if "yr" not in values or "yi" not in values:
+        raise spice.SimulationError("pin network admittance was not printed")
+    return complex(values["yr"], values["yi"])
+
+
+# Drive the active blocks with a sine on both pins
+def driven_run(vdd, amplitude, pin_dc):
+    stop = DRIVEN_CYCLES * PERIOD
+    deck = f"""Driven sine of the active blocks
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+vh0 hp_sel0 0 0
+vh1 hp_sel1 0 0
+vxp xp 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 90)
+vxn xn 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 270)
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak pd hp_sel0 hp_sel1 xtal_core
+xsquarer vdd 0 xp xn sq_pd clk_out squarer
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+.options method=trap
+.control
+set num_threads=1
+save vxp#branch vxn#branch xp xn vpeak xcore.reg
+tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
+linearize
+let ipin = -(vxp#branch - vxn#branch) / 2
+let vdiff = v(xp) - v(xn)
+wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
+.endc
+.end
+"""
+    spice.run(deck, f"whole_driven_{amplitude}")
+    time, (vdiff, current, vpeak, regulator) = spice.read_wrdata(Path(spice.work_dir()) / "driven.txt", 4)
+    admittance = describing.admittance(time, vdiff, current, crystal.NOMINAL_HZ, 40)
+    return admittance, float(vpeak[-1]), float(regulator[-1])
+
+
+# Find the pins' resting level
+def pin_level(vdd):
+    deck = f"""Resting pin level
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+.control
+set num_threads=1
+tran 10n 20u
+let level = v(xp)
+meas tran level_avg avg level from=15u to=20u
+echo "pin_dc = $&level_avg"
+.endc
+.end
+"""
+    values = spice.figures(spice.run(deck, "whole_level"))
+    if "pin_dc" not in values:
+        raise spice.SimulationError("resting pin level was not measured")
+    return values["pin_dc"]
+
+
+def final_amplitude(vdd, model):
+    """Pin amplitude at which the motional arm sees exactly R1 of loss."""
+    omega = 2 * math.pi * crystal.NOMINAL_HZ
+    passive = passive_admittance(vdd)
+    level = pin_level(vdd)
+    print(f"whole: pin level {level:.3f} V, pin network {passive.real * 1e6:.2f} uS, "
+          f"{passive.imag / omega * 1e12:.3f} pF", flush=True)
+    resistances, regulators, peaks, loads = [], [], [], []
+    for amplitude in AMPLITUDES:
+        active, vpeak, regulator = driven_run(vdd, amplitude, level)
+        total = active + passive
+        resistance = model.series_resistance(total.real, total.imag)
+        resistances.append(-resistance)
+        regulators.append(regulator)
+        peaks.append(vpeak)
+        loads.append(model.load_from_admittance(total.real, total.imag))
+        print(f"whole: {amplitude:.2f} V a pin gives {resistance:.1f} ohm, C_L {loads[-1] * 1e12:.3f} pF, "
+              f"vpeak {vpeak:.3f} V, reg {regulator:.3f} V", flush=True)
+    amplitude = describing.crossing_amplitude(AMPLITUDES, resistances, model.r1)
+    regulator = float(np.interp(amplitude, AMPLITUDES, regulators))
+    vpeak = float(np.interp(amplitude, AMPLITUDES, peaks))
+    load = float(np.interp(amplitude, AMPLITUDES, loads))
+    return amplitude, regulator, vpeak, load
+
+
+def word_sources(name, width, before, after, change_at):
+    lines = []
+    for bit in range(width):
+        old, new = (before >> bit) & 1, (after >> bit) & 1
+        if old == new:
+            lines.append(f"v{name}{bit} {name}{bit} 0 {{vdd * {old}}}")
+        else:
+            lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 {{vdd * {old}}} {change_at} {{vdd * {old}}} "
+                         f"{change_at + 0.2e-9} {{vdd * {new}}})")
+    return lines
+
+
+# Run the whole circuit from a seeded motional current
+def whole_run(vdd, amplitude, regulator, vpeak, load, model):
+    total = SETTLE_CYCLES + WINDOW_CYCLES
+    stop = total * PERIOD
+    seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
+    update_at = UPDATE_CYCLE * PERIOD
+    words = word_sources("coarse", 6, COARSE_RESET, COARSE_RESET, 0) + \
+        word_sources("fine", 10, FINE_RESET, FINE_UPDATED, update_at - 10 * PERIOD)
+    coarse = " ".join(f"coarse{j}" for j in range(6))
+    fine = " ".join(f"fine{j}" for j in range(10))
+    deck = f"""Whole circuit
+{header(vdd)}
+.include {KIT_CELLS}
+.include {ROOT}/logic/xtal_logic_gates.spice
+.include {ROOT}/circuits/komet_xtal_analog.spice
+.include {ROOT}/circuits/komet_xtal.spice
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+vh0 hp_sel0 0 0
+vh1 hp_sel1 0 0
+vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd})
+vupdate update 0 pwl(0 0 {update_at} 0 {update_at + 0.2e-9} {vdd} {update_at + 2 * PERIOD} {vdd} {update_at + 2 * PERIOD + 0.2e-9} 0)
+{chr(10).join(words)}
+xdut vdd 0 xp xn pd sq_pd hp_sel0 hp_sel1 rst_n update {coarse} {fine} clk_out ready komet_xtal
+xcrystal xp xn crystal_26m vseed={seed:.6g}
+xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak}
+.options method=trap
+.control
+set num_threads=1
+save xp xn clk_out ready vdd#branch xdut.fine_sub80 l.xcrystal.l1#branch
+tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
+linearize
+let vdiff = v(xp) - v(xn)
+let isupply = -vdd#branch
+let imotional = l.xcrystal.l1#branch
+wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.fine_sub80)
+.endc
+.end
+"""
+    spice.run(deck, "whole_run", timeout_s=3600)
+    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 6)
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    model = crystal.load_model()
+    amplitude, regulator, vpeak, load = final_amplitude(vdd, model)
+    print(f"whole: final amplitude {amplitude:.3f} V a pin, C_L {load * 1e12:.3f} pF, seeding at {SEED_SHARE:.2f} of it", flush=True)
+    time, (vdiff, clk, ready, supply, motional, line) = whole_run(vdd, amplitude, regulator, vpeak, load, model)
+
+    # Judge the window after the settling cycles
+    start = SETTLE_CYCLES * PERIOD
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * PERIOD
+    first = clock.amplitude_at(time, vdiff, start, start + 10 * PERIOD)
+    last = clock.amplitude_at(time, vdiff, stop - 10 * PERIOD, stop)
+    cycles = clock.sustained_cycles(time, clk, ready, vdd, PERIOD, start, WINDOW_CYCLES)
+    print(f"whole: differential amplitude {first:.4f} V at the window's start, {last:.4f} V at its end", flush=True)
+    print(f"whole: {cycles} full-swing cycles within 1 % of the period while READY was high", flush=True)
+    if last < first:
+        print("whole: the crystal amplitude fell over the window, so no cycle counts", flush=True)
+        cycles = 0
+    current = clock.mean_over(time, supply, start, stop)
+    drive = model.r1 * clock.mean_over(time, motional ** 2, start, stop)
+    update_at = UPDATE_CYCLE * PERIOD
+    before = clock.mean_over(time, line, update_at - 5 * PERIOD, update_at - PERIOD)
+    after = clock.mean_over(time, line, update_at + 10 * PERIOD, update_at + 20 * PERIOD)
+    applied = int(before < 0.1 * vdd and after > 0.9 * vdd)
+    print(f"whole: fine line 80 at {before:.3f} V before UPDATE and {after:.3f} V after", flush=True)
+
+    print(f"sustained_cycles = {cycles}")
+    print(f"supply_current_ua = {current * 1e6:.2f}")
+    print(f"drive_level_uw = {drive * 1e6:.2f}")
+    print(f"update_applied = {applied}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"whole: {error}", file=sys.stderr)
+        sys.exit(1)
