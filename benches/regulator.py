@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Amplitude regulator bench."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from komet import crystal, describing, regulation, spice  # noqa: E402
+
+FREQUENCY = crystal.NOMINAL_HZ
+PERIOD = 1.0 / FREQUENCY
+OMEGA = 2.0 * math.pi * FREQUENCY
+POINTS = 100
+DRIVEN_CYCLES = 80
+WINDOW_CYCLES = 30
+SET_AMPLITUDE = 0.30
+DETECTOR_STEP = 0.02
+STEP_CYCLES = (60, 110, 160)
+AMPLITUDE_STEP = 0.02
+TAIL_STEP_SHARE = 0.15
+REFINE_AMPLITUDE = 0.015
+REFINE_TAIL_SHARE = 0.08
+NOMINAL_LOAD_F = 8e-12
+
+
+def header(vdd):
+    return "\n".join(spice.header_lines() + [f".param vdd={vdd}"])
+
+
+# Find the resting pin level
+def rest_level(vdd):
+    deck = f"""Resting pin level
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xsquarer vdd 0 xp xn sq_pd clk_out squarer
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+.control
+set num_threads=1
+op
+let level = (v(xp) + v(xn)) / 2
+echo "pin_dc = $&level"
+.endc
+.end
+"""
+    values = spice.figures(spice.run(deck, "regulator_level"))
+    if "pin_dc" not in values:
+        raise spice.SimulationError("resting pin level was not printed")
+    return values["pin_dc"]
+
+
+# Step the pin amplitude into the detector, up and back down
+def detector_step(vdd, level, low, high):
+    rise, fall, stop = (cycles * PERIOD for cycles in STEP_CYCLES)
+    step = high - low
+    sources = []
+    for pin, phase in (("p", 90), ("n", 270)):
+        sources += [
+            f"vbase{pin} x{pin} s1{pin} sin({level} {low} {FREQUENCY} 0 0 {phase})",
+            f"vrise{pin} s1{pin} s2{pin} sin(0 {step} {FREQUENCY} {rise} 0 {phase})",
+            f"vfall{pin} s2{pin} 0 sin(0 {-step} {FREQUENCY} {fall} 0 {phase})",
+        ]
+    deck = f"""Detector amplitude step
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+{chr(10).join(sources)}
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.options method=trap
+.control
+set num_threads=1
+save vpeak
+tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
+linearize
+wrdata regulator_step.txt v(vpeak)
+.endc
+.end
+"""
+    spice.run(deck, "regulator_step")
+    time_s, (vpeak,) = spice.read_wrdata(Path(spice.work_dir()) / "regulator_step.txt", 1)
+
+    # Average out the carrier ripple over one centred period
+    kernel = np.ones(POINTS) / POINTS
+    smooth = np.convolve(vpeak, kernel, mode="same")
+    settle = 0.8 * (fall - rise)
+    tau_up = regulation.step_time_constant(time_s, smooth, rise, settle)
+    tau_down = regulation.step_time_constant(time_s, smooth, fall, settle)
+
+    def level_before(moment):
+        return float(smooth[(time_s > moment - 5 * PERIOD) & (time_s < moment - PERIOD)].mean())
+
+    low_v, high_v = level_before(rise), level_before(fall)
+    return float(vpeak[0]), low_v, (high_v - low_v) / step, max(tau_up, tau_down), tau_up, tau_down
+
+
+# Sweep vpeak into the regulator with the pins held at rest
+def regulator_sweep(vdd, level):
+    deck = f"""Regulator transfer
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vxp xp 0 {level}
+vxn xn 0 {level}
+vforce vpeak 0 0.6
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+.control
+set num_threads=1
+dc vforce 0.3 1.0 0.002
+let isum = -(vxp#branch + vxn#branch)
+wrdata regulator_sweep.txt isum
+.endc
+.end
+"""
+    spice.run(deck, "regulator_sweep")
+    vpeak, (current,) = spice.read_wrdata(Path(spice.work_dir()) / "regulator_sweep.txt", 1)
+    return vpeak, current
+
+
+# Take the regulator's .ac response at the regulated vpeak
+def regulator_ac(vdd, level, vpeak):
+    deck = f"""Regulator response
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vxp xp 0 {level}
+vxn xn 0 {level}
+vforce vpeak 0 dc {vpeak} ac 1
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+.control
+set num_threads=1
+set numdgt=12
+op
+ac dec 20 1 1g
+let tail = -(vxp#branch + vxn#branch)
+let tail_r = real(tail)
+let tail_i = imag(tail)
+wrdata regulator_ac.txt tail_r tail_i
+.endc
+.end
+"""
+    spice.run(deck, "regulator_ac")
+    frequency, (real, imaginary) = spice.read_wrdata(Path(spice.work_dir()) / "regulator_ac.txt", 2)
+    return frequency, real + 1j * imaginary
+
+
+# Drive the active blocks with vpeak held at the core
+def driven_run(vdd, amplitude, level, vpeak):
+    name = f"regulator_driven_{amplitude:.4f}_{vpeak:.4f}"
+    deck = f"""Driven sine with the tail held
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)
+vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)
+vforce vhold 0 {vpeak}
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+xsquarer vdd 0 xp xn sq_pd clk_out squarer
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xwirec clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.options method=trap
+.control
+set num_threads=1
+save vxp#branch vxn#branch xp xn
+tran {PERIOD / POINTS} {DRIVEN_CYCLES * PERIOD} 0 {PERIOD / POINTS}
+linearize
+let vdiff = v(xp) - v(xn)
+let ipin = -(vxp#branch - vxn#branch) / 2
+let isum = -(vxp#branch + vxn#branch)
+wrdata {name}.txt vdiff ipin isum
+.endc
+.end
+"""
+    spice.run(deck, name)
+    time_s, (vdiff, current, total) = spice.read_wrdata(Path(spice.work_dir()) / f"{name}.txt", 3)
+    window = time_s >= time_s[-1] - WINDOW_CYCLES * PERIOD
+    return describing.admittance(time_s, vdiff, current, FREQUENCY, WINDOW_CYCLES), float(total[window].mean())
+
+
+def main():
+    start = time.time()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "local")
+    model = crystal.load_model()
+
+    level = rest_level(vdd)
+    low = SET_AMPLITUDE - DETECTOR_STEP
+    zero_swing, low_v, gain, tau, tau_up, tau_down = detector_step(vdd, level, low, SET_AMPLITUDE + DETECTOR_STEP)
+    print(f"regulator: {corner}, pins rest at {level:.4f} V; detector {gain:.4f} V/V, vpeak {low_v:.4f} V at {low:.3f} V a pin, "
+          f"time constant {tau_up * 1e9:.1f} ns up, {tau_down * 1e9:.1f} ns down", flush=True)
+
+    def detector(amplitude):
+        return low_v + gain * (amplitude - low)
+
+    # Tail current against vpeak, relative to the tail at full current
+    sweep_v, sweep_i = regulator_sweep(vdd, level)
+    if np.any(np.diff(sweep_i) > 1e-7):
+        raise spice.SimulationError("tail current does not fall monotonically with vpeak")
+    full = sweep_i[0] - sweep_i[-1]
+    if full <= 0:
+        raise spice.SimulationError("the regulator does not move the tail")
+    print(f"regulator: tail moves {full * 1e6:.1f} uA over vpeak {sweep_v[0]:.2f} to {sweep_v[-1]:.2f} V, "
+          f"half of it at {np.interp(-0.5 * full, -(sweep_i - sweep_i[-1]), sweep_v):.4f} V; "
+          f"detector at zero swing {zero_swing:.4f} V", flush=True)
+
+    def tail_at(vpeak):
+        return float(np.interp(vpeak, sweep_v, sweep_i))
+
+    # Hold the tail at two levels and the pins at two amplitudes
+    passive_f = None
+    amplitude_step, tail_share = AMPLITUDE_STEP, TAIL_STEP_SHARE
+    centre = SET_AMPLITUDE
+    for _ in range(2):
+        hold = detector(centre)
+        held_tail = tail_at(hold) - sweep_i[-1]
+        target = tail_at(hold) + (-tail_share if held_tail > 0.5 * full else tail_share) * full
+        second = float(np.interp(-target, -sweep_i, sweep_v))
+        points = [(centre, hold), (centre + amplitude_step, hold), (centre, second)]
+        resistances = []
+        for amplitude, vpeak in points:
+            active, pin_current = driven_run(vdd, amplitude, level, vpeak)
+            if passive_f is None:
+                passive_f = NOMINAL_LOAD_F - active.imag / OMEGA
+            total = active + 1j * OMEGA * passive_f
+            resistances.append(-model.series_resistance(total.real, total.imag))
+            print(f"regulator: {amplitude:.4f} V a pin, vpeak held at {vpeak:.4f} V, tail {(tail_at(vpeak) - sweep_i[-1]) * 1e6:.1f} uA: "
+                  f"R_neg {resistances[-1]:.2f} ohm, C_L {model.load_from_admittance(total.real, total.imag) * 1e12:.3f} pF, "
+                  f"mean pin current {pin_current * 1e6:.1f} uA", flush=True)
+
+        # Take the tail from the sweep, because the loads' mean current moves with amplitude
+        tails = [tail_at(vpeak) for _, vpeak in points]
+        r0, dr_da, dr_dtail = regulation.plane([a for a, _ in points], tails, resistances)
+
+        # Close the loop on the plane, the detector line and the swept tail
+        grid = np.linspace(0.02, 0.8, 3901)
+        error = np.array([r0 + dr_da * (a - centre) + dr_dtail * (tail_at(detector(a)) - tails[0]) - model.r1 for a in grid])
+        roots = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+        if roots.size == 0:
+            raise spice.SimulationError(
+                f"no regulated point: R_neg less R1 runs from {error.min():.1f} to {error.max():.1f} ohm "
+                f"over 0.02 to 0.8 V a pin with vpeak from the detector")
+        k = int(roots[np.argmin(np.abs(grid[roots] - centre))])
+        operating = grid[k] - error[k] * (grid[k + 1] - grid[k]) / (error[k + 1] - error[k])
+        vpeak = detector(operating)
+        moved_tail = abs(tail_at(vpeak) - tails[0])
+        print(f"regulator: regulated at {operating:.4f} V a pin, vpeak {vpeak:.4f} V, tail {(tail_at(vpeak) - sweep_i[-1]) * 1e6:.1f} uA; "
+              f"dR/dA {dr_da:.1f} ohm/V, dR/dI {dr_dtail * 1e-3:.4f} ohm/mA", flush=True)
+        if abs(operating - centre) < 1.5 * REFINE_AMPLITUDE and moved_tail < 1.5 * REFINE_TAIL_SHARE * full:
+            break
+        centre = operating
+        amplitude_step, tail_share = REFINE_AMPLITUDE, REFINE_TAIL_SHARE
+    else:
+        print("regulator: the regulated point still lies outside the held points after one refinement", flush=True)
+
+    # Close the model loop
+    frequency, response = regulator_ac(vdd, level, vpeak)
+    dc_response, pole = regulation.single_pole(frequency, response)
+    slope = np.gradient(sweep_i, sweep_v)
+    print(f"regulator: tail {dc_response.real * 1e3:.3f} mA/V from .ac and {np.interp(vpeak, sweep_v, slope) * 1e3:.3f} mA/V "
+          f"from the sweep, pole at {pole / 1e3:.1f} kHz", flush=True)
+    loop = regulation.EnvelopeLoop(operating, model.l1, dr_da, dr_dtail, gain, tau)
+    margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, response))
+    if not margin.crosses:
+        print(f"regulator: the loop gain never reaches unity (largest {np.abs(loop.loop_gain(frequency, response)).max():.3f}), "
+              f"so the margin is the phase at its largest gain", flush=True)
+    print(f"regulator: envelope pole {loop.envelope_rate / (2 * math.pi):.1f} Hz, {time.time() - start:.0f} s", flush=True)
+
+    print(f"loop_margin_deg = {margin.margin_deg:.2f}")
+    print(f"loop_crosses = {int(margin.crosses)}")
+    print(f"{'crossover_hz' if margin.crosses else 'largest_gain_hz'} = {margin.frequency_hz:.1f}")
+    print(f"loop_dc_gain = {margin.dc_gain:.3f}")
+    print(f"regulated_amplitude_v = {operating:.4f}")
+    print(f"regulated_vpeak_v = {vpeak:.4f}")
+    print(f"zero_swing_vpeak_v = {zero_swing:.4f}")
+    print(f"envelope_pole_hz = {loop.envelope_rate / (2 * math.pi):.2f}")
+    print(f"regulator_pole_khz = {pole / 1e3:.2f}")
+    print(f"detector_tau_ns = {tau * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"regulator: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from komet import regulation
+
+FREQUENCY = np.logspace(0, 8, 801)
+
+
+def first_order(gain, pole_hz):
+    return gain / (1 + 1j * FREQUENCY / pole_hz)
+
+
+def test_first_order_margin():
+    margin = regulation.phase_margin(FREQUENCY, first_order(10.0, 1e3))
+    print(f"first order: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.1f} Hz")
+    assert margin.crosses
+    assert margin.dc_gain == pytest.approx(10.0, rel=1e-4)
+    assert margin.frequency_hz == pytest.approx(1e3 * math.sqrt(99), rel=2e-3)
+    assert margin.margin_deg == pytest.approx(180 - math.degrees(math.atan(math.sqrt(99))), abs=0.1)
+
+
+def test_second_order_margin():
+    # Two equal poles reach unity at p sqrt(K - 1) with 2 atan(sqrt(K - 1)) of lag
+    for gain, expected in ((4.0, 60.0), (8.0, 180 - 2 * math.degrees(math.atan(math.sqrt(7))))):
+        loop = first_order(gain, 2e3) * first_order(1.0, 2e3)
+        margin = regulation.phase_margin(FREQUENCY, loop)
+        print(f"second order, K = {gain}: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.1f} Hz")
+        assert margin.frequency_hz == pytest.approx(2e3 * math.sqrt(gain - 1), rel=2e-3)
+        assert margin.margin_deg == pytest.approx(expected, abs=0.1)
+
+
+def test_loop_below_unity_reports_largest_gain():
+    margin = regulation.phase_margin(FREQUENCY, first_order(0.5, 1e3))
+    print(f"below unity: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.1f} Hz")
+    assert not margin.crosses
+    assert margin.frequency_hz == pytest.approx(1.0)
+    assert margin.margin_deg == pytest.approx(180.0, abs=0.1)
+
+
+def test_positive_feedback_and_unfinished_loop_fail():
+    with pytest.raises(ValueError):
+        regulation.phase_margin(FREQUENCY, -first_order(10.0, 1e3))
+    with pytest.raises(ValueError):
+        regulation.phase_margin(FREQUENCY, np.full(FREQUENCY.size, 5.0 + 0j))
+
+
+def test_garbled_loop_fails():
+    loop = first_order(10.0, 1e3)
+    loop[100] = np.nan
+    with pytest.raises(ValueError):
+        regulation.phase_margin(FREQUENCY, loop)
+    with pytest.raises(ValueError):
+        regulation.phase_margin(FREQUENCY[::-1], first_order(10.0, 1e3))
+
+
+def envelope_loop(dr_dtail=300e3):
+    return regulation.EnvelopeLoop(amplitude_v=0.3, inductance_h=0.02, dr_da=-500.0, dr_dtail=dr_dtail,
+                                   detector_gain=0.36, detector_tau_s=200e-9)
+
+
+def test_envelope_pole_and_dc_gain():
+    loop = envelope_loop()
+    regulator = first_order(-0.013, 170e3)
+    gain = loop.loop_gain(FREQUENCY, regulator)
+    print(f"envelope rate {loop.envelope_rate:.1f} 1/s, DC gain {gain[0].real:.4f}")
+    assert loop.envelope_rate == pytest.approx(0.3 * 500 / (2 * 0.02))
+    assert gain[0].real == pytest.approx(300e3 * 0.36 * 0.013 / 500, rel=1e-4)
+    assert abs(gain[0].imag) < 2e-3 * gain[0].real
+
+
+def test_envelope_margin_matches_its_own_poles():
+    loop = envelope_loop()
+    margin = regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, first_order(-0.013, 170e3)))
+
+    # Solve the three-pole product independently by bisection on |T| = 1
+    dc = 300e3 * 0.36 * 0.013 / 500
+    poles = [loop.envelope_rate / (2 * math.pi), 1 / (2 * math.pi * 200e-9), 170e3]
+
+    def magnitude(f):
+        return dc / math.prod(math.hypot(1, f / p) for p in poles)
+
+    low, high = 1.0, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    expected = 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+    print(f"envelope loop: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.1f} Hz, expected {expected:.2f} at {low:.1f}")
+    assert margin.frequency_hz == pytest.approx(low, rel=2e-3)
+    assert margin.margin_deg == pytest.approx(expected, abs=0.1)
+
+
+def test_swapped_sign_fails():
+    loop = envelope_loop(dr_dtail=-300e3)
+    with pytest.raises(ValueError):
+        regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, first_order(-0.013, 170e3)))
+    with pytest.raises(ValueError):
+        regulation.EnvelopeLoop(0.3, 0.02, 500.0, 300e3, 0.36, 200e-9)
+    with pytest.raises(ValueError):
+        regulation.EnvelopeLoop(0.3, 0.02, -500.0, math.nan, 0.36, 200e-9)
+
+
+def test_plane_in_either_order():
+    def resistance(a, i):
+        return 57.0 - 500.0 * (a - 0.3) + 3e5 * (i - 5e-4)
+
+    points = [(0.3, 5e-4), (0.32, 5e-4), (0.3, 4e-4)]
+    for order in (points, points[::-1]):
+        r0, dr_da, dr_dtail = regulation.plane([a for a, _ in order], [i for _, i in order],
+                                               [resistance(a, i) for a, i in order])
+        print(f"plane: R0 {r0:.3f}, dR/dA {dr_da:.2f}, dR/dI {dr_dtail:.1f}")
+        assert r0 == pytest.approx(resistance(*order[0]))
+        assert dr_da == pytest.approx(-500.0)
+        assert dr_dtail == pytest.approx(3e5)
+
+
+def test_plane_without_spread_or_value_fails():
+    with pytest.raises(ValueError):
+        regulation.plane([0.3, 0.32, 0.34], [5e-4, 5e-4, 5e-4], [57.0, 47.0, 37.0])
+    with pytest.raises(ValueError):
+        regulation.plane([0.3, 0.32, 0.3], [5e-4, 5e-4, 4e-4], [57.0, math.nan, 25.0])
+
+
+def test_single_pole():
+    response = first_order(-0.013, 170e3)
+    dc, pole = regulation.single_pole(FREQUENCY, response)
+    print(f"regulator: {dc.real * 1e3:.4f} mA/V, pole {pole / 1e3:.2f} kHz")
+    assert dc.real == pytest.approx(-0.013, rel=1e-4)
+    assert pole == pytest.approx(170e3, rel=5e-3)
+    with pytest.raises(ValueError):
+        regulation.single_pole(FREQUENCY, np.full(FREQUENCY.size, 1.0 + 0j))
+
+
+def test_step_time_constant_up_and_down():
+    time = np.linspace(0, 4e-6, 40001)
+    step = 1e-6
+    for sign in (1.0, -1.0):
+        signal = 0.65 + sign * 0.014 * (time > step) * (1 - np.exp(-(time - step) / 200e-9))
+        tau = regulation.step_time_constant(time, signal, step, 2.5e-6)
+        print(f"step {sign:+.0f}: {tau * 1e9:.2f} ns")
+        assert tau == pytest.approx(200e-9, rel=1e-2)
+
+
+def test_step_without_change_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(ValueError):
+        regulation.step_time_constant(time, np.full(time.size, 0.65), 1e-6, 2.5e-6)
+    with pytest.raises(ValueError):
+        regulation.step_time_constant(time, np.full(time.size, np.nan), 1e-6, 2.5e-6)
