@@ -139,3 +139,36 @@ the logic (1.3 and 1.7 minutes alone), and the sparse solver was not the limit
 (KLU changed nothing). At 150 points a cycle 100 ns of the run took 26 s, at 60
 points 16 s. The bench now uses 60 points a cycle, which the trapezoidal rule
 allows because no frequency is read from it.
+
+Tuning bench
+------------
+
+The final amplitude sits where the core's large-signal conductance turns
+positive. At tt it moves from -232 uS at 0.30 V a pin to +160 uS at 0.35 V
+(-1.04 pF to +1.51 pF of running capacitance), because the regulator turns the
+tail down within 30 to 50 mV of vpeak. A straight line between driven runs 0.1 V
+apart put the centre at 8.87 ppm, and 0.05 V spacing gave 5.19 ppm. The bench
+now adds driven runs inside each interval that holds a crossing, and with five or
+six of them the centre at tt agrees to 0.003 ppm between runs.
+
+The first version took each line's admittance with the line on as its step, so
+the running admittance read as zero. A line's step is now its difference from
+the all-off baseline, and a test covers it.
+
+Pulling and regulator benches
+-----------------------------
+
+A final amplitude found by one wide secant across the regulator's bend gave
+0.021 ppm of pulling at tt. The bench now closes in with pairs 10 mV apart before
+it compares SQ_PD low and high. The first held points of the regulator bench
+sat at 180 uA of tail instead of about 440 uA, so the bench refines once around
+the solved point.
+
+Scratch runs outside the sign-off command need its .spiceinit (ngbehavior=hsa).
+Without it the pin level came out 10 mV off at tt.
+
+The pulling figure follows the formula through the core's running capacitance.
+Taking C_L straight from the driven runs' total admittance, with the final
+amplitude found again both ways, gives a result 30 to 45 % larger at tt and
+ff_hot (0.0187 and 0.0223 ppm). The bench prints that figure too, as
+large_direct_ppm.
