@@ -257,7 +257,8 @@ def main():
     print(f"ac_ppm = {ac_ppm:.5f}")
     print(f"large_ppm = {large_ppm:.5f}")
     print(f"large_direct_ppm = {direct_ppm:.5f}")
-    print(f"squarer_ppm = {pulling.larger(ac_ppm, large_ppm):.5f}")
+    # Judge the largest of the three, because the direct C_L of the driven runs reads up to 45 % above the formula
+    print(f"squarer_ppm = {pulling.larger(ac_ppm, large_ppm, direct_ppm):.5f}")
     return 0
 
 

@@ -170,5 +170,5 @@ Without it the pin level came out 10 mV off at tt.
 The pulling figure follows the formula through the core's running capacitance.
 Taking C_L straight from the driven runs' total admittance, with the final
 amplitude found again both ways, gives a result 30 to 45 % larger at tt and
-ff_hot (0.0187 and 0.0223 ppm). The bench prints that figure too, as
-large_direct_ppm.
+ff_hot (0.0187 and 0.0223 ppm). The bench prints it as large_direct_ppm
+and judges the largest of the three figures.
