@@ -172,3 +172,24 @@ Taking C_L straight from the driven runs' total admittance, with the final
 amplitude found again both ways, gives a result 30 to 45 % larger at tt and
 ff_hot (0.0187 and 0.0223 ppm). The bench prints it as large_direct_ppm
 and judges the largest of the three figures.
+
+Loop-gain bench
+---------------
+
+With one gate broken and the other half closed, the measured gain mixes the
+differential loop gain D with the common-mode one C as (D - C + 2CD)/(2 + C - D).
+It still reaches 1 where D does, but above D = 2 it folds to 180 degrees, and at
+tt the crystal mode showed no 0-degree point near 26 MHz. The bench now breaks
+both gates and drives them in antiphase, so it measures D.
+
+The mode ratio is 2.66 at tt and 2.52 at ss_cold (scratch runs of the loopgain
+bench, schematic, full tail), nearly flat over the codes, against the 4 of the
+specification and the plan's estimate of about 5 at the centre. The high-pass
+mode's loop gain is 0.8 to 1.6 while the crystal mode's is 2.0 to 4.3. No lever
+has been tried yet, so no attempt is recorded against the row.
+
+The test tone for the crystal's resistance under the high-pass mode is spoiled
+by the high-pass mode's harmonics. At the centre codes at tt its 7th harmonic
+sits at 26.06 MHz and the tone pulls the mode by 19 degrees between the runs with
+and without it, and at codes 0,0 the 5th harmonic sits at 25.78 MHz. The figure
+is not made yet.

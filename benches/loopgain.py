@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+"""Loop-gain bench."""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from komet import code, crystal, loopgain, spice  # noqa: E402
+
+ROOT = spice.ROOT
+CODES = {"centre": (32, 512), "low": (0, 0), "high": (63, 1023)}
+TONE_CODES = ["centre", "low"]
+CRYSTAL_SWEEP = (25.99e6, 26.01e6, 4001)
+HIGH_PASS_SWEEP = (0.5e6, 20e6, 100)
+TONE_HZ = crystal.NOMINAL_HZ
+TONE_VOLTS = 10.0
+TONE_OHMS = 1e6
+TONE_START = 1.2e-6
+SETTLED = 1.7e-6
+STOP = 3.2e-6
+STEP = 1.0 / (TONE_HZ * 40)
+OPEN, SHORT = 1e12, 1.0
+
+
+# Read the netlist the run uses, following its includes
+def netlist_text(path):
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1).strip("'\""))
+            lines.append(netlist_text(target if target.is_absolute() else path.parent / target))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise spice.SimulationError(f"subcircuit {name} is not in the netlist")
+    return match.group(0).splitlines()
+
+
+def open_core(text):
+    """The core with both gates brought out, drive and sense apart.
+
+    Each half's pair gate becomes gate_drive_p or gate_drive_n and its
+    coupling network ends on gate_sense_p or gate_sense_n. The bias node and
+    the tail node come out as ports for the test source and the replicas.
+    """
+    lines = subcircuit(text, "xtal_core")
+    ports = lines[0].split()[2:]
+    halves = [index for index, line in enumerate(lines) if line.split()[-1:] == ["xtal_core_half"]]
+    if len(halves) != 2:
+        raise spice.SimulationError(f"xtal_core holds {len(halves)} halves, expected 2")
+    bias, tail = set(), set()
+    for index, side in zip(halves, ("p", "n")):
+        tokens = lines[index].split()
+        if tokens[5] != tokens[6]:
+            raise spice.SimulationError(f"{tokens[0]} has its gate open in xtal_core")
+        tokens[5], tokens[6] = f"gate_drive_{side}", f"gate_sense_{side}"
+        tail.add(tokens[7])
+        bias.add(tokens[8])
+        lines[index] = " ".join(tokens)
+    if len(bias) != 1 or len(tail) != 1:
+        raise spice.SimulationError("the halves of xtal_core do not share their bias and tail nodes")
+    gates = ["gate_drive_p", "gate_sense_p", "gate_drive_n", "gate_sense_n"]
+    lines[0] = " ".join([".subckt", "xtal_core_open"] + ports + gates + [bias.pop(), tail.pop()])
+    lines[-1] = ".ends xtal_core_open"
+    return "\n".join(lines)
+
+
+def pair_device(text):
+    """Model and sizes of the pair device in xtal_core_half."""
+    for line in subcircuit(text, "xtal_core_half"):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == "xpair":
+            return " ".join(tokens[5:])
+    raise spice.SimulationError("xpair is not in xtal_core_half")
+
+
+def gate_fixture(side, pin, text):
+    """Test drive, loop switch and replica gate load of one half.
+
+    The replica's drain and source follow the pin and the tail through
+    unity-gain sources, so it draws its current from the bench and still
+    loads gate_sense with the pair device's Cgs and Miller Cgd.
+    """
+    return [
+        f"rdrive{side} gate_test_{side} gate_drive_{side} {SHORT}",
+        f"rclose{side} gate_drive_{side} gate_sense_{side} {OPEN}",
+        f"edrain{side} replica_drain_{side} 0 {pin} 0 1",
+        f"etail{side} replica_tail_{side} 0 tail 0 1",
+        f"rreplica{side} gate_sense_{side} replica_gate_{side} {SHORT}",
+        f"xreplica{side} replica_drain_{side} replica_gate_{side} replica_tail_{side} 0 {pair_device(text)}",
+    ]
+
+
+def line_sources(levels, vdd):
+    return [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+
+
+def alter_codes(levels, vdd):
+    return [f"alter v{name} dc = {vdd if level else 0}" for name, level in levels.items()]
+
+
+def deck(vdd, text):
+    csel = " ".join(f"csel{j}" for j in range(63))
+    fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
+    first = code.lines(*CODES["centre"])
+    control = []
+
+    # Sweep the open loop at each code pair
+    for label, (coarse, fine_code) in CODES.items():
+        start, stop, points = CRYSTAL_SWEEP
+        control += alter_codes(code.lines(coarse, fine_code), vdd)
+        control += [
+            "op",
+            "let tail_ua = 1e6*@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]",
+            f'echo "tail_{label}_ua = $&tail_ua"',
+            f"ac lin {points} {start} {stop}",
+            "let loop = (v(gate_sense_p) - v(gate_sense_n))/(v(gate_drive_p) - v(gate_drive_n))",
+            "let loop_re = real(loop)",
+            "let loop_im = imag(loop)",
+            f"wrdata crystal_{label}.txt loop_re loop_im",
+            f"ac dec {HIGH_PASS_SWEEP[2]} {HIGH_PASS_SWEEP[0]} {HIGH_PASS_SWEEP[1]}",
+            "let loop = (v(gate_sense_p) - v(gate_sense_n))/(v(gate_drive_p) - v(gate_drive_n))",
+            "let loop_re = real(loop)",
+            "let loop_im = imag(loop)",
+            f"wrdata high_pass_{label}.txt loop_re loop_im",
+        ]
+
+    # Close the loop, open the motional arm and let the detector drive vpeak
+    control += [
+        f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
+        f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
+        f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+        f"alter @r.xcrystal.r1[resistance] = {OPEN}",
+    ]
+
+    # Run the high-pass mode with and without the tone
+    for label in TONE_CODES:
+        control += alter_codes(code.lines(*CODES[label]), vdd)
+        for tone, resistance in (("with", TONE_OHMS), ("without", OPEN)):
+            control += [
+                f"alter rtonep {resistance}", f"alter rtonen {resistance}",
+                f"tran {STEP} {STOP} 0 {STEP}",
+                "linearize",
+                "let vdiff = v(xp) - v(xn)",
+                "let itone = (vtonen#branch - vtonep#branch)/2",
+                f"wrdata tone_{label}_{tone}.txt vdiff itone v(vpeak) v(xcore.reg)",
+            ]
+
+    pad = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
+    return f"""Loop gain of the oscillator core
+{chr(10).join(spice.header_lines())}
+.param vdd={vdd}
+.include {ROOT}/benches/crystal_26m.spice
+{open_core(text)}
+
+* Supplies and static controls
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+vh0 hp_sel0 0 0
+vh1 hp_sel1 0 0
+{chr(10).join(line_sources(first, vdd))}
+
+* Blocks on the pins
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1 gate_drive_p gate_sense_p gate_drive_n gate_sense_n
++ bias tail xtal_core_open
+xcoarsep xp 0 {csel} coarse_array
+xcoarsen xn 0 {csel} coarse_array
+xfinep xp 0 {fine} fine_array
+xfinen xn 0 {fine} fine_array
+xsquarer vdd 0 xp xn sq_pd clk_out squarer
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Pads, pin wiring and the crystal
+xpadp xp 0 {pad}
+xpadn xn 0 {pad}
+xwirep xp 0 {pad}
+xwiren xn 0 {pad}
+xcrystal xp xn crystal_26m
+
+* Break the loop at both gates
+* The cross-coupled pair's oscillations are differential. Breaking one gate alone
+* mixes in the common mode and folds a loop gain above 2 through infinity to 180 degrees,
+* so both gates are driven in antiphase. The resistors are bench switches, set by alter.
+vtestp gate_test_p bias dc 0 ac 0.5
+vtestn gate_test_n bias dc 0 ac 0.5 180
+{chr(10).join(gate_fixture("p", "xp", text))}
+{chr(10).join(gate_fixture("n", "xn", text))}
+
+* Hold the tail at full current for the sweeps
+rhold vpeak_core 0 {SHORT}
+rsense vpeak vpeak_core {OPEN}
+
+* Kick and test tone through 1 Mohm
+vkick kick 0 pwl(0 0 1n 10 20n 10 21n 0)
+rkick kick xp {OPEN}
+vtonep tonep 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START})
+vtonen tonen 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START} 0 180)
+rtonep tonep xp {OPEN}
+rtonen tonen xn {OPEN}
+
+.options method=trap
+.control
+set num_threads=1
+save gate_sense_p gate_sense_n gate_drive_p gate_drive_n xp xn vtonep#branch vtonen#branch vpeak xcore.reg
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def read_complex(path):
+    frequency, (real, imag) = spice.read_wrdata(path, 2)
+    return frequency, real + 1j * imag
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise spice.SimulationError("SIGNOFF_NETLIST must be set (run through signoff)")
+    model = crystal.load_model()
+    directory = Path(spice.work_dir())
+    began = time.time()
+    log = spice.run(deck(vdd, netlist_text(netlist)), "loopgain", timeout_s=3600)
+    print(f"loopgain: ngspice took {time.time() - began:.0f} s", flush=True)
+    values = spice.figures(log)
+
+    # Take each mode's gain at its own 0-degree point
+    ratios = {}
+    for label in CODES:
+        tail = values.get(f"tail_{label}_ua")
+        if tail is None:
+            raise spice.SimulationError(f"tail current at the {label} codes was not printed")
+        frequency, gain = read_complex(directory / f"crystal_{label}.txt")
+        crystal_hz, crystal_gain = loopgain.zero_degree_gain(frequency, gain)
+        frequency, gain = read_complex(directory / f"high_pass_{label}.txt")
+        high_pass_hz, high_pass_gain = loopgain.zero_degree_gain(frequency, gain)
+        ratios[label] = loopgain.mode_ratio(crystal_gain, high_pass_gain)
+        print(f"loopgain: {label} codes {CODES[label]}, tail {tail:.0f} uA, crystal mode {crystal_gain:.3f} "
+              f"at {crystal_hz / 1e6:.6f} MHz, high-pass mode {high_pass_gain:.3f} at {high_pass_hz / 1e6:.3f} MHz",
+              flush=True)
+        print(f"crystal_gain_{label} = {crystal_gain:.4f}")
+        print(f"hp_gain_{label} = {high_pass_gain:.4f}")
+        print(f"hp_freq_{label}_mhz = {high_pass_hz / 1e6:.4f}")
+        print(f"ratio_{label} = {ratios[label]:.4f}")
+
+    _, ratio = loopgain.smallest(ratios)
+    print(f"mode_ratio = {ratio:.4f}", flush=True)
+
+    # Take the incremental resistance at the tone with the high-pass mode running
+    resistances = {}
+    omega = 2 * math.pi * TONE_HZ
+    for label in TONE_CODES:
+        time_with, (voltage_with, current_with, _, _) = spice.read_wrdata(directory / f"tone_{label}_with.txt", 4)
+        time_without, (voltage_without, current_without, vpeak, regulator) = spice.read_wrdata(
+            directory / f"tone_{label}_without.txt", 4)
+        if time_with.shape != time_without.shape or not np.allclose(time_with, time_without):
+            raise spice.SimulationError("the runs with and without the tone do not share a time grid")
+
+        # Time the high-pass mode and fit the window to both frequencies
+        running = time_without >= TONE_START
+        swing = float(np.max(np.abs(voltage_without[running] - np.mean(voltage_without[running]))))
+        high_pass_hz = loopgain.oscillation_frequency(time_without, voltage_without, TONE_START, STOP)
+        longest = int((STOP - SETTLED) * TONE_HZ)
+        cycles, residue = loopgain.common_window(TONE_HZ, high_pass_hz, 20, longest)
+        if swing < 0.1:
+            raise spice.SimulationError(f"the high-pass mode did not start at the {label} codes ({swing:.3f} V)")
+
+        # Read the tone over the best window and the next, which must agree
+        readings = []
+        for window in (cycles, loopgain.common_window(TONE_HZ, high_pass_hz, cycles + 1, longest)[0]):
+            total = loopgain.tone_admittance(time_with, voltage_with, current_with, voltage_without,
+                                             current_without, TONE_HZ, window)
+            chip = total - 1j * omega * model.c0
+            readings.append((window, chip, loopgain.motional_resistance(chip, model.c0, TONE_HZ)))
+        (_, chip, resistance), (other_window, _, other) = readings
+        print(f"loopgain: {label} codes, R_neg {resistance:.1f} ohm over {cycles} tone cycles, "
+              f"{other:.1f} ohm over {other_window}", flush=True)
+        if abs(other - resistance) > 0.2 * abs(resistance):
+            harmonic = round(TONE_HZ / high_pass_hz)
+            raise spice.SimulationError(
+                f"the tone reading at the {label} codes depends on the window, harmonic {harmonic} of the "
+                f"high-pass mode sits at {harmonic * high_pass_hz / 1e6:.3f} MHz")
+        resistances[label] = resistance
+        print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential at {high_pass_hz / 1e6:.3f} MHz, "
+              f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, window {cycles} tone cycles "
+              f"({residue:.3f} cycle off), chip {chip.real * 1e3:.3f} mS, {chip.imag / omega * 1e12:.3f} pF",
+              flush=True)
+        print(f"hp_swing_{label}_v = {swing:.4f}")
+        print(f"crystal_rneg_under_hp_{label}_ohm = {resistances[label]:.2f}")
+
+    _, resistance = loopgain.smallest(resistances)
+    print(f"crystal_rneg_under_hp_ohm = {resistance:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        sys.exit(1)
