@@ -193,3 +193,16 @@ by the high-pass mode's harmonics. At the centre codes at tt its 7th harmonic
 sits at 26.06 MHz and the tone pulls the mode by 19 degrees between the runs with
 and without it, and at codes 0,0 the 5th harmonic sits at 25.78 MHz. The figure
 is not made yet.
+
+Whole-circuit oscillation
+-------------------------
+
+The first whole-circuit run at tt counted 13 good cycles. CLK_OUT skipped
+edges because the squarer's edge pulses (about 0.4 ns at L = 0.5 um) were
+shorter than the bench's largest time step of 0.64 ns. A squarer bench at that
+step failed the same way, and with the delay chain at L = 2.5 um it measured
+49.5 to 50.5 % at the three corners. The seed was also above the final
+amplitude, so the crystal's amplitude fell over the window, and it now starts at
+0.85 of it. In the sign-off run the amplitude holds at every corner and READY
+stays high, but 172 (tt), 171 (ss_cold) and 165 (ff_hot) of 200 cycles count,
+so cycles are still lost and the cause is not traced yet.

@@ -26,14 +26,14 @@ First reading
      - Serious
      - 63 unary coarse segments graded along the pulling curve, decoded by the
        logic.
-     - tuning bench, every corner (pending)
+     - tuning bench, every corner
    * - R2
      - The unit MIM moves +25 % and -21 % over the cap corners, so a fixed load
        that does not track it gives 0.065 ppm steps at cap high.
      - Serious
      - The fixed load is MIM in the coarse array, and the fine LSB is set from the
        cap corners.
-     - tuning bench at ss_cold and ff_hot, mismatch rows (pending)
+     - tuning bench at ss_cold and ff_hot, mismatch rows
    * - R3
      - One wide switch per thermometer segment has less drain junction per unit
        than a unit switch, so every 32-code boundary steps 1.13 to 1.66 LSB.
@@ -45,13 +45,13 @@ First reading
      - Serious
      - The switch's own drain junction is the DC path, and no pull device is
        added.
-     - fine_step_min and fine_step_max (pending)
+     - fine_step_min and fine_step_max
    * - R5
      - A 2.5 MHz high-pass pole makes the high-pass mode as strong as the crystal
        mode (ratio 0.7 to 1.4 against 4).
      - Serious
      - x of 0.7 to 1 at 26 MHz, with the fixed MIM sized for the running state.
-     - loop_gain_ratio (pending), negative_resistance
+     - loop_gain_ratio (unmet, listed), negative_resistance
    * - R6
      - Without a tail the core's current rises with swing past 1 mA.
      - Serious
@@ -81,7 +81,7 @@ First reading
      - Moderate
      - 2 fF and 0.37 uS a pin for the row. The squarer's first stage stays
        powered, and neither squarer nor detector takes the core's bias.
-     - pulling bench (pending)
+     - pulling bench
    * - R11
      - Waking from PD at steady VDD was never shown, and a runt clock edge could
        load some registers and not others.
@@ -120,14 +120,14 @@ Second reading
      - Serious
      - The fixed MIM is sized for the running state, and the tuning bench uses the
        core's driven-sine admittance at each code's own C_T.
-     - every tuning row (pending)
+     - every tuning row
    * - R15
      - The MIM that cancelled the small-signal capacitance moved the centre by
        +23 ppm at cap low, so coarse 63 reached only -7 ppm.
      - Serious
      - That MIM shrinks to about 2 pF a pin with R14, and the trim reach must be
        at least 10 ppm each way at every corner.
-     - trim_reach row of the project's own configuration (pending)
+     - trim_reach row of the project's own configuration
    * - R16
      - The loop gain ratio was judged at the centre codes only, where it could
        pass.
@@ -135,14 +135,14 @@ Second reading
      - mode_ratio is the smallest ratio over the centre codes and both code
        extremes. If it stays below 4 after three recorded attempts it stays
        printed as unmet.
-     - loop_gain_ratio at every corner (pending)
+     - loop_gain_ratio at every corner (unmet, listed)
    * - R17
      - A core bias that followed the coarse code would make a jump of about 17
        ppm up where a 0.7 ppm step down is due, unseen by a tuning bench that
        adds the arrays to one fixed part.
      - Serious
      - One bias and one HP_SEL setting serve every code.
-     - coarse_step_ratio (pending)
+     - coarse_step_ratio
    * - R18
      - READY was both latched and a level, and no bench read it.
      - Serious
@@ -154,14 +154,14 @@ Second reading
      - Serious
      - 32 thermometer segments with graded units, the binary LSBs taken from the
        filling segment.
-     - fine_step_max_mismatch at every corner and on the extracted array (pending)
+     - fine_step_max_mismatch at every corner, and on the extracted array (pending)
    * - R20
      - With one bias for every code the high-pass mode's own loop gain is at least
        2.0 at codes 0,0, so it can't be held below 1.
      - Serious
      - The crystal's incremental negative resistance at 26 MHz is measured while
        the high-pass oscillation runs, and must stay above 90 ohm.
-     - crystal_under_high_pass row of the project's own configuration (pending)
+     - crystal_under_high_pass row of the project's own configuration (figure not made yet, listed)
 
 Third reading
 -------------
@@ -180,8 +180,7 @@ Third reading
        tail current and the largest fine step at coarse 0 rose to 0.051 ppm.
      - Serious
      - An amplitude regulator holds about 0.3 V peak a pin at every code.
-     - regulator bench (pending), whole bench, driven-sine runs of the tuning
-       bench (pending)
+     - regulator bench, whole bench, driven-sine runs of the tuning bench
    * - R22
      - The high-pass mode runs near 3 MHz with most of a volt a pin at power-up,
        and READY would report it.
@@ -195,7 +194,7 @@ Third reading
        pin.
      - Moderate
      - 2 fF and 0.37 uS a pin for the row, both changes printed.
-     - pulling and pulling_stretch (pending)
+     - pulling and pulling_stretch
    * - R24
      - A READY that needs 11.5 us to rise passes its own bench and zeroes the
        whole bench's count.

@@ -21,15 +21,39 @@ KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on S
 
 ## Results
 
-The table is copied from the sign-off run named below. Every figure comes from the schematic (transistor-level netlists with estimated wire loads) unless it says otherwise. A row without a figure has no bench yet and stands in `signoff/pending`.
+The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that added the loop-gain bench (verdict SIGNOFF OPEN, 70 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. The amplitude loop's 179.9 degrees at ss_cold is the phase at the largest loop gain, because the loop gain never reaches 1 there.
 
-| Row | Limit | Worst value | Corner | Source |
-|---|---|---|---|---|
-| duty_cycle | 47 to 53 % | 49.26 % | ss_cold, 90 mismatch samples | schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fine step, smallest at any coarse code | at least 0.005 | 0.01021 | ppm | ff_hot | 0.01021 | 0.01099 | met on the schematic |
+| Fine step, largest at any coarse code | at most 0.06 | 0.03947 | ppm | ss_cold | 0.03616 | 0.03947 | met on the schematic |
+| Fine step, smallest, under mismatch | at least 0.005 | 0.00995 | ppm | ff_hot sample 5 | 0.00995 | 0.01098 | met on the schematic |
+| Fine step, largest, under mismatch | at most 0.06 | 0.04416 | ppm | ss_cold sample 3 | 0.03517 | 0.04416 | met on the schematic |
+| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.681 | ppm | ff_hot | 10.681 | 10.785 | met on the schematic |
+| Coarse range either side of the centre code | at least 20 | 20.586 | ppm | ss_cold | 20.586 | 24.973 | met on the schematic |
+| Largest coarse step over the fine range at that code | at most 0.5 | 0.0676 |  | ff_hot | 0.0547 | 0.0676 | met on the schematic |
+| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 168.45 | ohm | ff_hot | 168.45 | 186.21 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 |  |  |  |  |  | not measured |
+| Frequency pulling when the squarer powers down | at most 0.05 | 0.02447 | ppm | ff_hot | 0.00509 | 0.02447 | met on the schematic |
+| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.02447 | ppm | ff_hot | 0.00509 | 0.02447 | missed on the schematic (stretch) |
+| Squarer duty cycle under mismatch | at least 47, at most 53 | 48.801 | % | ss_cold sample 8 | 48.801 | 50.768 | met on the schematic |
+| Supply current, whole circuit running | at most 1000 | 616.48 | uA | tt | 616.48 | 616.48 | met on the schematic |
+| Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 165 |  | ff_hot | 165 | 172 | missed on the schematic |
+| Frequency offset from 26 MHz at the centre codes | at most 5 | 3.7861 | ppm | tt | 3.7861 | 3.7861 | met on the schematic |
+| Bias current after a supply ramp from zero, over its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model frequency offset against the transistors over the code map | at most 0.3 |  | ppm |  |  |  | not measured |
+| Phase noise at 10 kHz offset, estimated by the model from .noise | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Self-checking decoder bench failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown decoder outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the decoder flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Wrong READY states in the detector bench, 2 us after a rise and 20 us after a fall is due | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 6.9421 | ppm | ss_cold | 6.9421 | 18.939 | missed on the schematic |
+| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 91.38 | deg | tt | 91.38 | 179.92 | met on the schematic |
+| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 |  | ohm |  |  |  | not measured |
 
-Run: `signoff run signoff/komet_xtal.toml` on the first commit with a CI script, verdict SIGNOFF OPEN.
-
-## Tools
+## Tools## Tools
 
 The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -40,7 +64,7 @@ Each command installs the Python packages it needs on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
-| `make whole` | the whole-circuit bench at tt |
+| `make whole` | the whole-circuit bench at tt (about 45 minutes on one thread, most of it in the 9.6 us transient and 6.5 minutes of model set-up) |
 | `make ci` | `signoff run` on every configuration in `signoff/`, then `make test` (what `.ci/run` calls) |
 | `make tables` | regenerates the gm/ID and inverter delay tables in `doc/tables/` |
 
@@ -51,7 +75,7 @@ Each command installs the Python packages it needs on a fresh machine.
 | circuits/ | one block a file, and the two top-level netlists |
 | benches/ | ngspice decks, command benches and the crystal model |
 | logic/ | the tuning logic in SystemVerilog and its synthesis script |
-| komet/ | Python package: crystal equations and the benches' measurements |
+| komet/ | Python package: crystal equations, array sizing, decoding and the benches' measurements |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurement code, with cases and planted faults |
 | doc/ | design review, design notes, sizing tables |
