@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import crystal, describing, pulling, spice  # noqa: E402
+from komet import blocks, crystal, describing, pulling, spice  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -21,10 +21,6 @@ SCAN = [0.22, 0.28, 0.34, 0.40]
 HALF_SPAN = 0.005
 MAX_PAIRS = 3
 PIN_MIM = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
-
-
-def header(vdd):
-    return "\n".join(spice.header_lines() + [f".param vdd={vdd}"])
 
 
 def admittance_lines(marker, source, scale):
@@ -40,35 +36,10 @@ def read(values, marker):
     return complex(values[f"{marker}_r"], values[f"{marker}_i"])
 
 
-# Find the resting pin level
-def rest_level(vdd):
-    deck = f"""Resting pin level
-{header(vdd)}
-vdd vdd 0 {vdd}
-vpd pd 0 0
-vsq sq_pd 0 0
-xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
-xsquarer vdd 0 xp xn sq_pd clk_out squarer
-xdetector vdd 0 xp xn pd ready vpeak amp_detector
-.control
-set num_threads=1
-op
-let level = (v(xp) + v(xn)) / 2
-echo "pin_dc = $&level"
-.endc
-.end
-"""
-    values = spice.figures(spice.run(deck, "pulling_level"))
-    if "pin_dc" not in values:
-        raise spice.SimulationError("resting pin level was not printed")
-    return values["pin_dc"]
-
-
 # Take the squarer's .ac pin admittance with SQ_PD low and high
 def squarer_ac(vdd, level):
     deck = f"""Squarer pin admittance
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vsq sq_pd 0 0
 vxp xp 0 dc {level} ac 0.5
@@ -97,7 +68,7 @@ def passive_pin(vdd, level):
     coarse = " ".join(["0"] * 63)
     fine = " ".join(["0"] * 191)
     deck = f"""Pin network at codes 0,0
-{header(vdd)}
+{blocks.header(vdd)}
 vpin pin 0 dc {level} ac 1
 xcoarse pin 0 {coarse} coarse_array
 xfine pin 0 {fine} fine_array
@@ -119,7 +90,7 @@ ac lin 1 {FREQUENCY} {FREQUENCY}
 def driven_run(vdd, amplitude, level, asserted):
     name = f"pulling_driven_{amplitude:.4f}_{int(asserted)}"
     deck = f"""Driven sine of the active blocks
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vsq sq_pd 0 {vdd if asserted else 0}
@@ -172,7 +143,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "local")
     model = crystal.load_model()
 
-    level = rest_level(vdd)
+    level = blocks.rest_level(vdd, "pulling_level")
     low, high = squarer_ac(vdd, level)
     ac_c, ac_g = pulling.pin_change(low, high)
     print(f"pulling: {corner}, pins rest at {level:.4f} V; squarer .ac {low.real * 1e6:.4f} uS {low.imag / OMEGA * 1e15:.3f} fF "

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import crystal, describing, regulation, spice  # noqa: E402
+from komet import blocks, crystal, describing, regulation, spice  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -29,35 +29,6 @@ REFINE_TAIL_SHARE = 0.08
 NOMINAL_LOAD_F = 8e-12
 
 
-def header(vdd):
-    return "\n".join(spice.header_lines() + [f".param vdd={vdd}"])
-
-
-# Find the resting pin level
-def rest_level(vdd):
-    deck = f"""Resting pin level
-{header(vdd)}
-vdd vdd 0 {vdd}
-vpd pd 0 0
-vsq sq_pd 0 0
-xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
-xsquarer vdd 0 xp xn sq_pd clk_out squarer
-xdetector vdd 0 xp xn pd ready vpeak amp_detector
-.control
-set num_threads=1
-op
-let level = (v(xp) + v(xn)) / 2
-echo "pin_dc = $&level"
-.endc
-.end
-"""
-    values = spice.figures(spice.run(deck, "regulator_level"))
-    if "pin_dc" not in values:
-        raise spice.SimulationError("resting pin level was not printed")
-    return values["pin_dc"]
-
-
 # Step the pin amplitude into the detector, up and back down
 def detector_step(vdd, level, low, high):
     rise, fall, stop = (cycles * PERIOD for cycles in STEP_CYCLES)
@@ -70,7 +41,7 @@ def detector_step(vdd, level, low, high):
             f"vfall{pin} s2{pin} 0 sin(0 {-step} {FREQUENCY} {fall} 0 {phase})",
         ]
     deck = f"""Detector amplitude step
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 {chr(10).join(sources)}
@@ -106,7 +77,7 @@ wrdata regulator_step.txt v(vpeak)
 # Sweep vpeak into the regulator with the pins held at rest
 def regulator_sweep(vdd, level):
     deck = f"""Regulator transfer
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vxp xp 0 {level}
@@ -130,7 +101,7 @@ wrdata regulator_sweep.txt isum
 # Take the regulator's .ac response at the regulated vpeak
 def regulator_ac(vdd, level, vpeak):
     deck = f"""Regulator response
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vxp xp 0 {level}
@@ -159,7 +130,7 @@ wrdata regulator_ac.txt tail_r tail_i
 def driven_run(vdd, amplitude, level, vpeak):
     name = f"regulator_driven_{amplitude:.4f}_{vpeak:.4f}"
     deck = f"""Driven sine with the tail held
-{header(vdd)}
+{blocks.header(vdd)}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vsq sq_pd 0 0
@@ -198,7 +169,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "local")
     model = crystal.load_model()
 
-    level = rest_level(vdd)
+    level = blocks.rest_level(vdd, "regulator_level")
     low = SET_AMPLITUDE - DETECTOR_STEP
     zero_swing, low_v, gain, tau, tau_up, tau_down = detector_step(vdd, level, low, SET_AMPLITUDE + DETECTOR_STEP)
     print(f"regulator: {corner}, pins rest at {level:.4f} V; detector {gain:.4f} V/V, vpeak {low_v:.4f} V at {low:.3f} V a pin, "
