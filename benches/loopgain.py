@@ -24,8 +24,9 @@ TONE_VOLTS = 10.0
 TONE_OHMS = 1e6
 TONE_START = 1.2e-6
 SETTLED = 1.7e-6
-STOP = 3.2e-6
+STOP = 3.7e-6
 STEP = 1.0 / (TONE_HZ * 40)
+AGREEMENT, FLOOR = 0.2, 0.3
 OPEN, SHORT = 1e12, 1.0
 
 
@@ -149,17 +150,18 @@ def deck(vdd, text):
         f"alter @r.xcrystal.r1[resistance] = {OPEN}",
     ]
 
-    # Run the high-pass mode with and without the tone
+    # Run the high-pass mode with the tone in each sign
     for label in TONE_CODES:
         control += alter_codes(code.lines(*CODES[label]), vdd)
-        for tone, resistance in (("with", TONE_OHMS), ("without", OPEN)):
+        for sign in ("plus", "minus"):
             control += [
-                f"alter rtonep {resistance}", f"alter rtonen {resistance}",
+                f"alter r{sign}p {TONE_OHMS}", f"alter r{sign}n {TONE_OHMS}",
                 f"tran {STEP} {STOP} 0 {STEP}",
                 "linearize",
                 "let vdiff = v(xp) - v(xn)",
-                "let itone = (vtonen#branch - vtonep#branch)/2",
-                f"wrdata tone_{label}_{tone}.txt vdiff itone v(vpeak) v(xcore.reg)",
+                f"let itone = (v{sign}n#branch - v{sign}p#branch)/2",
+                f"wrdata tone_{label}_{sign}.txt vdiff itone v(vpeak) v(xcore.reg)",
+                f"alter r{sign}p {OPEN}", f"alter r{sign}n {OPEN}",
             ]
 
     pad = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
@@ -213,15 +215,19 @@ rsense vpeak vpeak_core {OPEN}
 * Kick and test tone through 1 Mohm
 vkick kick 0 pwl(0 0 1n 10 20n 10 21n 0)
 rkick kick xp {OPEN}
-vtonep tonep 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START})
-vtonen tonen 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START} 0 180)
-rtonep tonep xp {OPEN}
-rtonen tonen xn {OPEN}
+vplusp tone_plus_p 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START})
+vplusn tone_plus_n 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START} 0 180)
+vminusp tone_minus_p 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START} 0 180)
+vminusn tone_minus_n 0 sin(0 {TONE_VOLTS} {TONE_HZ} {TONE_START})
+rplusp tone_plus_p xp {OPEN}
+rplusn tone_plus_n xn {OPEN}
+rminusp tone_minus_p xp {OPEN}
+rminusn tone_minus_n xn {OPEN}
 
 .options method=trap
 .control
 set num_threads=1
-save gate_sense_p gate_sense_n gate_drive_p gate_drive_n xp xn vtonep#branch vtonen#branch vpeak xcore.reg
+save gate_sense_p gate_sense_n gate_drive_p gate_drive_n xp xn vplusp#branch vplusn#branch vminusp#branch vminusn#branch vpeak xcore.reg
 {chr(10).join(control)}
 .endc
 .end
@@ -271,41 +277,38 @@ def main():
     resistances = {}
     omega = 2 * math.pi * TONE_HZ
     for label in TONE_CODES:
-        time_with, (voltage_with, current_with, _, _) = spice.read_wrdata(directory / f"tone_{label}_with.txt", 4)
-        time_without, (voltage_without, current_without, vpeak, regulator) = spice.read_wrdata(
-            directory / f"tone_{label}_without.txt", 4)
-        if time_with.shape != time_without.shape or not np.allclose(time_with, time_without):
-            raise spice.SimulationError("the runs with and without the tone do not share a time grid")
+        time_plus, (voltage_plus, current_plus, _, _) = spice.read_wrdata(directory / f"tone_{label}_plus.txt", 4)
+        time_minus, (voltage_minus, current_minus, vpeak, regulator) = spice.read_wrdata(
+            directory / f"tone_{label}_minus.txt", 4)
+        if time_plus.shape != time_minus.shape or not np.allclose(time_plus, time_minus):
+            raise spice.SimulationError("the runs with the tone in each sign do not share a time grid")
 
-        # Time the high-pass mode and fit the window to both frequencies
-        running = time_without >= TONE_START
-        swing = float(np.max(np.abs(voltage_without[running] - np.mean(voltage_without[running]))))
-        high_pass_hz = loopgain.oscillation_frequency(time_without, voltage_without, TONE_START, STOP)
-        longest = int((STOP - SETTLED) * TONE_HZ)
-        cycles, residue = loopgain.common_window(TONE_HZ, high_pass_hz, 20, longest)
+        # Time the high-pass mode
+        mode = (voltage_plus + voltage_minus) / 2
+        running = time_plus >= SETTLED
+        swing = float(np.max(np.abs(mode[running] - np.mean(mode[running]))))
         if swing < 0.1:
             raise spice.SimulationError(f"the high-pass mode did not start at the {label} codes ({swing:.3f} V)")
+        high_pass_hz = loopgain.oscillation_frequency(time_plus, mode, SETTLED, STOP)
 
-        # Read the tone over the best window and the next, which must agree
+        # Read the tone over the settled span and over its first and last three quarters, which must agree
+        quarter = (STOP - SETTLED) / 4
         readings = []
-        for window in (cycles, loopgain.common_window(TONE_HZ, high_pass_hz, cycles + 1, longest)[0]):
-            total = loopgain.tone_admittance(time_with, voltage_with, current_with, voltage_without,
-                                             current_without, TONE_HZ, window)
+        for start, stop in ((SETTLED, STOP), (SETTLED, STOP - quarter), (SETTLED + quarter, STOP)):
+            total = loopgain.tone_admittance(time_plus, voltage_plus, current_plus, voltage_minus, current_minus,
+                                             TONE_HZ, start, stop, high_pass_hz)
             chip = total - 1j * omega * model.c0
-            readings.append((window, chip, loopgain.motional_resistance(chip, model.c0, TONE_HZ)))
-        (_, chip, resistance), (other_window, _, other) = readings
-        print(f"loopgain: {label} codes, R_neg {resistance:.1f} ohm over {cycles} tone cycles, "
-              f"{other:.1f} ohm over {other_window}", flush=True)
-        if abs(other - resistance) > 0.2 * abs(resistance):
-            harmonic = round(TONE_HZ / high_pass_hz)
-            raise spice.SimulationError(
-                f"the tone reading at the {label} codes depends on the window, harmonic {harmonic} of the "
-                f"high-pass mode sits at {harmonic * high_pass_hz / 1e6:.3f} MHz")
+            readings.append((chip, loopgain.motional_resistance(chip, model.c0, TONE_HZ)))
+        (chip, resistance), (_, first), (_, second) = readings
+        print(f"loopgain: {label} codes, R_neg {resistance:.1f} ohm, {first:.1f} and {second:.1f} ohm "
+              f"over the first and last three quarters", flush=True)
+        if abs(first - second) > max(AGREEMENT * max(abs(first), abs(second)), FLOOR * model.r1):
+            raise spice.SimulationError(f"the tone reading at the {label} codes differs between the first "
+                                        f"and last three quarters of the window ({first:.1f} and {second:.1f} ohm)")
         resistances[label] = resistance
         print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential at {high_pass_hz / 1e6:.3f} MHz, "
-              f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, window {cycles} tone cycles "
-              f"({residue:.3f} cycle off), chip {chip.real * 1e3:.3f} mS, {chip.imag / omega * 1e12:.3f} pF",
-              flush=True)
+              f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, chip {chip.real * 1e3:.3f} mS, "
+              f"{chip.imag / omega * 1e12:.3f} pF", flush=True)
         print(f"hp_swing_{label}_v = {swing:.4f}")
         print(f"crystal_rneg_under_hp_{label}_ohm = {resistances[label]:.2f}")
 

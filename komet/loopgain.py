@@ -81,17 +81,72 @@ def smallest(values):
     return name, values[name]
 
 
-def tone_admittance(time_s, voltage_with, current_with, voltage_without, current_without, frequency_hz, cycles):
-    """Incremental admittance at the test tone from runs with and without it.
+def sidebands(tone_hz, mode_hz, highest_hz):
+    """Frequencies |f_tone + k f_mode|, k not 0, up to `highest_hz`.
 
-    Both runs share one time grid. Their difference removes whatever the
-    running circuit puts at the tone frequency on its own, so Y = dI1 / dV1.
+    A tone into a circuit that runs at f_mode comes back at these frequencies
+    as well as its own, and an image k f_mode - f_tone can fall close to it.
     """
-    voltage = np.asarray(voltage_with, dtype=float) - np.asarray(voltage_without, dtype=float)
-    current = np.asarray(current_with, dtype=float) - np.asarray(current_without, dtype=float)
-    delta_v = describing.fundamental(time_s, voltage, frequency_hz, cycles)
-    delta_i = describing.fundamental(time_s, current, frequency_hz, cycles)
-    if abs(delta_v) == 0 or abs(delta_i) == 0:
+    if not (tone_hz > 0 and mode_hz > 0 and highest_hz > tone_hz):
+        raise ValueError("tone, mode and highest frequency must be positive and ordered")
+    frequencies = []
+    reach = int(math.ceil((highest_hz + tone_hz) / mode_hz))
+    for k in range(-reach, reach + 1):
+        frequency = abs(tone_hz + k * mode_hz)
+        if k != 0 and 0 < frequency <= highest_hz and all(abs(frequency - other) > 1.0 for other in frequencies):
+            frequencies.append(frequency)
+    return sorted(frequencies)
+
+
+def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s,
+                    mode_hz):
+    """Incremental admittance at a test tone from two runs with the tone in opposite signs.
+
+    Half the difference of the runs holds the tone's response, and the running
+    mode (at mode_hz) cancels from it except for a small change of its timing
+    and size. The tone is fitted by least squares together with its sidebands
+    around the mode's harmonics and with those changes, so that neither can
+    leak into the reading. A sideband too close to the tone for the window to
+    part them leaves the reading undecided, and raises. Y = dI1 / dV1.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    records = [np.asarray(record, dtype=float) for record in (voltage_plus, current_plus, voltage_minus, current_minus)]
+    if time_s.ndim != 1 or any(record.shape != time_s.shape for record in records):
+        raise ValueError("tone records must match the time axis")
+    if not all(np.all(np.isfinite(record)) for record in records) or not np.all(np.diff(time_s) > 0):
+        raise ValueError("tone records are not finite or time is not increasing")
+    if not (frequency_hz > 0 and mode_hz > 0 and stop_s > start_s):
+        raise ValueError("tone and mode frequencies and the window must be positive")
+    span = stop_s - start_s
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if span * frequency_hz < 4 or np.count_nonzero(inside) < 16 * span * frequency_hz:
+        raise ValueError("the window holds fewer than 4 tone cycles or 16 samples a cycle")
+    others = sidebands(frequency_hz, mode_hz, 3 * frequency_hz)
+    nearest = min(abs(other - frequency_hz) for other in others)
+    if nearest * span < 1.0:
+        raise ValueError(f"a sideband {nearest / 1e3:.0f} kHz from the tone needs a window longer than "
+                         f"{span * 1e6:.2f} us")
+
+    # Fit the tone in each half-difference, with its sidebands and the mode's change
+    voltage_plus, current_plus, voltage_minus, current_minus = records
+    time = time_s[inside]
+    centred = (time - time.mean()) / span
+    waves = []
+    for frequency in [frequency_hz] + others:
+        phase = 2 * math.pi * frequency * time
+        waves += [np.cos(phase), np.sin(phase)]
+    fits = []
+    for plus, minus in ((voltage_plus, voltage_minus), (current_plus, current_minus)):
+        mode = (plus + minus) / 2
+        slope = np.gradient(mode, time_s)[inside] / (2 * math.pi * frequency_hz)
+        size = mode[inside] - np.mean(mode[inside])
+        basis = np.column_stack(waves + [np.ones_like(time), centred, slope, centred * slope, size, centred * size])
+        fit, *_ = np.linalg.lstsq(basis, ((plus - minus) / 2)[inside], rcond=None)
+        fits.append((fit, size))
+    (fit_voltage, size), (fit_current, _) = fits
+    delta_v = complex(fit_voltage[0], -fit_voltage[1])
+    delta_i = complex(fit_current[0], -fit_current[1])
+    if abs(delta_i) == 0 or abs(delta_v) < 1e-9 * max(1.0, float(np.max(np.abs(size)))):
         raise ValueError("the test tone left no trace at its own frequency")
     return delta_i / delta_v
 
@@ -119,22 +174,3 @@ def oscillation_frequency(time_s, signal, start_s, stop_s):
     share = -signal[rising] / (signal[rising + 1] - signal[rising])
     crossings = time_s[rising] + share * (time_s[rising + 1] - time_s[rising])
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
-
-
-def common_window(tone_hz, other_hz, shortest, longest):
-    """Tone cycles, from shortest to longest, that best hold whole cycles of both.
-
-    Returns the count of tone cycles and how far the other frequency's count
-    falls from a whole number, in cycles.
-    """
-    if not (tone_hz > 0 and other_hz > 0 and 0 < shortest <= longest):
-        raise ValueError("frequencies and cycle counts must be positive")
-    best = None
-    for cycles in range(int(shortest), int(longest) + 1):
-        other = cycles * other_hz / tone_hz
-        residue = abs(other - round(other))
-        if round(other) >= 1 and (best is None or residue < best[1]):
-            best = (cycles, residue)
-    if best is None:
-        raise ValueError("no window holds a whole cycle of the slower frequency")
-    return best

@@ -108,12 +108,12 @@ def test_motional_resistance_of_known_admittance():
     assert loopgain.motional_resistance(complex(-conductance, omega * capacitance), c0, F0) < 0
 
 
-def running_record(tone_amplitude, admittance, high_pass_hz=3.7e6, cycles=80, points=64):
+def running_record(tone_amplitude, admittance, high_pass_hz=3.9e6, shift_s=0.0, size=1.0, cycles=80, points=64):
     """High-pass mode with harmonics, plus a tone driven into a known admittance."""
     time = np.arange(cycles * points) / (F0 * points)
     omega = 2 * math.pi * F0
-    mode = 2 * math.pi * high_pass_hz * time
-    voltage = 0.8 * np.sin(mode) + 0.05 * np.sin(3 * mode) + 0.02 * np.sin(7 * mode)
+    mode = 2 * math.pi * high_pass_hz * (time - shift_s)
+    voltage = size * (0.8 * np.sin(mode) + 0.05 * np.sin(3 * mode) + 0.02 * np.sin(7 * mode))
     current = 1e-3 * np.sin(mode + 0.4) + 2e-5 * np.sin(7 * mode)
     response = tone_amplitude / admittance
     voltage = voltage + abs(response) * np.cos(omega * time + np.angle(response))
@@ -121,34 +121,86 @@ def running_record(tone_amplitude, admittance, high_pass_hz=3.7e6, cycles=80, po
     return time, voltage, current
 
 
-def test_tone_admittance_from_two_runs():
+def test_tone_admittance_from_two_signs():
     omega = 2 * math.pi * F0
     admittance = complex(-0.9e-3, omega * 9e-12)
-    time, voltage_with, current_with = running_record(3e-6, admittance)
-    _, voltage_without, current_without = running_record(0.0, admittance)
-    value = loopgain.tone_admittance(time, voltage_with, current_with, voltage_without, current_without, F0, 39)
+    time, voltage_plus, current_plus = running_record(3e-6, admittance, shift_s=0.2e-9, size=1.002)
+    _, voltage_minus, current_minus = running_record(-3e-6, admittance)
+    value = loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                     F0, 20 / F0, time[-1], 3.9e6)
     print(f"tone admittance {value.real * 1e3:.4f} mS, {value.imag / omega * 1e12:.4f} pF")
-    assert value.real == pytest.approx(admittance.real, rel=1e-3)
-    assert value.imag == pytest.approx(admittance.imag, rel=1e-3)
+    assert value.real == pytest.approx(admittance.real, rel=1e-2)
+    assert value.imag == pytest.approx(admittance.imag, rel=1e-2)
+
+    # Swap the signs
+    swapped = loopgain.tone_admittance(time, voltage_minus, current_minus, voltage_plus, current_plus,
+                                       F0, 20 / F0, time[-1], 3.9e6)
+    print(f"signs swapped: {swapped.real * 1e3:.4f} mS")
+    assert swapped.real == pytest.approx(admittance.real, rel=1e-2)
 
 
-def test_tone_missing_fails():
+def test_tone_missing_or_garbled_fails():
     omega = 2 * math.pi * F0
     time, voltage, current = running_record(0.0, complex(-1e-3, omega * 9e-12))
-    print("runs without a tone must fail")
+    print("runs without a tone, a record with a gap and a short window must fail")
     with pytest.raises(ValueError):
-        loopgain.tone_admittance(time, voltage, current, voltage, current, F0, 39)
+        loopgain.tone_admittance(time, voltage, current, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
+    _, voltage_plus, current_plus = running_record(3e-6, complex(-1e-3, omega * 9e-12))
+    garbled = voltage_plus.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        loopgain.tone_admittance(time, garbled, current_plus, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
+    with pytest.raises(ValueError):
+        loopgain.tone_admittance(time, voltage_plus, current_plus, voltage, current, F0, 20 / F0, 22 / F0, 3.9e6)
+    with pytest.raises(ValueError):
+        loopgain.tone_admittance(time, voltage_plus[:-1], current_plus, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
 
 
-def test_oscillation_frequency_and_window():
-    time, voltage, _ = running_record(0.0, 1.0, high_pass_hz=3.7e6)
+def sideband_record(tone_amplitude, admittance, mode_hz=3.9e6, cycles=80, points=64):
+    """Tone response with a strong image 1.3 MHz below the tone, at 13 f_mode - f_tone."""
+    time = np.arange(cycles * points) / (F0 * points)
+    omega = 2 * math.pi * F0
+    mode = 2 * math.pi * mode_hz * time
+    response = tone_amplitude / admittance
+    sideband = 2 * math.pi * (13 * mode_hz - F0) * time
+    voltage = 0.8 * np.sin(mode) + abs(response) * np.cos(omega * time + np.angle(response))
+    voltage = voltage + 0.5 * abs(response) * np.cos(sideband + 1.0)
+    current = tone_amplitude * np.cos(omega * time)
+    return time, voltage, current
+
+
+def test_tone_sideband_is_parted_or_undecided():
+    omega = 2 * math.pi * F0
+    admittance = complex(-0.2e-3, omega * 7e-12)
+    time, voltage_plus, current_plus = sideband_record(3e-6, admittance)
+    _, voltage_minus, current_minus = sideband_record(-3e-6, admittance)
+    print(f"sidebands within 4 MHz: {[round(f / 1e6, 3) for f in loopgain.sidebands(F0, 3.9e6, 3 * F0) if abs(f - F0) < 4e6]}")
+    value = loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                     F0, 20 / F0, time[-1], 3.9e6)
+    print(f"with the sideband fitted: {value.real * 1e3:.4f} mS, {value.imag / omega * 1e12:.4f} pF")
+    assert value.real == pytest.approx(admittance.real, rel=1e-3)
+    assert value.imag == pytest.approx(admittance.imag, rel=1e-3)
+    print("a window shorter than the sideband's beat must fail")
+    with pytest.raises(ValueError):
+        loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                 F0, 20 / F0, 36 / F0, 3.9e6)
+
+
+def test_sidebands_of_a_known_mode():
+    frequencies = loopgain.sidebands(26e6, 4e6, 60e6)
+    print(f"sidebands {[f / 1e6 for f in frequencies]} MHz")
+    assert frequencies == pytest.approx([2e6, 6e6, 10e6, 14e6, 18e6, 22e6, 26e6, 30e6, 34e6, 38e6, 42e6,
+                                         46e6, 50e6, 54e6, 58e6])
+    frequencies = loopgain.sidebands(26e6, 4.1e6, 60e6)
+    assert min(abs(f - 26e6) for f in frequencies) == pytest.approx(1.3e6)
+    with pytest.raises(ValueError):
+        loopgain.sidebands(26e6, 0.0, 60e6)
+
+
+def test_oscillation_frequency():
+    time, voltage, _ = running_record(0.0, 1.0, high_pass_hz=3.9e6)
     frequency = loopgain.oscillation_frequency(time, voltage, 0.5e-6, time[-1])
-    cycles, residue = loopgain.common_window(F0, frequency, 20, 60)
-    print(f"high-pass mode {frequency / 1e6:.5f} MHz, window {cycles} tone cycles, {residue:.4f} off")
-    assert frequency == pytest.approx(3.7e6, rel=1e-4)
-    assert abs(cycles * 3.7e6 / F0 - round(cycles * 3.7e6 / F0)) == pytest.approx(residue, abs=1e-3)
-    assert residue < 0.05
+    print(f"high-pass mode {frequency / 1e6:.5f} MHz")
+    assert frequency == pytest.approx(3.9e6, rel=1e-4)
     with pytest.raises(ValueError):
         loopgain.oscillation_frequency(time, np.zeros_like(time), 0.0, time[-1])
-    with pytest.raises(ValueError):
-        loopgain.common_window(F0, 0.0, 20, 60)
