@@ -23,8 +23,8 @@ TONE_HZ = crystal.NOMINAL_HZ
 TONE_VOLTS = 10.0
 TONE_OHMS = 1e6
 TONE_START = 1.2e-6
-SETTLED = 1.7e-6
-STOP = 3.7e-6
+SETTLED = 1.4e-6
+STOP = 5.4e-6
 STEP = 1.0 / (TONE_HZ * 40)
 AGREEMENT, FLOOR = 0.2, 0.3
 OPEN, SHORT = 1e12, 1.0
@@ -291,20 +291,20 @@ def main():
             raise spice.SimulationError(f"the high-pass mode did not start at the {label} codes ({swing:.3f} V)")
         high_pass_hz = loopgain.oscillation_frequency(time_plus, mode, SETTLED, STOP)
 
-        # Read the tone over the settled span and over its first and last three quarters, which must agree
-        quarter = (STOP - SETTLED) / 4
+        # Read the tone over the settled span and over its first and last 80 %, which must agree
+        trim = (STOP - SETTLED) / 5
         readings = []
-        for start, stop in ((SETTLED, STOP), (SETTLED, STOP - quarter), (SETTLED + quarter, STOP)):
+        for start, stop in ((SETTLED, STOP), (SETTLED, STOP - trim), (SETTLED + trim, STOP)):
             total = loopgain.tone_admittance(time_plus, voltage_plus, current_plus, voltage_minus, current_minus,
-                                             TONE_HZ, start, stop, high_pass_hz)
+                                             TONE_HZ, start, stop)
             chip = total - 1j * omega * model.c0
             readings.append((chip, loopgain.motional_resistance(chip, model.c0, TONE_HZ)))
         (chip, resistance), (_, first), (_, second) = readings
         print(f"loopgain: {label} codes, R_neg {resistance:.1f} ohm, {first:.1f} and {second:.1f} ohm "
-              f"over the first and last three quarters", flush=True)
+              f"over the first and last 80 % of the window", flush=True)
         if abs(first - second) > max(AGREEMENT * max(abs(first), abs(second)), FLOOR * model.r1):
             raise spice.SimulationError(f"the tone reading at the {label} codes differs between the first "
-                                        f"and last three quarters of the window ({first:.1f} and {second:.1f} ohm)")
+                                        f"and last 80 % of the window ({first:.1f} and {second:.1f} ohm)")
         resistances[label] = resistance
         print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential at {high_pass_hz / 1e6:.3f} MHz, "
               f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, chip {chip.real * 1e3:.3f} mS, "

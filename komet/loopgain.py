@@ -81,33 +81,53 @@ def smallest(values):
     return name, values[name]
 
 
-def sidebands(tone_hz, mode_hz, highest_hz):
-    """Frequencies |f_tone + k f_mode|, k not 0, up to `highest_hz`.
+def sideband_orders(tone_hz, mode_hz, highest_hz):
+    """Orders k, not 0, of the sidebands |f_tone + k f_mode| up to `highest_hz`.
 
     A tone into a circuit that runs at f_mode comes back at these frequencies
     as well as its own, and an image k f_mode - f_tone can fall close to it.
     """
     if not (tone_hz > 0 and mode_hz > 0 and highest_hz > tone_hz):
         raise ValueError("tone, mode and highest frequency must be positive and ordered")
-    frequencies = []
     reach = int(math.ceil((highest_hz + tone_hz) / mode_hz))
-    for k in range(-reach, reach + 1):
-        frequency = abs(tone_hz + k * mode_hz)
-        if k != 0 and 0 < frequency <= highest_hz and all(abs(frequency - other) > 1.0 for other in frequencies):
-            frequencies.append(frequency)
-    return sorted(frequencies)
+    return [k for k in range(-reach, reach + 1) if k != 0 and abs(tone_hz + k * mode_hz) <= highest_hz]
 
 
-def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s,
-                    mode_hz):
+def mode_phase(time_s, mode, start_s, stop_s):
+    """Phase of a running mode in radians over a window, and its mean frequency.
+
+    The phase grows by 2 pi from each rising mean crossing to the next and is
+    linear between them, so a mode whose frequency wanders is followed. Beyond
+    the first and last crossings it runs on at the end cycles' rate.
+    """
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    level = float(np.mean(mode[inside]))
+    below = mode < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (level - mode[index]) / (mode[index + 1] - mode[index])
+    crossings = time_s[index] + share * (time_s[index + 1] - time_s[index])
+    within = crossings[(crossings >= start_s) & (crossings <= stop_s)]
+    if within.size < 3:
+        raise ValueError("the running mode crosses its mean fewer than 3 times in the window")
+    phase = 2 * math.pi * np.arange(crossings.size)
+    time = time_s[inside]
+    result = np.interp(time, crossings, phase)
+    early, late = time < crossings[0], time > crossings[-1]
+    result[early] = (time[early] - crossings[0]) * 2 * math.pi / (crossings[1] - crossings[0])
+    result[late] = phase[-1] + (time[late] - crossings[-1]) * 2 * math.pi / (crossings[-1] - crossings[-2])
+    frequency = (within.size - 1) / (within[-1] - within[0])
+    return result, frequency
+
+
+def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s):
     """Incremental admittance at a test tone from two runs with the tone in opposite signs.
 
     Half the difference of the runs holds the tone's response, and the running
-    mode (at mode_hz) cancels from it except for a small change of its timing
-    and size. The tone is fitted by least squares together with its sidebands
-    around the mode's harmonics and with those changes, so that neither can
-    leak into the reading. A sideband too close to the tone for the window to
-    part them leaves the reading undecided, and raises. Y = dI1 / dV1.
+    mode cancels from it except for a small change of its timing and size. The
+    tone is fitted by least squares together with its sidebands, which follow
+    the mode's own phase (w_tone t + k phi_mode), and with those changes, so that
+    neither can leak into the reading. A sideband too close to the tone for the
+    window to part them leaves the reading undecided, and raises. Y = dI1 / dV1.
     """
     time_s = np.asarray(time_s, dtype=float)
     records = [np.asarray(record, dtype=float) for record in (voltage_plus, current_plus, voltage_minus, current_minus)]
@@ -115,26 +135,29 @@ def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_m
         raise ValueError("tone records must match the time axis")
     if not all(np.all(np.isfinite(record)) for record in records) or not np.all(np.diff(time_s) > 0):
         raise ValueError("tone records are not finite or time is not increasing")
-    if not (frequency_hz > 0 and mode_hz > 0 and stop_s > start_s):
-        raise ValueError("tone and mode frequencies and the window must be positive")
+    if not (frequency_hz > 0 and stop_s > start_s):
+        raise ValueError("tone frequency and window must be positive")
     span = stop_s - start_s
     inside = (time_s >= start_s) & (time_s <= stop_s)
     if span * frequency_hz < 4 or np.count_nonzero(inside) < 16 * span * frequency_hz:
         raise ValueError("the window holds fewer than 4 tone cycles or 16 samples a cycle")
-    others = sidebands(frequency_hz, mode_hz, 3 * frequency_hz)
-    nearest = min(abs(other - frequency_hz) for other in others)
+
+    # Follow the running mode
+    voltage_plus, current_plus, voltage_minus, current_minus = records
+    phase_mode, mode_hz = mode_phase(time_s, (voltage_plus + voltage_minus) / 2, start_s, stop_s)
+    orders = sideband_orders(frequency_hz, mode_hz, 3 * frequency_hz)
+    nearest = min(abs(abs(frequency_hz + k * mode_hz) - frequency_hz) for k in orders)
     if nearest * span < 1.0:
         raise ValueError(f"a sideband {nearest / 1e3:.0f} kHz from the tone needs a window longer than "
                          f"{span * 1e6:.2f} us")
 
     # Fit the tone in each half-difference, with its sidebands and the mode's change
-    voltage_plus, current_plus, voltage_minus, current_minus = records
     time = time_s[inside]
     centred = (time - time.mean()) / span
-    waves = []
-    for frequency in [frequency_hz] + others:
-        phase = 2 * math.pi * frequency * time
-        waves += [np.cos(phase), np.sin(phase)]
+    tone_phase = 2 * math.pi * frequency_hz * time
+    waves = [np.cos(tone_phase), np.sin(tone_phase)]
+    for k in orders:
+        waves += [np.cos(tone_phase + k * phase_mode), np.sin(tone_phase + k * phase_mode)]
     fits = []
     for plus, minus in ((voltage_plus, voltage_minus), (current_plus, current_minus)):
         mode = (plus + minus) / 2

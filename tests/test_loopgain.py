@@ -127,14 +127,14 @@ def test_tone_admittance_from_two_signs():
     time, voltage_plus, current_plus = running_record(3e-6, admittance, shift_s=0.2e-9, size=1.002)
     _, voltage_minus, current_minus = running_record(-3e-6, admittance)
     value = loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
-                                     F0, 20 / F0, time[-1], 3.9e6)
+                                     F0, 20 / F0, time[-1])
     print(f"tone admittance {value.real * 1e3:.4f} mS, {value.imag / omega * 1e12:.4f} pF")
     assert value.real == pytest.approx(admittance.real, rel=1e-2)
     assert value.imag == pytest.approx(admittance.imag, rel=1e-2)
 
     # Swap the signs
     swapped = loopgain.tone_admittance(time, voltage_minus, current_minus, voltage_plus, current_plus,
-                                       F0, 20 / F0, time[-1], 3.9e6)
+                                       F0, 20 / F0, time[-1])
     print(f"signs swapped: {swapped.real * 1e3:.4f} mS")
     assert swapped.real == pytest.approx(admittance.real, rel=1e-2)
 
@@ -144,16 +144,16 @@ def test_tone_missing_or_garbled_fails():
     time, voltage, current = running_record(0.0, complex(-1e-3, omega * 9e-12))
     print("runs without a tone, a record with a gap and a short window must fail")
     with pytest.raises(ValueError):
-        loopgain.tone_admittance(time, voltage, current, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
+        loopgain.tone_admittance(time, voltage, current, voltage, current, F0, 20 / F0, time[-1])
     _, voltage_plus, current_plus = running_record(3e-6, complex(-1e-3, omega * 9e-12))
     garbled = voltage_plus.copy()
     garbled[100] = np.nan
     with pytest.raises(ValueError):
-        loopgain.tone_admittance(time, garbled, current_plus, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
+        loopgain.tone_admittance(time, garbled, current_plus, voltage, current, F0, 20 / F0, time[-1])
     with pytest.raises(ValueError):
-        loopgain.tone_admittance(time, voltage_plus, current_plus, voltage, current, F0, 20 / F0, 22 / F0, 3.9e6)
+        loopgain.tone_admittance(time, voltage_plus, current_plus, voltage, current, F0, 20 / F0, 22 / F0)
     with pytest.raises(ValueError):
-        loopgain.tone_admittance(time, voltage_plus[:-1], current_plus, voltage, current, F0, 20 / F0, time[-1], 3.9e6)
+        loopgain.tone_admittance(time, voltage_plus[:-1], current_plus, voltage, current, F0, 20 / F0, time[-1])
 
 
 def sideband_record(tone_amplitude, admittance, mode_hz=3.9e6, cycles=80, points=64):
@@ -174,27 +174,48 @@ def test_tone_sideband_is_parted_or_undecided():
     admittance = complex(-0.2e-3, omega * 7e-12)
     time, voltage_plus, current_plus = sideband_record(3e-6, admittance)
     _, voltage_minus, current_minus = sideband_record(-3e-6, admittance)
-    print(f"sidebands within 4 MHz: {[round(f / 1e6, 3) for f in loopgain.sidebands(F0, 3.9e6, 3 * F0) if abs(f - F0) < 4e6]}")
     value = loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
-                                     F0, 20 / F0, time[-1], 3.9e6)
+                                     F0, 20 / F0, time[-1])
     print(f"with the sideband fitted: {value.real * 1e3:.4f} mS, {value.imag / omega * 1e12:.4f} pF")
     assert value.real == pytest.approx(admittance.real, rel=1e-3)
     assert value.imag == pytest.approx(admittance.imag, rel=1e-3)
     print("a window shorter than the sideband's beat must fail")
     with pytest.raises(ValueError):
         loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
-                                 F0, 20 / F0, 36 / F0, 3.9e6)
+                                 F0, 20 / F0, 36 / F0)
 
 
 def test_sidebands_of_a_known_mode():
-    frequencies = loopgain.sidebands(26e6, 4e6, 60e6)
-    print(f"sidebands {[f / 1e6 for f in frequencies]} MHz")
-    assert frequencies == pytest.approx([2e6, 6e6, 10e6, 14e6, 18e6, 22e6, 26e6, 30e6, 34e6, 38e6, 42e6,
-                                         46e6, 50e6, 54e6, 58e6])
-    frequencies = loopgain.sidebands(26e6, 4.1e6, 60e6)
-    assert min(abs(f - 26e6) for f in frequencies) == pytest.approx(1.3e6)
+    orders = loopgain.sideband_orders(26e6, 4e6, 60e6)
+    frequencies = sorted(abs(26e6 + k * 4e6) for k in orders)
+    print(f"sideband orders {orders}")
+    assert 0 not in orders and -13 in orders and 8 in orders and 9 not in orders
+    assert min(abs(f - 26e6) for f in frequencies) == 0.0
+    assert max(frequencies) <= 60e6
+    orders = loopgain.sideband_orders(26e6, 4.1e6, 60e6)
+    assert min(abs(abs(26e6 + k * 4.1e6) - 26e6) for k in orders) == pytest.approx(1.3e6)
     with pytest.raises(ValueError):
-        loopgain.sidebands(26e6, 0.0, 60e6)
+        loopgain.sideband_orders(26e6, 0.0, 60e6)
+
+
+def test_wandering_mode_is_followed():
+    omega = 2 * math.pi * F0
+    admittance = complex(-0.3e-3, omega * 8e-12)
+    time = np.arange(150 * 64) / (F0 * 64)
+    # Sweep the mode from 4.40 to 4.37 MHz so that its 12th-order image passes 0.4 MHz from the tone
+    mode_hz = 4.40e6 - 0.03e6 * time / time[-1]
+    phase = 2 * math.pi * np.cumsum(mode_hz) * (time[1] - time[0])
+    records = []
+    for sign in (1, -1):
+        response = sign * 3e-6 / admittance
+        voltage = 0.8 * np.sin(phase) + 0.04 * np.sin(3 * phase)
+        voltage = voltage + abs(response) * np.cos(omega * time + np.angle(response))
+        voltage = voltage + 0.3 * abs(response) * np.cos(omega * time - 12 * phase + 0.5) * sign
+        records += [voltage, sign * 3e-6 * np.cos(omega * time)]
+    value = loopgain.tone_admittance(time, *records, F0, 10 / F0, time[-1])
+    print(f"wandering mode: {value.real * 1e3:.4f} mS, {value.imag / omega * 1e12:.4f} pF")
+    assert value.real == pytest.approx(admittance.real, rel=1e-2)
+    assert value.imag == pytest.approx(admittance.imag, rel=1e-2)
 
 
 def test_oscillation_frequency():
