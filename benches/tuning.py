@@ -264,8 +264,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.exit_with("tuning", main)

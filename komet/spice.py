@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,3 +92,13 @@ def read_wrdata(path, columns):
         raise SimulationError(f"{path} is empty")
     data = np.array(rows)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def exit_with(name, main):
+    """Run a bench's main and exit with its code, or with 1 on a failed simulation or reading."""
+    try:
+        code = main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        code = 1
+    sys.exit(code)
