@@ -6,7 +6,7 @@
 .subckt xtal_core_half vdd vss pin cin gate_drive gate_sense source vb pg hp_sel0 hp_sel1
 
 * Drive the pin
-* gm/ID 20 at 0.76 uA/um, gm 6.8 mS at 335 uA a side with the tail at full current
+* gm/ID 20 at 0.76 uA/um sets W for 335 uA a side, and the full tail gives 450 uA a side at start-up
 xpair pin gate_drive source vss sky130_fd_pr__nfet_01v8 w=440 l=0.5 nf=44 ad=63.8 as=63.8 pd=453 ps=453
 
 * Load the drain
@@ -15,12 +15,14 @@ xload pin pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=46.4 as=46.4
 xrload pin pg vss sky130_fd_pr__res_high_po w=1 l=250
 
 * Couple the opposite pin
-* 6 pF against about 1.6 pF of gate load keeps 0.8 of the pin swing. A larger MIM adds as much loss through R_hp as it adds drive
-xcouple gate_sense cin sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* 2 pF against 1.3 pF of gate load keeps 0.6 of the pin swing. Keep it small, because its loss through R_hp
+* at 26 MHz grows with the square of the MIM (150 uS more differential at 6 pF) and sets the loop-gain ratio
+xcouple gate_sense cin sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Bias the gate through R_hp
-* The default trim is hp_sel0 = hp_sel1 = 0, both switches open, so x (0.99 at tt) rests on one poly resistor and the MIMs
-xrhp0 gate_sense vb vss sky130_fd_pr__res_high_po w=2 l=4
+* The default trim is hp_sel0 = hp_sel1 = 0, both switches open, so x (0.99 at tt) rests on one poly resistor and the MIMs.
+* 1.84 kohm over 3.3 pF holds tau_hp at 6.1 ns
+xrhp0 gate_sense vb vss sky130_fd_pr__res_high_po w=2 l=10.2
 xrhp1 gate_sense leg1 vss sky130_fd_pr__res_high_po w=2 l=16
 xrhp2 gate_sense leg2 vss sky130_fd_pr__res_high_po w=2 l=32
 xsw1 leg1 hp_sel0 vb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
@@ -41,9 +43,9 @@ xptail tailgate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as
 xpgate vb pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Set the tail
-* 70:1 from the 10 uA tail diode gives 700 uA of full tail current
+* 90:1 from the 10 uA tail diode gives 900 uA of full tail current, which restores the pair's G lost to the smaller coupling
 xtaildiode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
-xtail source tailgate vss vss sky130_fd_pr__nfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=721 ps=721
+xtail source tailgate vss vss sky130_fd_pr__nfet_01v8 w=900 l=1 nf=90 ad=130.5 as=130.5 pd=927 ps=927
 
 * Bias the gates
 * The replica runs at the pair's density over 60 kohm, so the tail keeps 0.3 V
