@@ -10,12 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import clock, code, crystal, describing, spice  # noqa: E402
+from komet import blocks, clock, code, crystal, describing, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 1.0 / crystal.NOMINAL_HZ
 # The trapezoidal rule adds no loss, and no frequency is read, so 60 points a cycle serve.
-# The step still shrinks at every clock edge.
+# The step at a clock edge stays near 0.6 ns at the default trtol, so single periods of CLK_OUT
+# read up to 1.4 % off. trtol = 2 would cure it at about 1.7 times the points.
 POINTS = 60
 SETTLE_CYCLES = 50
 WINDOW_CYCLES = 200
@@ -103,35 +104,11 @@ wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
     return admittance, float(vpeak[-1]), float(regulator[-1])
 
 
-# Find the pins' resting level
-def pin_level(vdd):
-    deck = f"""Resting pin level
-{header(vdd)}
-vdd vdd 0 {vdd}
-vpd pd 0 0
-xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
-xdetector vdd 0 xp xn pd ready vpeak amp_detector
-.control
-set num_threads=1
-tran 10n 20u
-let level = v(xp)
-meas tran level_avg avg level from=15u to=20u
-echo "pin_dc = $&level_avg"
-.endc
-.end
-"""
-    values = spice.figures(spice.run(deck, "whole_level"))
-    if "pin_dc" not in values:
-        raise spice.SimulationError("resting pin level was not measured")
-    return values["pin_dc"]
-
-
 def final_amplitude(vdd, model):
     """Pin amplitude at which the motional arm sees exactly R1 of loss."""
     omega = 2 * math.pi * crystal.NOMINAL_HZ
     passive = passive_admittance(vdd)
-    level = pin_level(vdd)
+    level = blocks.rest_level(vdd, "whole_level")
     print(f"whole: pin level {level:.3f} V, pin network {passive.real * 1e6:.2f} uS, "
           f"{passive.imag / omega * 1e12:.3f} pF", flush=True)
     resistances, regulators, peaks, loads = [], [], [], []
@@ -208,7 +185,7 @@ wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.fine_sub80)
 .endc
 .end
 """
-    spice.run(deck, "whole_run", timeout_s=3600)
+    spice.run(deck, "whole_run", timeout_s=6000)
     return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 6)
 
 
@@ -246,8 +223,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.exit_with("whole", main)
