@@ -182,17 +182,72 @@ It still reaches 1 where D does, but above D = 2 it folds to 180 degrees, and at
 tt the crystal mode showed no 0-degree point near 26 MHz. The bench now breaks
 both gates and drives them in antiphase, so it measures D.
 
-The mode ratio is 2.66 at tt and 2.52 at ss_cold (scratch runs of the loopgain
+The mode ratio was 2.66 at tt and 2.52 at ss_cold (scratch runs of the loopgain
 bench, schematic, full tail), nearly flat over the codes, against the 4 of the
-specification and the plan's estimate of about 5 at the centre. The high-pass
-mode's loop gain is 0.8 to 1.6 while the crystal mode's is 2.0 to 4.3. No lever
-has been tried yet, so no attempt is recorded against the row.
+specification and the plan's estimate of about 5 at the centre. An .ac
+breakdown of the pins' conductance at the centre codes at tt (scratch decks,
+schematic) found the cause:
 
-The test tone for the crystal's resistance under the high-pass mode is spoiled
-by the high-pass mode's harmonics. At the centre codes at tt its 7th harmonic
-sits at 26.06 MHz and the tone pulls the mode by 19 degrees between the runs with
-and without it, and at codes 0,0 the 5th harmonic sits at 25.78 MHz. The figure
-is not made yet.
+========================================  ============  ============
+Source on the pins (differential)         at 4.1 MHz    at 26 MHz
+========================================  ============  ============
+coupling MIM into R_hp and the gate       9.3 uS        194 uS
+pair output conductance                   28.7 uS       28.7 uS
+PMOS load and R_L                         14.3 uS       14.3 uS
+squarer, detector and arrays              0.3 uS        5.7 uS
+========================================  ============  ============
+
+The coupling network loads each pin with about 2 pi f x c C_c / (1 + x^2), where
+c is the gate's share of the swing, and at 26 MHz that is more than the
+crystal's own loss at the centre (145 uS). The plan's nodal calculation left it
+out. With it, the ratio formula gives 2.85 at the centre, as measured. At codes
+63,1023 the ratio cannot pass about 4.4 even with no loss besides the crystal's.
+
+Each attempt to raise the ratio, from scratch runs of the loopgain bench's
+open-loop part (schematic, full tail, ratios at the centre, 0,0 and 63,1023):
+
+===============================================  =====================  =====================
+Attempt                                          tt                     ss_cold
+===============================================  =====================  =====================
+none (C_c 6 pF, 70:1 tail)                       2.84, 2.66, 2.75       2.69, 2.58, 2.51
+x from 0.99 to 0.8 (R_hp shorter)                2.85, 2.66, 2.80       not run
+R_L four times longer, PMOS load at L = 4 um     2.88, 2.72, 2.77       not run
+C_c 2 pF, R_hp scaled to keep x, tail 90:1       3.78, 3.88, 3.30       3.59, 3.86, 2.98
+===============================================  =====================  =====================
+
+x is already at its best near 1, because both modes fall together below it, and
+the load resistance removes only about 8 uS. The smaller coupling MIM is the
+lever that works, and it landed. It lowers the gate's share of the swing from
+0.8 to 0.6, so the tail went from 70:1 to 90:1 to hold the pair's G, and the
+full-tail current rises by a quarter. The all-one load was not made smaller,
+because the coarse range at ss_cold has 0.6 ppm to spare. The row stays open at
+3.3 (tt), short at the high-load codes. Reaching 4 there needs a loss below
+about 30 uS besides the crystal's, while the devices alone take 48 uS, so it
+needs a change of the core's topology (a second-order coupling network, or
+capacitive degeneration between split pair sources).
+
+The test tone for the crystal's resistance under the high-pass mode was first
+read from the difference of two runs, with and without the tone. The tone pulls
+the high-pass mode's frequency by about 10 kHz at the centre codes at tt, so the
+mode's harmonics did not cancel, and the readings moved by hundreds of ohms with
+the window (from -285 to 273 ohm at the centre codes). The bench now runs the
+tone in both signs, so the mode cancels from half their difference, and fits the
+tone by least squares together with its sidebands (the tone's phase plus k times
+the mode's) and with the mode's small change of timing and size. The sidebands
+of even order are strong, because the pair's incremental gain pulses twice in
+each cycle of the mode: with the 2 pF coupling MIM at the centre codes at tt the
+10th-order image sat 0.36 MHz from the tone at 16 % of its size. The mode's
+frequency also wanders by 0.4 % over 4 us, so the sidebands follow the mode's
+phase taken from its crossings rather than a fixed frequency. Over windows of
+2.4 to 3.2 us the reading then stays within 4 % (scratch readings of the
+loopgain bench's records at tt, schematic). A sideband closer to the tone than
+one cycle of the window leaves the reading undecided, and the bench stops.
+
+With the 6 pF coupling MIM the crystal saw -51 ohm at codes 0,0 and 368 ohm at
+the centre while the high-pass mode ran (tt, schematic). At codes 0,0 that mode
+swung 1.33 V differential and held the pair switched for most of its cycle, so
+the crystal could not have grown through it there. With the 2 pF MIM the
+readings are 209 ohm at codes 0,0 and 206 to 214 ohm at the centre.
 
 Whole-circuit oscillation
 -------------------------
@@ -204,5 +259,25 @@ step failed the same way, and with the delay chain at L = 2.5 um it measured
 49.5 to 50.5 % at the three corners. The seed was also above the final
 amplitude, so the crystal's amplitude fell over the window, and it now starts at
 0.85 of it. In the sign-off run the amplitude holds at every corner and READY
-stays high, but 172 (tt), 171 (ss_cold) and 165 (ff_hot) of 200 cycles count,
-so cycles are still lost and the cause is not traced yet.
+stays high, but 172 (tt), 171 (ss_cold) and 165 (ff_hot) of 200 cycles counted.
+
+No cycle was lost. In the tt record of that run the crystal's own zero
+crossings were steady to 0.01 %, while single CLK_OUT periods read -1.4 to
++1.6 % off in an alternating pattern, so 27 cycles fell outside the 1 %
+window. Timing the edges on the simulator's own points instead of the 60-point
+grid changed nothing (173 cycles in a second run at tt, whose amplitude reading
+on the uneven points also fell by 0.07 %, so the bench went back to the grid).
+The simulator itself
+steps across each CLK_OUT edge in about 0.6 ns, so the edge lands anywhere within
+that step. A squarer deck driven at 26 MHz with the same largest step shows the
+same spread (periods up to 1.4 % off) at the default trtol of 7, 0.08 % at
+trtol = 2 and 0.015 % at trtol = 1, at 1.7 and 2.2 times the points. A smaller
+largest step helps less (0.67 % at 120 points a cycle). The whole-circuit bench
+keeps the default, because at 1.7 times the points its run is estimated at about
+100 minutes a corner, so oscillation stays open with this cause.
+
+The whole-circuit run at tt took 53 minutes in that sign-off run, and a later
+run at tt passed 60 minutes and was stopped by the time-out. The
+time-out is now 100 minutes. Each time point evaluates the 2,174 switch
+devices of the two arrays and the logic's 2,458 transistors besides the analog
+blocks, at 60 points a cycle over 250 cycles.

@@ -53,7 +53,7 @@ The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`,
 | Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 91.38 | deg | tt | 91.38 | 179.92 | met on the schematic |
 | Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 |  | ohm |  |  |  | not measured |
 
-## Tools## Tools
+## Tools
 
 The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -64,7 +64,7 @@ Each command installs the Python packages it needs on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
-| `make whole` | the whole-circuit bench at tt (about 45 minutes on one thread, most of it in the 9.6 us transient and 6.5 minutes of model set-up) |
+| `make whole` | the whole-circuit bench at tt (about 60 minutes on one thread, most of it in the 9.6 us transient after 3.5 minutes of set-up) |
 | `make ci` | `signoff run` on every configuration in `signoff/`, then `make test` (what `.ci/run` calls) |
 | `make tables` | regenerates the gm/ID and inverter delay tables in `doc/tables/` |
 
