@@ -281,3 +281,9 @@ run at tt passed 60 minutes and was stopped by the time-out. The
 time-out is now 100 minutes. Each time point evaluates the 2,174 switch
 devices of the two arrays and the logic's 2,458 transistors besides the analog
 blocks, at 60 points a cycle over 250 cycles.
+
+With the 2 pF coupling MIM the sign-off run counted 171 (tt), 168 (ss_cold) and
+0 (ff_hot) cycles. At ff_hot the driven runs put the final amplitude at 0.412 V a
+pin, and the crystal seeded at 0.85 of it fell from 0.836 to 0.712 V
+differential over the window, so the seed sits above the amplitude the whole
+circuit settles at there and the count is zeroed.

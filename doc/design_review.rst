@@ -161,7 +161,7 @@ Second reading
      - Serious
      - The crystal's incremental negative resistance at 26 MHz is measured while
        the high-pass oscillation runs, and must stay above 90 ohm.
-     - crystal_under_high_pass row of the project's own configuration (figure not made yet, listed)
+     - crystal_under_high_pass row of the project's own configuration, loopgain bench at every corner
 
 Third reading
 -------------

@@ -21,25 +21,25 @@ KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on S
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that added the loop-gain bench (verdict SIGNOFF OPEN, 70 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. The amplitude loop's 179.9 degrees at ss_cold is the phase at the largest loop gain, because the loop gain never reaches 1 there.
+The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that shrank the core's coupling MIM and recorded the loop-gain attempts (verdict SIGNOFF OPEN, 72 minutes on 8 cores, 95 tests passed). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. The oscillation row reads 171 (tt), 168 (ss_cold) and 0 (ff_hot, where the crystal's amplitude fell from its seed over the window). The amplitude holds at tt and READY stays high, but single CLK_OUT periods read up to 1.4 % off because ngspice steps across each edge in about 0.6 ns (see the design notes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine step, smallest at any coarse code | at least 0.005 | 0.01021 | ppm | ff_hot | 0.01021 | 0.01099 | met on the schematic |
-| Fine step, largest at any coarse code | at most 0.06 | 0.03947 | ppm | ss_cold | 0.03616 | 0.03947 | met on the schematic |
-| Fine step, smallest, under mismatch | at least 0.005 | 0.00995 | ppm | ff_hot sample 5 | 0.00995 | 0.01098 | met on the schematic |
-| Fine step, largest, under mismatch | at most 0.06 | 0.04416 | ppm | ss_cold sample 3 | 0.03517 | 0.04416 | met on the schematic |
-| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.681 | ppm | ff_hot | 10.681 | 10.785 | met on the schematic |
-| Coarse range either side of the centre code | at least 20 | 20.586 | ppm | ss_cold | 20.586 | 24.973 | met on the schematic |
-| Largest coarse step over the fine range at that code | at most 0.5 | 0.0676 |  | ff_hot | 0.0547 | 0.0676 | met on the schematic |
-| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 168.45 | ohm | ff_hot | 168.45 | 186.21 | missed on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 |  |  |  |  |  | not measured |
-| Frequency pulling when the squarer powers down | at most 0.05 | 0.02447 | ppm | ff_hot | 0.00509 | 0.02447 | met on the schematic |
-| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.02447 | ppm | ff_hot | 0.00509 | 0.02447 | missed on the schematic (stretch) |
+| Fine step, smallest at any coarse code | at least 0.005 | 0.01067 | ppm | tt | 0.01067 | 0.01112 | met on the schematic |
+| Fine step, largest at any coarse code | at most 0.06 | 0.0395 | ppm | ss_cold | 0.03565 | 0.0395 | met on the schematic |
+| Fine step, smallest, under mismatch | at least 0.005 | 0.01014 | ppm | tt sample 8 | 0.01014 | 0.0112 | met on the schematic |
+| Fine step, largest, under mismatch | at most 0.06 | 0.0432 | ppm | ss_cold sample 3 | 0.03404 | 0.0432 | met on the schematic |
+| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.62 | ppm | ss_cold | 10.62 | 10.965 | met on the schematic |
+| Coarse range either side of the centre code | at least 20 | 20.465 | ppm | ss_cold | 20.465 | 25.952 | met on the schematic |
+| Largest coarse step over the fine range at that code | at most 0.5 | 0.0676 |  | ff_hot | 0.0548 | 0.0676 | met on the schematic |
+| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.51 | ohm | ff_hot | 164.51 | 186.43 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9653 |  | ss_cold | 2.9653 | 3.5283 | missed on the schematic |
+| Frequency pulling when the squarer powers down | at most 0.05 | 0.01775 | ppm | ff_hot | 0.00444 | 0.01775 | met on the schematic |
+| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01775 | ppm | ff_hot | 0.00444 | 0.01775 | missed on the schematic (stretch) |
 | Squarer duty cycle under mismatch | at least 47, at most 53 | 48.801 | % | ss_cold sample 8 | 48.801 | 50.768 | met on the schematic |
-| Supply current, whole circuit running | at most 1000 | 616.48 | uA | tt | 616.48 | 616.48 | met on the schematic |
-| Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 165 |  | ff_hot | 165 | 172 | missed on the schematic |
-| Frequency offset from 26 MHz at the centre codes | at most 5 | 3.7861 | ppm | tt | 3.7861 | 3.7861 | met on the schematic |
+| Supply current, whole circuit running | at most 1000 | 329.7 | uA | tt | 329.7 | 329.7 | met on the schematic |
+| Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 0 |  | ff_hot | 0 | 171 | missed on the schematic |
+| Frequency offset from 26 MHz at the centre codes | at most 5 | 2.7789 | ppm | tt | 2.7789 | 2.7789 | met on the schematic |
 | Bias current after a supply ramp from zero, over its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model frequency offset against the transistors over the code map | at most 0.3 |  | ppm |  |  |  | not measured |
 | Phase noise at 10 kHz offset, estimated by the model from .noise | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -49,9 +49,9 @@ The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`,
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Wrong READY states in the detector bench, 2 us after a rise and 20 us after a fall is due | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 6.9421 | ppm | ss_cold | 6.9421 | 18.939 | missed on the schematic |
-| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 91.38 | deg | tt | 91.38 | 179.92 | met on the schematic |
-| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 |  | ohm |  |  |  | not measured |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.3816 | ppm | ss_cold | 7.3816 | 19.971 | missed on the schematic |
+| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 85.9 | deg | tt | 85.9 | 93.51 | met on the schematic |
+| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 125.48 | ohm | ff_hot | 125.48 | 208.5 | met on the schematic |
 
 ## Tools
 
