@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 
-from komet import describing
 
 
 def _checked_sweep(frequency_hz, gain):
