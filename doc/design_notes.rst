@@ -287,3 +287,11 @@ With the 2 pF coupling MIM the sign-off run counted 171 (tt), 168 (ss_cold) and
 pin, and the crystal seeded at 0.85 of it fell from 0.836 to 0.712 V
 differential over the window, so the seed sits above the amplitude the whole
 circuit settles at there and the count is zeroed.
+
+The whole bench first took its pins' resting level from a 20 us transient of
+the core and detector alone. With no arrays and no crystal on the pins the
+high-pass mode ran in that transient, and the level came out 1.37 V at tt with
+the 2 pF coupling MIM, against 0.996 V from the operating point of the same
+blocks (scratch runs at tt, schematic). The driven runs then swung the pins
+about the wrong level. The bench now takes the level from the operating point
+that the tuning, pulling and regulator benches share.
