@@ -27,6 +27,8 @@ TAIL_STEP_SHARE = 0.15
 REFINE_AMPLITUDE = 0.015
 REFINE_TAIL_SHARE = 0.08
 NOMINAL_LOAD_F = 8e-12
+# The one-period average that smooths vpeak is flat to 2 % up to here
+DETECTOR_VALID_HZ = 3e6
 
 
 # Step the pin amplitude into the detector, up and back down
@@ -71,7 +73,15 @@ wrdata regulator_step.txt v(vpeak)
         return float(smooth[(time_s > moment - 5 * PERIOD) & (time_s < moment - PERIOD)].mean())
 
     low_v, high_v = level_before(rise), level_before(fall)
-    return float(vpeak[0]), low_v, (high_v - low_v) / step, max(tau_up, tau_down), tau_up, tau_down
+
+    # The whole step response, for the detector's phase near the loop's crossing
+    def response(frequency_hz):
+        window = fall - rise - 2 * PERIOD
+        up = regulation.step_response(time_s, smooth, rise, window, step, frequency_hz, DETECTOR_VALID_HZ, PERIOD)
+        down = regulation.step_response(time_s, smooth, fall, window, -step, frequency_hz, DETECTOR_VALID_HZ, PERIOD)
+        return 0.5 * (up + down)
+
+    return float(vpeak[0]), low_v, (high_v - low_v) / step, max(tau_up, tau_down), tau_up, tau_down, response
 
 
 # Sweep vpeak into the regulator with the pins held at rest
@@ -171,7 +181,7 @@ def main():
 
     level = blocks.rest_level(vdd, "regulator_level")
     low = SET_AMPLITUDE - DETECTOR_STEP
-    zero_swing, low_v, gain, tau, tau_up, tau_down = detector_step(vdd, level, low, SET_AMPLITUDE + DETECTOR_STEP)
+    zero_swing, low_v, gain, tau, tau_up, tau_down, detector_response = detector_step(vdd, level, low, SET_AMPLITUDE + DETECTOR_STEP)
     print(f"regulator: {corner}, pins rest at {level:.4f} V; detector {gain:.4f} V/V, vpeak {low_v:.4f} V at {low:.3f} V a pin, "
           f"time constant {tau_up * 1e9:.1f} ns up, {tau_down * 1e9:.1f} ns down", flush=True)
 
@@ -202,13 +212,14 @@ def main():
         target = tail_at(hold) + (-tail_share if held_tail > 0.5 * full else tail_share) * full
         second = float(np.interp(-target, -sweep_i, sweep_v))
         points = [(centre, hold), (centre + amplitude_step, hold), (centre, second)]
-        resistances = []
+        resistances, capacitances = [], []
         for amplitude, vpeak in points:
             active, pin_current = driven_run(vdd, amplitude, level, vpeak)
             if passive_f is None:
                 passive_f = NOMINAL_LOAD_F - active.imag / OMEGA
             total = active + 1j * OMEGA * passive_f
             resistances.append(-model.series_resistance(total.real, total.imag))
+            capacitances.append(abs(total + 1j * OMEGA * model.c0) / OMEGA)
             print(f"regulator: {amplitude:.4f} V a pin, vpeak held at {vpeak:.4f} V, tail {(tail_at(vpeak) - sweep_i[-1]) * 1e6:.1f} uA: "
                   f"R_neg {resistances[-1]:.2f} ohm, C_L {model.load_from_admittance(total.real, total.imag) * 1e12:.3f} pF, "
                   f"mean pin current {pin_current * 1e6:.1f} uA", flush=True)
@@ -216,6 +227,7 @@ def main():
         # Take the tail from the sweep, because the loads' mean current moves with amplitude
         tails = [tail_at(vpeak) for _, vpeak in points]
         r0, dr_da, dr_dtail = regulation.plane([a for a, _ in points], tails, resistances)
+        c0_eff, dc_da, dc_dtail = regulation.plane([a for a, _ in points], tails, capacitances)
 
         # Close the loop on the plane, the detector line and the swept tail
         grid = np.linspace(0.02, 0.8, 3901)
@@ -230,7 +242,8 @@ def main():
         vpeak = detector(operating)
         moved_tail = abs(tail_at(vpeak) - tails[0])
         print(f"regulator: regulated at {operating:.4f} V a pin, vpeak {vpeak:.4f} V, tail {(tail_at(vpeak) - sweep_i[-1]) * 1e6:.1f} uA; "
-              f"dR/dA {dr_da:.1f} ohm/V, dR/dI {dr_dtail * 1e-3:.4f} ohm/mA", flush=True)
+              f"dR/dA {dr_da:.1f} ohm/V, dR/dI {dr_dtail * 1e-3:.4f} ohm/mA; "
+              f"pins' C {c0_eff * 1e12:.3f} pF, dC/dA {dc_da * 1e12:.3f} pF/V, dC/dI {dc_dtail * 1e9:.3f} pF/mA", flush=True)
         if abs(operating - centre) < 1.5 * REFINE_AMPLITUDE and moved_tail < 1.5 * REFINE_TAIL_SHARE * full:
             break
         centre = operating
@@ -244,12 +257,22 @@ def main():
     slope = np.gradient(sweep_i, sweep_v)
     print(f"regulator: tail {dc_response.real * 1e3:.3f} mA/V from .ac and {np.interp(vpeak, sweep_v, slope) * 1e3:.3f} mA/V "
           f"from the sweep, pole at {pole / 1e3:.1f} kHz", flush=True)
-    loop = regulation.EnvelopeLoop(operating, model.l1, dr_da, dr_dtail, gain, tau)
-    margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, response))
+    capacitance = c0_eff + dc_da * (operating - centre) + dc_dtail * (tail_at(vpeak) - tails[0])
+    loop = regulation.EnvelopeLoop(operating, model.l1, dr_da, dr_dtail, gain, tau, capacitance, dc_da, dc_dtail)
+    measured = detector_response(frequency)
+    return_ratio = loop.loop_gain(frequency, response, measured)
+    margin = regulation.phase_margin(frequency, return_ratio)
+    single = regulation.phase_margin(frequency, loop.loop_gain(frequency, response))
     if not margin.crosses:
-        print(f"regulator: the loop gain never reaches unity (largest {np.abs(loop.loop_gain(frequency, response)).max():.3f}), "
+        print(f"regulator: the loop gain never reaches unity (largest {np.abs(return_ratio).max():.3f}), "
               f"so the margin is the phase at its largest gain", flush=True)
-    print(f"regulator: envelope pole {loop.envelope_rate / (2 * math.pi):.1f} Hz, {time.time() - start:.0f} s", flush=True)
+    at = np.array([margin.frequency_hz])
+    print(f"regulator: detector at {margin.frequency_hz / 1e3:.1f} kHz {abs(detector_response(at)[0]):.4f} V/V, "
+          f"{math.degrees(np.angle(detector_response(at)[0])):.1f} deg from its step, "
+          f"{math.degrees(np.angle(loop.detector(at)[0])):.1f} deg as one pole; "
+          f"with one pole the margin would read {single.margin_deg:.2f} deg", flush=True)
+    print(f"regulator: envelope pole {loop.envelope_rate / (2 * math.pi):.1f} Hz, fast path {loop.fast_gain:.1f} V/A "
+          f"({loop.fast_gain * gain * abs(dc_response.real):.2f} around the loop above the envelope), {time.time() - start:.0f} s", flush=True)
 
     print(f"loop_margin_deg = {margin.margin_deg:.2f}")
     print(f"loop_crosses = {int(margin.crosses)}")
@@ -259,6 +282,7 @@ def main():
     print(f"regulated_vpeak_v = {vpeak:.4f}")
     print(f"zero_swing_vpeak_v = {zero_swing:.4f}")
     print(f"envelope_pole_hz = {loop.envelope_rate / (2 * math.pi):.2f}")
+    print(f"fast_path_v_per_a = {loop.fast_gain:.2f}")
     print(f"regulator_pole_khz = {pole / 1e3:.2f}")
     print(f"detector_tau_ns = {tau * 1e9:.2f}")
     return 0

@@ -283,10 +283,10 @@ devices of the two arrays and the logic's 2,458 transistors besides the analog
 blocks, at 60 points a cycle over 250 cycles.
 
 With the 2 pF coupling MIM the sign-off run counted 171 (tt), 168 (ss_cold) and
-0 (ff_hot) cycles. At ff_hot the driven runs put the final amplitude at 0.412 V a
-pin, and the crystal seeded at 0.85 of it fell from 0.836 to 0.712 V
-differential over the window, so the seed sits above the amplitude the whole
-circuit settles at there and the count is zeroed.
+0 (ff_hot) cycles. At ff_hot the amplitude read 0.836 V differential at the
+window's start and 0.712 V at its end, and the count was zeroed. This was first
+put down to the seed. It is the amplitude regulator (next section): the amplitude
+swings with a period of about 30 cycles, and the window opened near a crest.
 
 The whole bench first took its pins' resting level from a 20 us transient of
 the core and detector alone. With no arrays and no crystal on the pins the
@@ -295,3 +295,41 @@ the 2 pF coupling MIM, against 0.996 V from the operating point of the same
 blocks (scratch runs at tt, schematic). The driven runs then swung the pins
 about the wrong level. The bench now takes the level from the operating point
 that the tuning, pulling and regulator benches share.
+
+Amplitude regulator fast loop
+-----------------------------
+
+In the ff_hot record of the sign-off run with the 2 pF coupling MIM, the pin
+voltage carries sidebands 0.9 MHz either side of 26 MHz, and its 10-cycle
+amplitude swings between 0.65 and 0.87 V differential, while the crystal's
+motional current holds to 0.6 %. The tt record shows sidebands 0.65 MHz away,
+9 % deep, and ss_cold none. A reduced oscillator (bias, core, detector and
+crystal, with an ideal capacitor of the whole bench's pin network on each pin;
+scratch decks, schematic) shows the cause. With the regulator's filter free,
+the tail swings between 220 and 590 uA in a sustained 0.87 MHz cycle at ff_hot,
+and at tt it rings down over about five cycles. With the filter held, the
+amplitude is steady.
+
+The pin swing is the motional current over the pins' capacitance, and that
+capacitance follows the tail current at once (-4.2 pF/mA at tt) while the
+motional current holds. So the regulator closes a second, fast loop around the
+pins besides the one through the crystal's envelope. The envelope model left it
+out: its loop crossed near 10 kHz, where the regulator's 190 kHz pole costs
+little, and it gave 85.9 to 93.5 degrees. The regulator bench now fits the
+pins' capacitance as it fits R_neg, adds the fast path (124 V/A at tt, 3.9
+around the loop above the envelope), and takes the detector from its measured
+step response, which matched one pole to 2 degrees at the crossing. That moves
+the margin at tt to 51.9 degrees at 574 kHz, but at ff_hot it still reads 92.9
+degrees, so the model still misses the lag that sustains the ff_hot cycle
+(scratch runs of the regulator bench at tt and ff_hot, schematic). The driven
+runs hold the pins' swing, so a lag between the tail and the pins' capacitance
+does not show in them. The PMOS loads' shared gate, fed through R_L, is one
+candidate; it is not checked yet.
+
+A regulator filter ten times slower (25 pF) held the amplitude steady over 1000
+cycles at tt and ff_hot in the reduced oscillator. It is not in the design yet.
+The tuning, pulling and whole benches take the regulated state from driven runs
+of 45 to 200 cycles with the regulator free, which a 10 us filter would not
+settle in. They must first hold the tail at the regulated point, as the
+regulator bench does. The capacitor must also be split into plates within the
+kit's largest MIM side.

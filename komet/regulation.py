@@ -35,9 +35,23 @@ def plane(amplitudes, tails, resistances):
 class EnvelopeLoop:
     """Linearised amplitude loop about the regulated point.
 
-    The motional current obeys dI/dt = (R_neg - R1) / (2 L1) I, and the pin
-    amplitude A follows it in proportion, so a small change gives
-    d(dA)/dt = A / (2 L1) (dR/dA dA + dR/dI_tail dI_tail).
+    The motional current I obeys dI/dt = (R_neg - R1) / (2 L1) I. The pin
+    amplitude is A = I / (2 w C), where C = |Y + j w C0| / w is the pins'
+    effective capacitance, and C moves at once with the tail current and the
+    amplitude while I holds. Small changes give
+
+        dA / A = dI / I - (dC/dA dA + dC/dI_tail dI_tail) / C
+        d(dI / I) / dt = (dR/dA dA + dR/dI_tail dI_tail) / (2 L1)
+
+    With k = A / (1 + A dC/dA / C) and the envelope's own rate
+    p = -k dR/dA / (2 L1), the pin amplitude per ampere of tail current is
+
+        k [ (dR/dI_tail - dR/dA k dC/dI_tail / C) / (2 L1) / (s + p) - dC/dI_tail / C ]
+
+    The first term is the slow path through the crystal's envelope. The second
+    is the fast path: the pin swing follows the core's running capacitance at
+    once. At DC the two give -dR/dI_tail / dR/dA; above p only the fast path is
+    left. With dC/dA = dC/dI_tail = 0 the loop is the envelope alone.
     """
 
     amplitude_v: float
@@ -46,39 +60,106 @@ class EnvelopeLoop:
     dr_dtail: float
     detector_gain: float
     detector_tau_s: float
+    capacitance_f: float = 1.0
+    dc_da: float = 0.0
+    dc_dtail: float = 0.0
 
     def __post_init__(self):
         _finite(self.amplitude_v, self.inductance_h, self.dr_da, self.dr_dtail,
-                self.detector_gain, self.detector_tau_s)
-        if self.amplitude_v <= 0 or self.inductance_h <= 0 or self.detector_tau_s < 0:
-            raise ValueError("amplitude, L1 and detector time constant must be positive")
+                self.detector_gain, self.detector_tau_s, self.capacitance_f, self.dc_da, self.dc_dtail)
+        if self.amplitude_v <= 0 or self.inductance_h <= 0 or self.detector_tau_s < 0 or self.capacitance_f <= 0:
+            raise ValueError("amplitude, L1, capacitance and detector time constant must be positive")
         if self.dr_da >= 0:
             raise ValueError(f"dR/dA of {self.dr_da:.4g} ohm/V does not fall with amplitude, so the envelope has no stable pole")
+        if 1.0 + self.amplitude_v * self.dc_da / self.capacitance_f <= 0:
+            raise ValueError(f"dC/dA of {self.dc_da:.4g} F/V turns the pin swing against the motional current")
+
+    @property
+    def swing_share(self):
+        """k, the pin amplitude per unit of relative motional current."""
+        return self.amplitude_v / (1.0 + self.amplitude_v * self.dc_da / self.capacitance_f)
 
     @property
     def envelope_rate(self):
         """Pole of the envelope in 1/s, the rate of its own recovery."""
-        return -self.amplitude_v * self.dr_da / (2.0 * self.inductance_h)
+        return -self.swing_share * self.dr_da / (2.0 * self.inductance_h)
+
+    @property
+    def fast_gain(self):
+        """Pin amplitude per ampere of tail current through the capacitance alone, in V/A."""
+        return -self.swing_share * self.dc_dtail / self.capacitance_f
 
     def envelope(self, frequency_hz):
         """Pin amplitude per ampere of tail current."""
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
-        return self.amplitude_v * self.dr_dtail / (2.0 * self.inductance_h) / (s + self.envelope_rate)
+        k, share = self.swing_share, self.dc_dtail / self.capacitance_f
+        slow = k * (self.dr_dtail - self.dr_da * k * share) / (2.0 * self.inductance_h) / (s + self.envelope_rate)
+        return slow - k * share
 
     def detector(self, frequency_hz):
         """vpeak per volt of pin amplitude."""
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
         return self.detector_gain / (1.0 + s * self.detector_tau_s)
 
-    def loop_gain(self, frequency_hz, regulator):
+    def loop_gain(self, frequency_hz, regulator, detector=None):
         """Return ratio around the loop, positive at DC for negative feedback.
 
         regulator is the tail current per volt of vpeak at each frequency,
-        negative at DC because a higher vpeak lowers the tail.
+        negative at DC because a higher vpeak lowers the tail. detector, when
+        given, is the measured vpeak per volt of pin amplitude at the same
+        frequencies and replaces the single-pole detector.
         """
         regulator = np.asarray(regulator, dtype=complex)
         _finite(regulator)
-        return -self.envelope(frequency_hz) * self.detector(frequency_hz) * regulator
+        if detector is None:
+            detector = self.detector(frequency_hz)
+        else:
+            detector = np.asarray(detector, dtype=complex)
+            _finite(detector)
+            if detector.shape != regulator.shape:
+                raise ValueError("detector response does not match the frequencies")
+        return -self.envelope(frequency_hz) * detector * regulator
+
+
+def step_response(time_s, signal, step_s, settle_s, size, frequency_hz, valid_hz, lead_s=0.0):
+    """Frequency response of a linear block from its step response.
+
+    H(f) = (1 / size) sum of dy exp(-j 2 pi f (t - step)) over the settling
+    window, the Stieltjes sum of the step's derivative. The window opens
+    lead_s ahead of the step, for a record smoothed by a centred average, and
+    time counts from the step itself. The record must have settled by the
+    window's end. Above valid_hz, where the record's ripple
+    and sampling spoil the sum, it continues from its value there through one
+    more pole at valid_hz, which adds lag and never gain.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if time_s.shape != signal.shape or time_s.ndim != 1 or time_s.size < 8:
+        raise ValueError("time and signal must be equal 1-D arrays of at least 8 samples")
+    _finite(time_s, signal, frequency_hz, size)
+    if size == 0 or valid_hz <= 0:
+        raise ValueError("step size and valid frequency must be non-zero")
+    opens = step_s - lead_s
+    window = (time_s >= opens) & (time_s <= step_s + settle_s)
+    before = signal[(time_s >= opens - 0.1 * settle_s) & (time_s < opens)]
+    if np.count_nonzero(window) < 8 or before.size == 0:
+        raise ValueError("record does not cover the step and its settling window")
+    times = np.concatenate([[opens], time_s[window]])
+    values = np.concatenate([[before.mean()], signal[window]])
+    tail = values[-max(2, values.size // 10):]
+    if np.ptp(tail) > 0.1 * abs(values[-1] - values[0]):
+        raise ValueError("step response has not settled by the end of its window")
+    steps = np.diff(values)
+    middles = 0.5 * (times[1:] + times[:-1]) - step_s
+
+    def measured(f):
+        return np.exp(-2j * math.pi * np.outer(f, middles)) @ steps / size
+
+    response = measured(np.minimum(frequency_hz, valid_hz))
+    above = frequency_hz > valid_hz
+    response[above] = response[above] * (1 + 1j) / (1 + 1j * frequency_hz[above] / valid_hz)
+    return response
 
 
 @dataclass(frozen=True)

@@ -148,3 +148,56 @@ def test_step_without_change_fails():
         regulation.step_time_constant(time, np.full(time.size, 0.65), 1e-6, 2.5e-6)
     with pytest.raises(ValueError):
         regulation.step_time_constant(time, np.full(time.size, np.nan), 1e-6, 2.5e-6)
+
+
+def fast_loop(dc_dtail=-3.8e-9, dc_da=0.0):
+    return regulation.EnvelopeLoop(amplitude_v=0.3, inductance_h=0.02, dr_da=-500.0, dr_dtail=300e3,
+                                   detector_gain=0.36, detector_tau_s=200e-9, capacitance_f=9.5e-12,
+                                   dc_da=dc_da, dc_dtail=dc_dtail)
+
+
+def test_fast_path_ends_and_dc():
+    # dC/dA of 5 pF/V makes k = 0.3 / (1 + 0.3 * 5 / 9.5) = 0.2591, not A
+    loop = fast_loop(dc_da=5e-12)
+    k = 0.3 / (1 + 0.3 * 5e-12 / 9.5e-12)
+    low, high = loop.envelope(np.array([1e-3, 1e9]))
+    print(f"fast path: k {loop.swing_share:.4f}, DC {low.real:.5g} V/A, at 1 GHz {high.real:.5g} V/A")
+    assert loop.swing_share == pytest.approx(k, rel=1e-9)
+    assert loop.envelope_rate == pytest.approx(k * 500 / (2 * 0.02))
+    assert low.real == pytest.approx(300e3 / 500, rel=1e-4)
+    assert high.real == pytest.approx(k * 3.8e-9 / 9.5e-12, rel=1e-4)
+    assert loop.fast_gain == pytest.approx(k * 3.8e-9 / 9.5e-12)
+
+
+def test_fast_path_sets_the_margin_above_the_envelope():
+    # Far above the envelope pole the loop is the fast path through three poles
+    regulator = first_order(-0.084, 190e3)
+    loop = fast_loop()
+    margin = regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, regulator))
+    envelope_only = regulation.phase_margin(FREQUENCY, envelope_loop().loop_gain(FREQUENCY, regulator))
+    dc = 0.3 * 3.8e-9 / 9.5e-12 * 0.36 * 0.084
+    poles = [1 / (2 * math.pi * 200e-9), 190e3]
+
+    def magnitude(f):
+        return dc / math.prod(math.hypot(1, f / p) for p in poles)
+
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    expected = 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+    print(f"fast path: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.0f} Hz, expected {expected:.2f} at {low:.0f}; "
+          f"envelope alone {envelope_only.margin_deg:.2f} deg at {envelope_only.frequency_hz:.0f} Hz")
+    assert margin.frequency_hz == pytest.approx(low, rel=0.02)
+    assert margin.margin_deg == pytest.approx(expected, abs=1.0)
+    assert margin.frequency_hz > 10 * envelope_only.frequency_hz
+    assert margin.margin_deg < envelope_only.margin_deg - 10
+
+
+def test_fast_path_garbled_fails():
+    with pytest.raises(ValueError):
+        fast_loop(dc_da=-40e-12)
+    with pytest.raises(ValueError):
+        fast_loop(dc_dtail=math.nan)
+    with pytest.raises(ValueError):
+        regulation.EnvelopeLoop(0.3, 0.02, -500.0, 300e3, 0.36, 200e-9, capacitance_f=0.0)
