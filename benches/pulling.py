@@ -19,7 +19,7 @@ DRIVEN_CYCLES = 80
 WINDOW_CYCLES = 30
 SCAN = [0.22, 0.28, 0.34, 0.40]
 HALF_SPAN = 0.005
-MAX_PAIRS = 3
+MAX_PAIRS = 6
 PIN_MIM = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
 
 
@@ -89,6 +89,9 @@ ac lin 1 {FREQUENCY} {FREQUENCY}
 # Drive the active blocks with a sine on both pins
 def driven_run(vdd, amplitude, level, asserted):
     name = f"pulling_driven_{amplitude:.4f}_{int(asserted)}"
+    # The regulator's filter takes tens of us to settle, so the core's vpeak input is held where the
+    # detector settles for this amplitude, which is the state the regulator settles in
+    held = blocks.detector_level(vdd, level, amplitude, FREQUENCY, f"pulling_detector_{amplitude:.4f}")
     deck = f"""Driven sine of the active blocks
 {blocks.header(vdd)}
 vdd vdd 0 {vdd}
@@ -101,7 +104,8 @@ vcoren xn coren 0
 vsquarep xp squarep 0
 vsquaren xn squaren 0
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 corep coren ibias vpeak pd 0 0 xtal_core
+vhold vhold 0 {held}
+xcore vdd 0 corep coren ibias vhold pd 0 0 xtal_core
 xsquarer vdd 0 squarep squaren sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4

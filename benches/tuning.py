@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import code, crystal, describing, spice, tuning  # noqa: E402
+from komet import blocks, code, crystal, describing, spice, tuning  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -144,9 +144,12 @@ end
 
 
 # Drive the active blocks with a sine on both pins
+# The regulator's filter takes tens of us to settle, so the core's vpeak input is held where the
+# detector settles for this amplitude, which is the state the regulator settles in
 def driven_run(vdd, amplitude, level):
     stop = DRIVEN_CYCLES * PERIOD
-    name = f"tuning_driven_{amplitude:.3f}"
+    name = f"tuning_driven_{amplitude:.4f}"
+    held = blocks.detector_level(vdd, level, amplitude, FREQUENCY, f"tuning_detector_{amplitude:.4f}")
     deck = f"""Driven sine of the active blocks
 {header(vdd)}
 vdd vdd 0 {vdd}
@@ -157,7 +160,8 @@ vh1 hp_sel1 0 0
 vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)
 vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd hp_sel0 hp_sel1 xtal_core
+vhold vhold 0 {held}
+xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4

@@ -6,22 +6,24 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from komet import blocks, clock, code, crystal, describing, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 1.0 / crystal.NOMINAL_HZ
-# The trapezoidal rule adds no loss, and no frequency is read, so 60 points a cycle serve.
-# The step at a clock edge stays near 0.6 ns at the default trtol, so single periods of CLK_OUT
-# read up to 1.4 % off. trtol = 2 would cure it at about 1.7 times the points.
+# The trapezoidal rule adds no loss, and no frequency is read, so 60 points a cycle serve as
+# the largest step. At the default trtol of 7 single periods of CLK_OUT read up to 1.4 % off,
+# so the whole run takes trtol = 2 (0.08 % in a squarer deck) and keeps the simulator's own
+# points. KLU and device bypass pay for the extra points; neither moved the squarer deck's edges.
 POINTS = 60
+WHOLE_OPTIONS = "method=trap trtol=2 klu bypass=1"
 SETTLE_CYCLES = 50
 WINDOW_CYCLES = 200
 AMPLITUDES = [0.15, 0.25, 0.35, 0.45]
 DRIVEN_CYCLES = 200
+BRACKET_V = 0.01
+MAX_HALVINGS = 5
 COARSE_RESET, FINE_RESET, FINE_UPDATED = 32, 512, 513
 UPDATE_CYCLE = 120
 SEED_SHARE = 0.85
@@ -70,8 +72,11 @@ echo "yi = $&yi"
 
 
 # Drive the active blocks with a sine on both pins
+# The regulator's filter takes tens of us to settle, so the core's vpeak input is held where the
+# detector settles for this amplitude, which is the state the regulator settles in
 def driven_run(vdd, amplitude, pin_dc):
     stop = DRIVEN_CYCLES * PERIOD
+    held = blocks.detector_level(vdd, pin_dc, amplitude, crystal.NOMINAL_HZ, f"whole_detector_{amplitude:.4f}")
     deck = f"""Driven sine of the active blocks
 {header(vdd)}
 vdd vdd 0 {vdd}
@@ -82,7 +87,8 @@ vh1 hp_sel1 0 0
 vxp xp 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 90)
 vxn xn 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 270)
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd hp_sel0 hp_sel1 xtal_core
+vhold vhold 0 {held}
+xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
@@ -98,35 +104,51 @@ wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
 .endc
 .end
 """
-    spice.run(deck, f"whole_driven_{amplitude}")
+    spice.run(deck, f"whole_driven_{amplitude:.4f}")
     time, (vdiff, current, vpeak, regulator) = spice.read_wrdata(Path(spice.work_dir()) / "driven.txt", 4)
     admittance = describing.admittance(time, vdiff, current, crystal.NOMINAL_HZ, 40)
     return admittance, float(vpeak[-1]), float(regulator[-1])
 
 
 def final_amplitude(vdd, model):
-    """Pin amplitude at which the motional arm sees exactly R1 of loss."""
+    """Pin amplitude at which the motional arm sees exactly R1 of loss, with the regulator settled there."""
     omega = 2 * math.pi * crystal.NOMINAL_HZ
     passive = passive_admittance(vdd)
     level = blocks.rest_level(vdd, "whole_level")
     print(f"whole: pin level {level:.3f} V, pin network {passive.real * 1e6:.2f} uS, "
           f"{passive.imag / omega * 1e12:.3f} pF", flush=True)
-    resistances, regulators, peaks, loads = [], [], [], []
-    for amplitude in AMPLITUDES:
+    runs = {}
+
+    def measure(amplitude):
         active, vpeak, regulator = driven_run(vdd, amplitude, level)
         total = active + passive
         resistance = model.series_resistance(total.real, total.imag)
-        resistances.append(-resistance)
-        regulators.append(regulator)
-        peaks.append(vpeak)
-        loads.append(model.load_from_admittance(total.real, total.imag))
-        print(f"whole: {amplitude:.2f} V a pin gives {resistance:.1f} ohm, C_L {loads[-1] * 1e12:.3f} pF, "
-              f"vpeak {vpeak:.3f} V, reg {regulator:.3f} V", flush=True)
-    amplitude = describing.crossing_amplitude(AMPLITUDES, resistances, model.r1)
-    regulator = float(np.interp(amplitude, AMPLITUDES, regulators))
-    vpeak = float(np.interp(amplitude, AMPLITUDES, peaks))
-    load = float(np.interp(amplitude, AMPLITUDES, loads))
-    return amplitude, regulator, vpeak, load
+        runs[amplitude] = (-resistance, regulator, vpeak, model.load_from_admittance(total.real, total.imag))
+        print(f"whole: {amplitude:.4f} V a pin gives {resistance:.1f} ohm, C_L {runs[amplitude][3] * 1e12:.3f} pF, "
+              f"vpeak {vpeak:.4f} V, reg {regulator:.4f} V", flush=True)
+
+    for amplitude in AMPLITUDES:
+        measure(amplitude)
+
+    # Halve the bracket, because the regulator turns R_neg around within a few tens of mV
+    for _ in range(MAX_HALVINGS + 1):
+        amplitudes = sorted(runs)
+        estimate = describing.crossing_amplitude(amplitudes, [runs[a][0] for a in amplitudes], model.r1)
+        low = max(a for a in amplitudes if a <= estimate)
+        high = min(a for a in amplitudes if a >= estimate)
+        if high - low <= BRACKET_V + 1e-9:
+            break
+        if len(runs) == len(AMPLITUDES) + MAX_HALVINGS:
+            raise spice.SimulationError(f"final amplitude still between {low:.4f} and {high:.4f} V after {MAX_HALVINGS} halvings")
+        measure(round((low + high) / 2, 5))
+
+    pair = [low, high] if high > low else [low, low]
+    share = 0.0 if high == low else (estimate - low) / (high - low)
+
+    def between(index):
+        return runs[pair[0]][index] + share * (runs[pair[1]][index] - runs[pair[0]][index])
+
+    return estimate, between(1), between(2), between(3)
 
 
 def word_sources(name, width, before, after, change_at):
@@ -172,12 +194,11 @@ xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak}
-.options method=trap
+.options {WHOLE_OPTIONS}
 .control
 set num_threads=1
 save xp xn clk_out ready vdd#branch xdut.fine_sub80 l.xcrystal.l1#branch
 tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
-linearize
 let vdiff = v(xp) - v(xn)
 let isupply = -vdd#branch
 let imotional = l.xcrystal.l1#branch

@@ -70,10 +70,27 @@ xloadd otaload otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.
 xloadm reg otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Filter the control
-* RC of 400 kohm and 2.5 pF is the regulator's one pole (1 us), far above the envelope's bandwidth. The high
-* resistance doubles the amplifier's gain, so the set point moves little with the steal device's threshold
+* 400 kohm and 25 pF set the regulator's dominant pole near 17 kHz (10 us). The pins' swing follows the
+* tail at once through the core's capacitance, so the regulator also closes a fast loop around the pins
+* (about 4 around it above its pole at tt). With the 2.5 pF of the first cut that loop rang at tt and held
+* a 0.87 MHz cycle at ff_hot; at 25 pF it crosses near 70 kHz, below the detector's and the loads' poles.
+* The high resistance doubles the amplifier's gain, so the set point moves little with the steal device's
+* threshold. Fourteen plates of 30 um keep within the kit's MIM side
 xrreg reg vss vss sky130_fd_pr__res_high_po w=1 l=1250
-xcreg reg vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcreg0 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg1 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg2 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg3 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg4 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg5 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg6 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg7 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg8 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg9 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg10 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg11 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg12 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcreg13 reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Lower the tail
 * The steal device takes the tail diode's current as reg rises, so reg at zero is full current.

@@ -326,10 +326,22 @@ runs hold the pins' swing, so a lag between the tail and the pins' capacitance
 does not show in them. The PMOS loads' shared gate, fed through R_L, is one
 candidate; it is not checked yet.
 
-A regulator filter ten times slower (25 pF) held the amplitude steady over 1000
-cycles at tt and ff_hot in the reduced oscillator. It is not in the design yet.
-The tuning, pulling and whole benches take the regulated state from driven runs
-of 45 to 200 cycles with the regulator free, which a 10 us filter would not
-settle in. They must first hold the tail at the regulated point, as the
-regulator bench does. The capacitor must also be split into plates within the
-kit's largest MIM side.
+A regulator filter ten times slower (25 pF in fourteen plates of 30 um) held the
+amplitude steady over 1000 cycles at tt, ss_cold and ff_hot in the reduced
+oscillator, from a start 0.15 V off its settled filter voltage, and the regulator
+bench gives 95.2 (tt), 115.7 (ss_cold) and 114.8 (ff_hot) degrees with the fast
+path, crossing at 71, 19 and 42 kHz (scratch runs, schematic). That filter is
+in the design now. A 10 us filter does not settle in the 45 to 200 cycles of the
+tuning, pulling and whole benches' driven runs, so those runs now hold the core's
+vpeak input at the level the detector settles at for the run's amplitude (a
+60-cycle run of the detector alone), which is the state the regulator settles
+in. With the old filter the 45-cycle tuning runs had not quite settled either:
+held, the centre offset at tt reads 4.33 ppm instead of 2.78 and the fine range
+10.06 ppm instead of 10.84 (scratch run of the tuning bench at tt, schematic).
+The whole bench found the final amplitude at tt at 0.2973 V a pin with the
+filter at 0.634 V, where the reduced oscillator settles (0.635 V).
+
+Held at its settled state, the regulator turns R_neg from 646 to 7 ohm between
+0.280 and 0.303 V a pin at tt, and three pairs of the pulling bench did not
+bracket the final amplitude within 10 mV. It now allows six, and the whole bench
+halves its bracket down to 10 mV.

@@ -31,3 +31,43 @@ echo "pin_dc = $&level"
     if "pin_dc" not in values:
         raise spice.SimulationError("resting pin level was not printed")
     return values["pin_dc"]
+
+
+# The detector's hold and smoothing settle within about 1 us
+DETECTOR_CYCLES = 60
+DETECTOR_POINTS = 100
+DETECTOR_MEAN_CYCLES = 10
+
+
+def detector_level(vdd, level, amplitude, frequency_hz, name):
+    """vpeak that the detector settles at with the pins driven at `amplitude` a pin.
+
+    The regulator's filter settles over tens of us, far longer than a driven
+    run. A driven run therefore holds the core's vpeak input at this level,
+    where the regulator has settled for that amplitude. The level is the mean
+    over the last cycles, ripple included, as the regulator's filter sees it.
+    """
+    period = 1.0 / frequency_hz
+    deck = f"""Detector level
+{header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vxp xp 0 sin({level} {amplitude} {frequency_hz} 0 0 90)
+vxn xn 0 sin({level} {amplitude} {frequency_hz} 0 0 270)
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.options method=trap
+.control
+set num_threads=1
+save vpeak
+tran {period / DETECTOR_POINTS} {DETECTOR_CYCLES * period} 0 {period / DETECTOR_POINTS}
+linearize
+meas tran held avg v(vpeak) from={(DETECTOR_CYCLES - DETECTOR_MEAN_CYCLES) * period} to={DETECTOR_CYCLES * period}
+echo "detector_vpeak = $&held"
+.endc
+.end
+"""
+    values = spice.figures(spice.run(deck, name))
+    if "detector_vpeak" not in values:
+        raise spice.SimulationError("detector level was not measured")
+    return values["detector_vpeak"]
