@@ -13,13 +13,16 @@ from komet import blocks, clock, code, crystal, describing, spice  # noqa: E402
 ROOT = spice.ROOT
 PERIOD = 1.0 / crystal.NOMINAL_HZ
 # The trapezoidal rule adds no loss, and no frequency is read, so 60 points a cycle serve as
-# the largest step. At the default trtol of 7 single periods of CLK_OUT read up to 1.4 % off,
-# so the whole run takes trtol = 2 (0.08 % in a squarer deck) and keeps the simulator's own
-# points. KLU and device bypass pay for the extra points; neither moved the squarer deck's edges.
+# the largest step. At the default trtol of 7 single periods of CLK_OUT read up to 1.4 % off
+# (1.6 % at ff_hot at trtol = 2), so the whole run takes trtol = 1.5, which holds a squarer
+# deck's periods to 0.025 % at tt and 0.065 % at ff_hot, and keeps the simulator's own points.
+# KLU and device bypass pay for the extra points; neither moved the squarer deck's edges.
 POINTS = 60
-WHOLE_OPTIONS = "method=trap trtol=2 klu bypass=1"
+WHOLE_OPTIONS = "method=trap trtol=1.5 klu bypass=1"
 SETTLE_CYCLES = 50
 WINDOW_CYCLES = 200
+# The window's last cycle ends just past it
+TAIL_CYCLES = 2
 AMPLITUDES = [0.15, 0.25, 0.35, 0.45]
 DRIVEN_CYCLES = 200
 BRACKET_V = 0.01
@@ -165,7 +168,7 @@ def word_sources(name, width, before, after, change_at):
 
 # Run the whole circuit from a seeded motional current
 def whole_run(vdd, amplitude, regulator, vpeak, load, model):
-    total = SETTLE_CYCLES + WINDOW_CYCLES
+    total = SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES
     stop = total * PERIOD
     seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
     update_at = UPDATE_CYCLE * PERIOD
@@ -206,7 +209,7 @@ wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.fine_sub80)
 .endc
 .end
 """
-    spice.run(deck, "whole_run", timeout_s=6000)
+    spice.run(deck, "whole_run", timeout_s=7200)
     return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 6)
 
 
@@ -220,10 +223,15 @@ def main():
     # Judge the window after the settling cycles
     start = SETTLE_CYCLES * PERIOD
     stop = (SETTLE_CYCLES + WINDOW_CYCLES) * PERIOD
-    first = clock.amplitude_at(time, vdiff, start, start + 10 * PERIOD)
-    last = clock.amplitude_at(time, vdiff, stop - 10 * PERIOD, stop)
+    # The crystal's amplitude is its motional current. The pins' swing also follows the core's
+    # capacitance while the regulator's 10 us filter settles, so it is printed but not judged
+    first = clock.amplitude_at(time, motional, start, start + 10 * PERIOD)
+    last = clock.amplitude_at(time, motional, stop - 10 * PERIOD, stop)
+    pins_first = clock.amplitude_at(time, vdiff, start, start + 10 * PERIOD)
+    pins_last = clock.amplitude_at(time, vdiff, stop - 10 * PERIOD, stop)
     cycles = clock.sustained_cycles(time, clk, ready, vdd, PERIOD, start, WINDOW_CYCLES)
-    print(f"whole: differential amplitude {first:.4f} V at the window's start, {last:.4f} V at its end", flush=True)
+    print(f"whole: motional current {first * 1e3:.5f} mA at the window's start, {last * 1e3:.5f} mA at its end; "
+          f"differential pin amplitude {pins_first:.4f} V and {pins_last:.4f} V", flush=True)
     print(f"whole: {cycles} full-swing cycles within 1 % of the period while READY was high", flush=True)
     if last < first:
         print("whole: the crystal amplitude fell over the window, so no cycle counts", flush=True)

@@ -272,9 +272,43 @@ steps across each CLK_OUT edge in about 0.6 ns, so the edge lands anywhere withi
 that step. A squarer deck driven at 26 MHz with the same largest step shows the
 same spread (periods up to 1.4 % off) at the default trtol of 7, 0.08 % at
 trtol = 2 and 0.015 % at trtol = 1, at 1.7 and 2.2 times the points. A smaller
-largest step helps less (0.67 % at 120 points a cycle). The whole-circuit bench
-keeps the default, because at 1.7 times the points its run is estimated at about
-100 minutes a corner, so oscillation stays open with this cause.
+largest step helps less (0.67 % at 120 points a cycle), and so does a tighter
+charge tolerance (1.0 % at chgtol = 1e-15, 1.4 % at 1e-16), or a switch element
+on CLK_OUT that makes ngspice place points at its crossings (1.4 %). The error
+follows the relative tolerance, not the step across the edge.
+
+In the whole deck trtol = 2 cost 2.4 times the transient time of a 30-cycle run
+at tt with the Sparse solver that ngspice uses by default (927 s against 557 s
+with setup). With KLU and device bypass the same run took 510 s, and neither
+moved the squarer deck's periods (0.083 % against 0.084 %). A whole run at
+trtol = 2 with KLU and bypass then counted every cycle within 1 % at tt (largest
+0.17 %) and ss_cold (0.41 %), but 18 outside at ff_hot (up to 1.53 %, single
+edges up to 0.7 ns early). The squarer deck at ff_hot shows the same: 1.56 % at
+trtol = 2, 0.065 % at 1.5 and 0.011 % at 1 (1.19 and 1.41 times the points of
+trtol = 2). The whole bench runs at trtol = 1.5 with KLU and bypass (scratch
+runs, schematic).
+
+The same runs found two faults in the bench itself. A window of 200 periods held
+only 199 whole cycles from one rising edge to the next, so the count could never
+reach the 200 that the row asks for. The window is now the first 200 cycles that
+begin after the settling cycles, and the run goes on 2 cycles past it for the
+last cycle's end. And the amplitude reading took the mean of the samples as the
+zero line, which the simulator's own uneven points bias: the motional current at
+ss_cold read 1.027 mA where a fit at 26 MHz gives 1.061 mA. The reading now
+halves the mean peak-to-peak swing.
+
+The bench now judges the crystal's amplitude by its motional current, not by the
+pins' swing. With the 10 us regulator filter the pins' swing follows the core's
+capacitance while the filter settles from its seed: at ff_hot the motional
+current rose 1.9 % over the window while the pin swing fell 4.6 % (0.739 to
+0.705 V differential), and at tt and ss_cold both rose.
+
+In the ss_cold run at trtol = 2 the fine word reached fine line 80 at the first
+falling edge of CLK_OUT after the word changed, ten cycles before UPDATE
+(update_applied = 0), while tt and ff_hot loaded it on UPDATE. The logic alone,
+driven by the CLK_OUT record of that run around the change, at the same options
+with and without bypass, did not load it (scratch decks, schematic). The cause
+is not found yet.
 
 The whole-circuit run at tt took 53 minutes in that sign-off run, and a later
 run at tt passed 60 minutes and was stopped by the time-out. The

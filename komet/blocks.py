@@ -8,6 +8,14 @@ def header(vdd):
     return "\n".join(spice.header_lines() + [f".param vdd={vdd}"])
 
 
+def _figure(deck, name, key, what):
+    """Run a deck and return its one printed figure, or raise when it is missing."""
+    values = spice.figures(spice.run(deck, name))
+    if key not in values:
+        raise spice.SimulationError(f"{what} was not printed")
+    return values[key]
+
+
 def rest_level(vdd, name):
     """Pins' common level at rest, from an operating point of the active blocks."""
     deck = f"""Resting pin level
@@ -27,10 +35,7 @@ echo "pin_dc = $&level"
 .endc
 .end
 """
-    values = spice.figures(spice.run(deck, name))
-    if "pin_dc" not in values:
-        raise spice.SimulationError("resting pin level was not printed")
-    return values["pin_dc"]
+    return _figure(deck, name, "pin_dc", "resting pin level")
 
 
 # The detector's hold and smoothing settle within about 1 us
@@ -67,7 +72,4 @@ echo "detector_vpeak = $&held"
 .endc
 .end
 """
-    values = spice.figures(spice.run(deck, name))
-    if "detector_vpeak" not in values:
-        raise spice.SimulationError("detector level was not measured")
-    return values["detector_vpeak"]
+    return _figure(deck, name, "detector_vpeak", "detector level")

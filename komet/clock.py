@@ -23,12 +23,16 @@ def crossings(time_s, signal, level, rising=True):
 
 
 def sustained_cycles(time_s, clock, ready, vdd, period_s, start_s, cycles, tolerance=0.01):
-    """Full-swing clock cycles within `tolerance` of `period_s` in a window.
+    """Full-swing clock cycles within `tolerance` of `period_s` among `cycles` cycles.
 
-    A cycle runs from one rising mid-supply crossing to the next. It counts when
-    its length is within the tolerance, the clock went below 10 % and above 90 %
-    of the supply inside it, and READY was above mid-supply over the whole cycle.
-    The window holds `cycles` nominal periods from `start_s`.
+    A cycle runs from one rising mid-supply crossing to the next. The window
+    holds the first `cycles` cycles that begin at or after `start_s`, so a
+    clock a few ppm off the period still has all of them in it, and an edge
+    that is lost merges two cycles into one that fails. A cycle counts when
+    its length is within the tolerance, the clock went below 10 % and above
+    90 % of the supply inside it, and READY was above mid-supply over the
+    whole cycle. The record must run one period and the tolerance past the
+    window's nominal end.
     """
     time_s = np.asarray(time_s, dtype=float)
     clock = np.asarray(clock, dtype=float)
@@ -38,10 +42,10 @@ def sustained_cycles(time_s, clock, ready, vdd, period_s, start_s, cycles, toler
     if not np.all(np.isfinite(ready)):
         raise ValueError("READY record is not finite")
     stop_s = start_s + cycles * period_s
-    if time_s[0] > start_s or time_s[-1] < stop_s:
-        raise ValueError(f"record from {time_s[0]:.4g} to {time_s[-1]:.4g} s does not cover the window")
+    if time_s[0] > start_s or time_s[-1] < stop_s + (1.0 + tolerance) * period_s:
+        raise ValueError(f"record from {time_s[0]:.4g} to {time_s[-1]:.4g} s does not cover the window and its last cycle")
     edges = crossings(time_s, clock, vdd / 2, rising=True)
-    edges = edges[(edges >= start_s) & (edges <= stop_s)]
+    edges = edges[edges >= start_s][:cycles + 1]
     count = 0
     for begin, end in zip(edges[:-1], edges[1:]):
         if abs((end - begin) / period_s - 1.0) > tolerance:
@@ -58,14 +62,22 @@ def sustained_cycles(time_s, clock, ready, vdd, period_s, start_s, cycles, toler
 
 
 def amplitude_at(time_s, signal, start_s, stop_s):
-    """Mean positive peak of `signal` between two times."""
+    """Half the mean peak-to-peak swing of `signal` between two times.
+
+    The positive and the negative peaks are averaged apart and their
+    difference halved, so an offset cancels even where the samples are
+    uneven, as the simulator's own time points are.
+    """
     time_s = np.asarray(time_s, dtype=float)
     signal = np.asarray(signal, dtype=float)
     inside = (time_s >= start_s) & (time_s <= stop_s)
     if np.count_nonzero(inside) < 5:
         raise ValueError(f"no samples between {start_s:.4g} and {stop_s:.4g} s")
-    _, heights = envelope.peaks(time_s[inside], signal[inside] - np.mean(signal[inside]))
-    return float(np.mean(heights))
+    times, values = time_s[inside], signal[inside]
+    middle = 0.5 * (values.max() + values.min())
+    _, highs = envelope.peaks(times, values - middle)
+    _, lows = envelope.peaks(times, middle - values)
+    return float(0.5 * (np.mean(highs) + np.mean(lows)))
 
 
 def mean_over(time_s, signal, start_s, stop_s):

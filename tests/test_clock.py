@@ -32,7 +32,14 @@ def test_all_cycles_count_in_a_clean_window():
     ready = np.full_like(time, VDD)
     count = clock.sustained_cycles(time, wave, ready, VDD, PERIOD, 5 * PERIOD + 0.1e-9, 50)
     print(f"counted {count} of 50")
-    assert count in (49, 50)
+    assert count == 50
+
+
+def test_window_ending_on_the_record_fails():
+    # The window's last cycle ends one period past it, so a record that stops with the window can't judge it
+    time, wave = square(cycles=55)
+    with pytest.raises(ValueError):
+        clock.sustained_cycles(time, wave, np.full_like(time, VDD), VDD, PERIOD, 5 * PERIOD + 0.1e-9, 50)
 
 
 def test_wrong_period_counts_nothing():
@@ -80,9 +87,51 @@ def test_amplitude_of_growing_sine_in_both_windows():
     assert last > first
 
 
+def test_amplitude_on_uneven_points_with_an_offset():
+    # Points crowd near one phase of each cycle, as they do near the clock's edges
+    coarse = np.linspace(0, 20 / F, 20 * 40 + 1)
+    crowd = np.concatenate([k / F + np.linspace(0.2, 0.3, 200) / F for k in range(20)])
+    time = np.unique(np.concatenate([coarse, crowd]))
+    wave = 0.3e-3 + 1.06e-3 * np.sin(2 * math.pi * F * time)
+    value = clock.amplitude_at(time, wave, 2 / F, 12 / F)
+    print(f"amplitude {value * 1e3:.5f} mA on {time.size} uneven points")
+    assert value == pytest.approx(1.06e-3, rel=1e-3)
+
+
 def test_mean_of_known_current():
     time = np.linspace(0, 1e-6, 5001)
     current = 500e-6 + 100e-6 * np.sin(2 * math.pi * F * time)
     assert clock.mean_over(time, current, 0, 26 / F) == pytest.approx(500e-6, rel=1e-3)
     with pytest.raises(ValueError):
         clock.mean_over(time, current, 0, 2e-6)
+
+
+def test_clock_a_little_fast_still_fills_the_window():
+    # 200 ppm fast: the window's 50 cycles end 0.01 periods before its nominal end
+    time, wave = square(period=PERIOD * (1 - 2e-4))
+    count = clock.sustained_cycles(time, wave, np.full_like(time, VDD), VDD, PERIOD, 5 * PERIOD - 0.005 * PERIOD, 50)
+    print(f"counted {count} of 50 at 200 ppm fast")
+    assert count == 50
+
+
+def test_lost_edge_costs_a_cycle():
+    time, wave = square()
+    # Hold the clock high through the falling and rising edges around cycle 20
+    lost = (time >= 20.4 * PERIOD) & (time < 21.2 * PERIOD)
+    wave = np.where(lost, VDD, wave)
+    count = clock.sustained_cycles(time, wave, np.full_like(time, VDD), VDD, PERIOD, 5 * PERIOD + 0.1e-9, 50)
+    print(f"counted {count} of 50 with an edge lost")
+    # The cycle from 20 to 22 fails, and the window's 50th cycle is the one after it
+    assert count == 49
+
+
+def test_one_late_edge_costs_the_two_cycles_around_it():
+    time, wave = square()
+    phase = (time / PERIOD) % 1.0
+    # Delay the rising edge that starts cycle 20 by 2 % of the period
+    late = (time >= 20 * PERIOD) & (time < 20.02 * PERIOD)
+    wave = np.where(late, 0.0, wave)
+    assert np.all(wave[late] == 0.0) and phase[late].max() < 0.03
+    count = clock.sustained_cycles(time, wave, np.full_like(time, VDD), VDD, PERIOD, 5 * PERIOD + 0.1e-9, 50)
+    print(f"counted {count} of 50 with one edge late")
+    assert count == 48

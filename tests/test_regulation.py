@@ -70,14 +70,8 @@ def test_envelope_pole_and_dc_gain():
     assert abs(gain[0].imag) < 2e-3 * gain[0].real
 
 
-def test_envelope_margin_matches_its_own_poles():
-    loop = envelope_loop()
-    margin = regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, first_order(-0.013, 170e3)))
-
-    # Solve the three-pole product independently by bisection on |T| = 1
-    dc = 300e3 * 0.36 * 0.013 / 500
-    poles = [loop.envelope_rate / (2 * math.pi), 1 / (2 * math.pi * 200e-9), 170e3]
-
+def pole_product_crossing(dc, poles):
+    """Unity crossing and phase margin of dc over a product of real poles, by bisection on |T| = 1."""
     def magnitude(f):
         return dc / math.prod(math.hypot(1, f / p) for p in poles)
 
@@ -85,7 +79,16 @@ def test_envelope_margin_matches_its_own_poles():
     for _ in range(200):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    expected = 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+    return low, 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+
+
+def test_envelope_margin_matches_its_own_poles():
+    loop = envelope_loop()
+    margin = regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, first_order(-0.013, 170e3)))
+
+    # Solve the three-pole product independently
+    dc = 300e3 * 0.36 * 0.013 / 500
+    low, expected = pole_product_crossing(dc, [loop.envelope_rate / (2 * math.pi), 1 / (2 * math.pi * 200e-9), 170e3])
     print(f"envelope loop: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.1f} Hz, expected {expected:.2f} at {low:.1f}")
     assert margin.frequency_hz == pytest.approx(low, rel=2e-3)
     assert margin.margin_deg == pytest.approx(expected, abs=0.1)
@@ -176,16 +179,7 @@ def test_fast_path_sets_the_margin_above_the_envelope():
     margin = regulation.phase_margin(FREQUENCY, loop.loop_gain(FREQUENCY, regulator))
     envelope_only = regulation.phase_margin(FREQUENCY, envelope_loop().loop_gain(FREQUENCY, regulator))
     dc = 0.3 * 3.8e-9 / 9.5e-12 * 0.36 * 0.084
-    poles = [1 / (2 * math.pi * 200e-9), 190e3]
-
-    def magnitude(f):
-        return dc / math.prod(math.hypot(1, f / p) for p in poles)
-
-    low, high = 1e3, 1e8
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    expected = 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+    low, expected = pole_product_crossing(dc, [1 / (2 * math.pi * 200e-9), 190e3])
     print(f"fast path: {margin.margin_deg:.2f} deg at {margin.frequency_hz:.0f} Hz, expected {expected:.2f} at {low:.0f}; "
           f"envelope alone {envelope_only.margin_deg:.2f} deg at {envelope_only.frequency_hz:.0f} Hz")
     assert margin.frequency_hz == pytest.approx(low, rel=0.02)
