@@ -307,8 +307,14 @@ In the ss_cold run at trtol = 2 the fine word reached fine line 80 at the first
 falling edge of CLK_OUT after the word changed, ten cycles before UPDATE
 (update_applied = 0), while tt and ff_hot loaded it on UPDATE. The logic alone,
 driven by the CLK_OUT record of that run around the change, at the same options
-with and without bypass, did not load it (scratch decks, schematic). The cause
-is not found yet.
+with and without bypass, did not load it (scratch decks, schematic). In the
+sign-off run at trtol = 1.5 the word was loaded on UPDATE at all three corners,
+so that early load went with the looser tolerance; how it arose was not traced.
+
+In that sign-off run (.ci/run on a clean clone, schematic) the whole bench
+counted 200 of 200 cycles at tt, ss_cold and ff_hot, with the motional current
+rising by 1.8, 1.2 and 1.9 % over the window and READY high. The run at tt took
+59 minutes, 53 of them in the transient, and the whole sign-off run 84 minutes.
 
 The whole-circuit run at tt took 53 minutes in that sign-off run, and a later
 run at tt passed 60 minutes and was stopped by the time-out. The
