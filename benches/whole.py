@@ -16,7 +16,7 @@ PERIOD = 1.0 / crystal.NOMINAL_HZ
 # the largest step. At the default trtol of 7 single periods of CLK_OUT read up to 1.4 % off
 # (1.6 % at ff_hot at trtol = 2), so the whole run takes trtol = 1.5, which holds a squarer
 # deck's periods to 0.025 % at tt and 0.065 % at ff_hot, and keeps the simulator's own points.
-# KLU and device bypass pay for the extra points; neither moved the squarer deck's edges.
+# KLU and device bypass pay for the extra points; neither moved the squarer deck's edges (tt, and bypass at ff_hot).
 POINTS = 60
 WHOLE_OPTIONS = "method=trap trtol=1.5 klu bypass=1"
 SETTLE_CYCLES = 50

@@ -73,7 +73,7 @@ xloadm reg otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 * 400 kohm and 25 pF set the regulator's dominant pole near 17 kHz (10 us). The pins' swing follows the
 * tail at once through the core's capacitance, so the regulator also closes a fast loop around the pins
 * (about 4 around it above its pole at tt). With the 2.5 pF of the first cut that loop rang at tt and held
-* a 0.87 MHz cycle at ff_hot; at 25 pF it crosses near 70 kHz, below the detector's and the loads' poles.
+* a 0.87 MHz cycle at ff_hot; at 25 pF it crosses near 70 kHz, a decade below the detector's pole.
 * The high resistance doubles the amplifier's gain, so the set point moves little with the steal device's
 * threshold. Fourteen plates of 30 um keep within the kit's MIM side
 xrreg reg vss vss sky130_fd_pr__res_high_po w=1 l=1250
