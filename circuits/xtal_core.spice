@@ -70,7 +70,7 @@ xloadd otaload otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.
 xloadm reg otaload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Filter the control
-* 400 kohm and 25 pF set the regulator's dominant pole near 17 kHz (10 us). The pins' swing follows the
+* 400 kohm and 25 pF set the regulator's dominant pole (19 kHz at tt, 14 to 25 kHz over the corners). The pins' swing follows the
 * tail at once through the core's capacitance, so the regulator also closes a fast loop around the pins
 * (about 4 around it above its pole at tt). With the 2.5 pF of the first cut that loop rang at tt and held
 * a 0.87 MHz cycle at ff_hot; at 25 pF it crosses near 70 kHz, a decade below the detector's pole.

@@ -385,3 +385,9 @@ Held at its settled state, the regulator turns R_neg from 646 to 7 ohm between
 0.280 and 0.303 V a pin at tt, and three pairs of the pulling bench did not
 bracket the final amplitude within 10 mV. It now allows six, and the whole bench
 halves its bracket down to 10 mV.
+
+A known-answer test of the detector's step-response reading found its settling
+check too weak: it compares the spread of the window's last tenth with the whole
+step, so a response cut off 1 us after the step, still 15 % short, passes. The
+test stays in as an expected failure and the item is listed; the regulator
+bench's 48-cycle window holds seven to eight detector time constants.

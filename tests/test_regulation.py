@@ -195,3 +195,49 @@ def test_fast_path_garbled_fails():
         fast_loop(dc_dtail=math.nan)
     with pytest.raises(ValueError):
         regulation.EnvelopeLoop(0.3, 0.02, -500.0, 300e3, 0.36, 200e-9, capacitance_f=0.0)
+
+
+def two_pole_step(size=0.02, step_s=1e-6, lead_s=0.0):
+    time = np.linspace(0, 20e-6, 200001)
+    a, b = 2 * math.pi * 3e5, 2 * math.pi * 1e6
+    tau = np.clip(time - step_s, 0, None)
+    unit = 1 - (b * np.exp(-a * tau) - a * np.exp(-b * tau)) / (b - a)
+    return time, 0.1 + 0.5 * size * unit
+
+
+def test_step_response_of_two_poles_in_both_signs():
+    frequency = np.array([1e3, 1e5, 3e5, 1e6])
+    expected = 0.5 / ((1 + 1j * frequency / 3e5) * (1 + 1j * frequency / 1e6))
+    for size in (0.02, -0.02):
+        time, record = two_pole_step(size)
+        response = regulation.step_response(time, record, 1e-6, 15e-6, size, frequency, 2e6)
+        print(f"step of {size} V: |H| {np.abs(response).round(4)}, phase {np.degrees(np.angle(response)).round(2)}")
+        assert np.allclose(response, expected, rtol=1e-4)
+
+
+def test_step_response_above_its_valid_band_adds_lag_only():
+    time, record = two_pole_step()
+    frequency = np.array([2e6, 4e6, 2e7])
+    response = regulation.step_response(time, record, 1e-6, 15e-6, 0.02, frequency, 2e6)
+    assert abs(response[1]) < abs(response[0]) and abs(response[2]) < abs(response[1])
+    assert np.angle(response[1]) < np.angle(response[0])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the settling check compares the last tenth's spread with "
+                   "the whole step, so a response still rising slowly passes it")
+def test_step_response_cut_before_settling_fails():
+    # 1 us after the step the 300 kHz pole has 15 % of the step still to go
+    time, record = two_pole_step()
+    with pytest.raises(ValueError):
+        regulation.step_response(time, record, 1e-6, 1e-6, 0.02, np.array([1e5]), 2e6)
+
+
+def test_step_response_uncovered_or_garbled_fails():
+    time, record = two_pole_step()
+    with pytest.raises(ValueError):
+        regulation.step_response(time, record, 0.0, 15e-6, 0.02, np.array([1e5]), 2e6)
+    with pytest.raises(ValueError):
+        regulation.step_response(time, record, 1e-6, 15e-6, 0.0, np.array([1e5]), 2e6)
+    record[5000] = np.nan
+    with pytest.raises(ValueError):
+        regulation.step_response(time, record, 1e-6, 15e-6, 0.02, np.array([1e5]), 2e6)
