@@ -3,7 +3,9 @@
 
 import math
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,7 +21,8 @@ PERIOD = 1.0 / crystal.NOMINAL_HZ
 # KLU and device bypass pay for the extra points; neither moved the squarer deck's edges (tt, and bypass at ff_hot).
 POINTS = 60
 WHOLE_OPTIONS = "method=trap trtol=1.5 klu bypass=1"
-SETTLE_CYCLES = 50
+# The detector's and the regulator's filters start at their settled levels, so a few cycles serve
+SETTLE_CYCLES = 10
 WINDOW_CYCLES = 200
 # The window's last cycle ends just past it
 TAIL_CYCLES = 2
@@ -28,7 +31,16 @@ DRIVEN_CYCLES = 200
 BRACKET_V = 0.01
 MAX_HALVINGS = 5
 COARSE_RESET, FINE_RESET, FINE_UPDATED = 32, 512, 513
-UPDATE_CYCLE = 120
+# Fine 513 turns on sub-group 0 of segment 16
+UPDATED_LINE = "fine_sub80"
+WORD_CYCLE = 50.3
+# UPDATE is requested mid-cycle and launched on the next CLK_OUT edge
+REQUEST_CYCLE = 60.4
+REQUEST_CYCLES = 2
+LINE_SETTLE_CYCLES = 2
+RESET_RELEASE_S = 20e-9
+EDGE_S = 0.2e-9
+SOURCE_OHMS = 1000
 SEED_SHARE = 0.85
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -108,7 +120,7 @@ wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
 .end
 """
     spice.run(deck, f"whole_driven_{amplitude:.4f}")
-    time, (vdiff, current, vpeak, regulator) = spice.read_wrdata(Path(spice.work_dir()) / "driven.txt", 4)
+    time_s, (vdiff, current, vpeak, regulator) = spice.read_wrdata(Path(spice.work_dir()) / "driven.txt", 4)
     admittance = describing.admittance(time, vdiff, current, crystal.NOMINAL_HZ, 40)
     return admittance, float(vpeak[-1]), float(regulator[-1])
 
@@ -151,29 +163,54 @@ def final_amplitude(vdd, model):
     def between(index):
         return runs[pair[0]][index] + share * (runs[pair[1]][index] - runs[pair[0]][index])
 
-    return estimate, between(1), between(2), between(3)
+    return estimate, between(1), between(3), level
 
 
-def word_sources(name, width, before, after, change_at):
+# Drive one control input from the PMIC's logic
+# The request is ideal, so a kit buffer gives the edge and 1 kohm stands for the driver and trace.
+# The PMIC's cells run from their own supply, so the supply current is the IP's alone.
+def control_input(pin, request):
+    return [f"vreq_{pin} req_{pin} 0 {request}",
+            f"xbuf_{pin} req_{pin} 0 0 pmic pmic drv_{pin} sky130_fd_sc_hd__buf_1",
+            f"rsrc_{pin} drv_{pin} {pin} {SOURCE_OHMS}"]
+
+
+def level_request(old, new=None, change_at=None):
+    if new is None or new == old:
+        return f"{{vdd * {old}}}"
+    return (f"pwl(0 {{vdd * {old}}} {change_at} {{vdd * {old}}} "
+            f"{change_at + EDGE_S} {{vdd * {new}}})")
+
+
+def pulse_request(rise_at, high_s):
+    return f"pwl(0 0 {rise_at} 0 {rise_at + EDGE_S} {{vdd}} {rise_at + high_s} {{vdd}} {rise_at + high_s + EDGE_S} 0)"
+
+
+def control_inputs():
+    word_at = WORD_CYCLE * PERIOD
     lines = []
-    for bit in range(width):
-        old, new = (before >> bit) & 1, (after >> bit) & 1
-        if old == new:
-            lines.append(f"v{name}{bit} {name}{bit} 0 {{vdd * {old}}}")
-        else:
-            lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 {{vdd * {old}}} {change_at} {{vdd * {old}}} "
-                         f"{change_at + 0.2e-9} {{vdd * {new}}})")
+    for pin in ("pd", "sq_pd", "hp_sel0", "hp_sel1"):
+        lines += control_input(pin, level_request(0))
+    lines += control_input("rst_n", level_request(0, 1, RESET_RELEASE_S))
+    for bit in range(6):
+        lines += control_input(f"coarse{bit}", level_request((COARSE_RESET >> bit) & 1))
+    for bit in range(10):
+        lines += control_input(f"fine{bit}", level_request((FINE_RESET >> bit) & 1, (FINE_UPDATED >> bit) & 1, word_at))
+
+    # Launch UPDATE from a flip-flop on CLK_OUT
+    lines += [f"vreq_update req_update 0 {pulse_request(REQUEST_CYCLE * PERIOD, REQUEST_CYCLES * PERIOD)}",
+              "xbuf_update req_update 0 0 pmic pmic d_update sky130_fd_sc_hd__buf_1",
+              "xlaunch clk_out d_update 0 0 pmic pmic drv_update sky130_fd_sc_hd__dfxtp_1",
+              f"rsrc_update drv_update update {SOURCE_OHMS}"]
     return lines
 
 
 # Run the whole circuit from a seeded motional current
-def whole_run(vdd, amplitude, regulator, vpeak, load, model):
+def whole_run(vdd, amplitude, regulator, detector, load, model):
     total = SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES
     stop = total * PERIOD
     seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
-    update_at = UPDATE_CYCLE * PERIOD
-    words = word_sources("coarse", 6, COARSE_RESET, COARSE_RESET, 0) + \
-        word_sources("fine", 10, FINE_RESET, FINE_UPDATED, update_at - 10 * PERIOD)
+    vpeak, peak = detector
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
     deck = f"""Whole circuit
@@ -183,71 +220,87 @@ def whole_run(vdd, amplitude, regulator, vpeak, load, model):
 .include {ROOT}/circuits/komet_xtal_analog.spice
 .include {ROOT}/circuits/komet_xtal.spice
 vdd vdd 0 {vdd}
-vpd pd 0 0
-vsq sq_pd 0 0
-vh0 hp_sel0 0 0
-vh1 hp_sel1 0 0
-vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd})
-vupdate update 0 pwl(0 0 {update_at} 0 {update_at + 0.2e-9} {vdd} {update_at + 2 * PERIOD} {vdd} {update_at + 2 * PERIOD + 0.2e-9} 0)
-{chr(10).join(words)}
+vpmic pmic 0 {vdd}
+{chr(10).join(control_inputs())}
 xdut vdd 0 xp xn pd sq_pd hp_sel0 hp_sel1 rst_n update {coarse} {fine} clk_out ready komet_xtal
 xcrystal xp xn crystal_26m vseed={seed:.6g}
 xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-.ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak}
+
+* Preset the slow nodes
+* An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
+* and the launching flip-flop start low.
+.ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
 .options {WHOLE_OPTIONS}
 .control
 set num_threads=1
-save xp xn clk_out ready vdd#branch xdut.fine_sub80 l.xcrystal.l1#branch
+save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} l.xcrystal.l1#branch
 tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
 let vdiff = v(xp) - v(xn)
 let isupply = -vdd#branch
 let imotional = l.xcrystal.l1#branch
-wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.fine_sub80)
+wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update)
 .endc
 .end
 """
+    began = time.monotonic()
     spice.run(deck, "whole_run", timeout_s=7200)
-    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 6)
+    minutes = (time.monotonic() - began) / 60
+    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 7), minutes, peak_mb
 
 
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     model = crystal.load_model()
-    amplitude, regulator, vpeak, load = final_amplitude(vdd, model)
+    began = time.monotonic()
+    amplitude, regulator, load, level = final_amplitude(vdd, model)
     print(f"whole: final amplitude {amplitude:.3f} V a pin, C_L {load * 1e12:.3f} pF, seeding at {SEED_SHARE:.2f} of it", flush=True)
-    time, (vdiff, clk, ready, supply, motional, line) = whole_run(vdd, amplitude, regulator, vpeak, load, model)
+
+    # Preset the detector where it settles for the seeded swing
+    detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
+    print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
+    (time_s, (vdiff, clk, ready, supply, motional, line, update)), run_minutes, peak_mb = \
+        whole_run(vdd, amplitude, regulator, detector, load, model)
+    print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
     # Judge the window after the settling cycles
     start = SETTLE_CYCLES * PERIOD
     stop = (SETTLE_CYCLES + WINDOW_CYCLES) * PERIOD
     # The crystal's amplitude is its motional current. The pins' swing also follows the core's
     # capacitance while the regulator's 10 us filter settles, so it is printed but not judged
-    first = clock.amplitude_at(time, motional, start, start + 10 * PERIOD)
-    last = clock.amplitude_at(time, motional, stop - 10 * PERIOD, stop)
-    pins_first = clock.amplitude_at(time, vdiff, start, start + 10 * PERIOD)
-    pins_last = clock.amplitude_at(time, vdiff, stop - 10 * PERIOD, stop)
-    cycles = clock.sustained_cycles(time, clk, ready, vdd, PERIOD, start, WINDOW_CYCLES)
+    first = clock.amplitude_at(time_s, motional, start, start + 10 * PERIOD)
+    last = clock.amplitude_at(time_s, motional, stop - 10 * PERIOD, stop)
+    pins_first = clock.amplitude_at(time_s, vdiff, start, start + 10 * PERIOD)
+    pins_last = clock.amplitude_at(time_s, vdiff, stop - 10 * PERIOD, stop)
+    cycles = clock.sustained_cycles(time_s, clk, ready, vdd, PERIOD, start, WINDOW_CYCLES)
     print(f"whole: motional current {first * 1e3:.5f} mA at the window's start, {last * 1e3:.5f} mA at its end; "
           f"differential pin amplitude {pins_first:.4f} V and {pins_last:.4f} V", flush=True)
     print(f"whole: {cycles} full-swing cycles within 1 % of the period while READY was high", flush=True)
     if last < first:
         print("whole: the crystal amplitude fell over the window, so no cycle counts", flush=True)
         cycles = 0
-    current = clock.mean_over(time, supply, start, stop)
-    drive = model.r1 * clock.mean_over(time, motional ** 2, start, stop)
-    update_at = UPDATE_CYCLE * PERIOD
-    before = clock.mean_over(time, line, update_at - 5 * PERIOD, update_at - PERIOD)
-    after = clock.mean_over(time, line, update_at + 10 * PERIOD, update_at + 20 * PERIOD)
-    applied = int(before < 0.1 * vdd and after > 0.9 * vdd)
-    print(f"whole: fine line 80 at {before:.3f} V before UPDATE and {after:.3f} V after", flush=True)
+    current = clock.mean_over(time_s, supply, start, stop)
+    drive = model.r1 * clock.mean_over(time_s, motional ** 2, start, stop)
+    word_at = WORD_CYCLE * PERIOD
+    applied = clock.update_applied(time_s, line, update, vdd, word_at, stop, LINE_SETTLE_CYCLES * PERIOD)
+    rises = clock.crossings(time_s, update, vdd / 2, rising=True)
+    update_at = rises[rises > word_at][0]
+    before = line[(time_s >= word_at) & (time_s <= update_at)]
+    after = line[(time_s >= update_at + LINE_SETTLE_CYCLES * PERIOD) & (time_s <= stop)]
+    print(f"whole: UPDATE rose at cycle {update_at / PERIOD:.2f}; fine line 80 stayed between {before.min():.3f} and "
+          f"{before.max():.3f} V from the word change until then, and between {after.min():.3f} and {after.max():.3f} V "
+          f"from two cycles after it", flush=True)
 
     print(f"sustained_cycles = {cycles}")
     print(f"supply_current_ua = {current * 1e6:.2f}")
     print(f"drive_level_uw = {drive * 1e6:.2f}")
     print(f"update_applied = {applied}")
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+    print(f"transient_minutes = {run_minutes:.1f}")
+    print(f"peak_memory_mb = {peak_mb:.0f}")
     return 0
 
 

@@ -213,3 +213,126 @@ Third reading
      - Each unit's DC path is its switch's junction, the logic registers its two
        words and decodes after them, and the bench saves only what it measures.
      - CI time of the whole bench, recorded in the README
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed when it landed, by reading its netlists,
+benches and pending list, by rerunning its sign-off, and by reviewers who had no
+part in it. Each case was shown with a run or a calculation. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At codes 63,1023 the mode ratio is 2.97 to 3.53, and with no loss but the
+       crystal's a first-order coupling network reaches at most 3.69 to 4.42
+       there. Second-order networks, split-source degeneration and a split-gate
+       load do no better.
+     - Serious
+     - No change of topology. loop_gain_ratio stays printed as unmet with its
+       best figure and its three recorded attempts. The centre codes and codes
+       0,0 must reach 4.
+     - loop_gain_ratio, nominal_mode_ratio (pending)
+   * - R28
+     - R_neg at the high-load extreme is 164.5 ohm at ff_hot, because x falls to
+       about 0.75 and the coupling divider passes 0.6 of the swing.
+     - Serious
+     - Raise R_neg at ff_hot, with the regulator's margin and the tail's
+       headroom taken again.
+     - negative_resistance (pending)
+   * - R29
+     - With PD low and the pins at rest, a 100 us supply ramp holds READY high
+       from 29 to 56 us, and a 10 us ramp gives a 1 to 2 us pulse.
+     - Serious
+     - READY is held low by a supply-level check with hysteresis and while PD is
+       asserted.
+     - supply ramps and PD release of the detector bench (detector_errors)
+   * - R30
+     - With the 2.5 pF regulator filter a closed loop held a 0.87 MHz cycle at
+       ff_hot, while the envelope model read 92.9 degrees there.
+     - Serious
+     - The model must read that case below 45 degrees before its figure counts,
+       and a closed-loop transient of the fast loop confirms the figure at
+       ff_hot.
+     - amplitude_loop, the 2.5 pF test case of the model, make regulator-loop
+   * - R31
+     - A fine word loaded without UPDATE passes, because no row reads
+       update_applied, and an early load seen at ss_cold with trtol 2 was not
+       traced.
+     - Moderate
+     - update_applied is a row at every corner, judged from the word change to
+       UPDATE and after it, and the early load is traced with bypass on and off.
+     - update_applied, design notes
+   * - R32
+     - The whole bench drove its control inputs from ideal sources with 0.2 ns
+       edges, and UPDATE rose at a fixed time whatever the phase of CLK_OUT.
+     - Minor
+     - Every control input comes through a kit buffer and 1 kohm, and UPDATE is
+       launched by a kit flip-flop clocked by CLK_OUT.
+     - whole bench
+   * - R33
+     - The whole bench took 59 minutes and 3.9 GB a corner, so CI took 79 to 84
+       minutes, and whole runs beside other large decks were killed for memory.
+     - Serious
+     - Ten cycles of settling with the detector's hold and smoothing nodes
+       preset, and CLK_OUT started low. Time and peak memory are printed by the
+       bench at every corner.
+     - CI time of the whole bench, recorded in the README
+   * - R34
+     - The centre codes sit 4.3 ppm low at tt, because the fixed MIM was never
+       trimmed after the pin network was measured, which alone costs 6 ppm of
+       trim reach at ss_cold.
+     - Serious
+     - Trim the fixed MIM and take the tuning rows again at every corner.
+     - centre_frequency, fine_range, trim_reach (pending)
+   * - R35
+     - The detector's AC-coupled inverter amplifier, the squarer's self-biased
+       first stages and the core's common-mode loop have no stability figure.
+     - Moderate
+     - A stability bench breaks each loop and prints its phase margin, at least
+       45 degrees at every corner.
+     - feedback_margin (pending)
+   * - R36
+     - One switch a fine line puts the line's bottom-plate wire on the switched
+       node, so the carry from 15 to 16 units grows to about 0.08 ppm and a
+       1-unit line keeps 62 % of its step.
+     - Serious
+     - Every unit keeps its own switch beside it.
+     - fine step rows on the extracted array (pending)
+   * - R37
+     - A larger full tail adds about 22 uS of differential output conductance,
+       which lowers every mode ratio by 0.2 to 0.3 at tt.
+     - Moderate
+     - Raise R_neg at ff_hot without that loss, and run the loopgain bench with
+       any change of the tail.
+     - negative_resistance, nominal_mode_ratio (pending)
+   * - R38
+     - The core's common-mode loop through the PMOS loads' shared gate carries
+       5 to 7 pF behind R_L, and a two-pole estimate gives it 14 to 23 degrees
+       of margin at 2.3 to 4.9 MHz.
+     - Serious
+     - Measure it in the stability bench and mend the core where it falls short.
+       It is the first candidate for the lag that the envelope model missed.
+     - feedback_margin (pending), amplitude_loop
+   * - R39
+     - The detector's resistor-diode bias settles in under 0.1 us and tracks a
+       slow ramp, so a bias-good term can't hold READY low, and no bench checked
+       that READY comes back after a real power-up.
+     - Serious
+     - A supply-level check gates READY, and the detector bench applies the
+       regulated sine after each ramp and PD release.
+     - detector_errors
+   * - R40
+     - Scaled from the profile, the whole bench is about 45 minutes a corner,
+       the budget's ceiling.
+     - Moderate
+     - The bench prints its minutes and peak memory at every corner, recorded
+       from the CI run. A smaller decoder is the lever left.
+     - CI time of the whole bench, recorded in the README

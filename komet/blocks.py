@@ -44,15 +44,18 @@ DETECTOR_POINTS = 100
 DETECTOR_MEAN_CYCLES = 10
 
 
-def detector_level(vdd, level, amplitude, frequency_hz, name):
-    """vpeak that the detector settles at with the pins driven at `amplitude` a pin.
+def detector_levels(vdd, level, amplitude, frequency_hz, name):
+    """Settled vpeak and hold-node levels of the detector with the pins driven at `amplitude` a pin.
 
     The regulator's filter settles over tens of us, far longer than a driven
-    run. A driven run therefore holds the core's vpeak input at this level,
-    where the regulator has settled for that amplitude. The level is the mean
-    over the last cycles, ripple included, as the regulator's filter sees it.
+    run. A driven run therefore holds the core's vpeak input at the vpeak
+    level, where the regulator has settled for that amplitude, and the
+    whole-circuit run presets both nodes. Each level is the mean over the
+    last cycles, ripple included, as the next stage sees it.
     """
     period = 1.0 / frequency_hz
+    start = (DETECTOR_CYCLES - DETECTOR_MEAN_CYCLES) * period
+    stop = DETECTOR_CYCLES * period
     deck = f"""Detector level
 {header(vdd)}
 vdd vdd 0 {vdd}
@@ -64,12 +67,25 @@ xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .options method=trap
 .control
 set num_threads=1
-save vpeak
-tran {period / DETECTOR_POINTS} {DETECTOR_CYCLES * period} 0 {period / DETECTOR_POINTS}
+save vpeak xdetector.peak
+tran {period / DETECTOR_POINTS} {stop} 0 {period / DETECTOR_POINTS}
 linearize
-meas tran held avg v(vpeak) from={(DETECTOR_CYCLES - DETECTOR_MEAN_CYCLES) * period} to={DETECTOR_CYCLES * period}
+let held = -1
+let hold = -1
+meas tran held avg v(vpeak) from={start} to={stop}
+meas tran hold avg v(xdetector.peak) from={start} to={stop}
 echo "detector_vpeak = $&held"
+echo "detector_peak = $&hold"
 .endc
 .end
 """
-    return _figure(deck, name, "detector_vpeak", "detector level")
+    values = spice.figures(spice.run(deck, name))
+    for key in ("detector_vpeak", "detector_peak"):
+        if key not in values or values[key] < 0:
+            raise spice.SimulationError(f"detector level {key} was not printed")
+    return values["detector_vpeak"], values["detector_peak"]
+
+
+def detector_level(vdd, level, amplitude, frequency_hz, name):
+    """vpeak that the detector settles at with the pins driven at `amplitude` a pin."""
+    return detector_levels(vdd, level, amplitude, frequency_hz, name)[0]

@@ -92,3 +92,44 @@ def mean_over(time_s, signal, start_s, stop_s):
     values = np.interp(grid, time_s, signal)
     area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
     return float(area / (stop_s - start_s))
+
+
+def update_applied(time_s, line, update, vdd, word_s, stop_s, settle_s, old=0, new=1):
+    """1 when an array line takes its new level on UPDATE and not before.
+
+    UPDATE's first rising mid-supply crossing after the word changed at
+    word_s marks the update. The line must stay on the old side of the
+    quarter-supply band from word_s until then, and on the new side from
+    settle_s after it until stop_s. A record without that UPDATE edge can't
+    be judged and raises.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    line = np.asarray(line, dtype=float)
+    update = np.asarray(update, dtype=float)
+    if not time_s.shape == line.shape == update.shape:
+        raise ValueError("line and UPDATE records do not match the time axis")
+    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(update))):
+        raise ValueError("line or UPDATE record is not finite")
+    if {old, new} != {0, 1}:
+        raise ValueError(f"old and new levels {old!r} and {new!r} must be 0 and 1, one each")
+    if time_s[0] > word_s or time_s[-1] < stop_s:
+        raise ValueError("the record does not cover the word change and the window")
+    edges = crossings(time_s, update, vdd / 2, rising=True)
+    edges = edges[edges > word_s]
+    if edges.size == 0:
+        raise ValueError("UPDATE never rose after the word changed")
+    update_s = float(edges[0])
+    if update_s + settle_s >= stop_s:
+        raise ValueError(f"UPDATE at {update_s:.4g} s leaves no settled part before {stop_s:.4g} s")
+
+    # Read the line on each side of the update
+    before = line[(time_s >= word_s) & (time_s <= update_s)]
+    after = line[(time_s >= update_s + settle_s) & (time_s <= stop_s)]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no samples on one side of the update")
+    low, high = 0.25 * vdd, 0.75 * vdd
+
+    def held(values, level):
+        return values.max() < low if level == 0 else values.min() > high
+
+    return int(held(before, old) and held(after, new))

@@ -135,3 +135,55 @@ def test_one_late_edge_costs_the_two_cycles_around_it():
     count = clock.sustained_cycles(time, wave, np.full_like(time, VDD), VDD, PERIOD, 5 * PERIOD + 0.1e-9, 50)
     print(f"counted {count} of 50 with one edge late")
     assert count == 48
+
+
+def update_case(line_step_s, update_s=40 * PERIOD, rising=True):
+    time = np.linspace(0, 80 * PERIOD, 80 * 60 + 1)
+    update = np.where((time >= update_s) & (time < update_s + 2 * PERIOD), VDD, 0.0)
+    level = time >= line_step_s
+    line = np.where(level if rising else ~level, VDD, 0.0)
+    return time, line, update
+
+
+def test_line_loaded_on_update_applies():
+    time, line, update = update_case(40.3 * PERIOD)
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 1
+
+
+def test_line_loaded_with_the_word_does_not_apply():
+    # The word changes at cycle 30 and the line follows it ten cycles ahead of UPDATE
+    time, line, update = update_case(30.1 * PERIOD)
+    print("line loaded with the word, ten cycles before UPDATE")
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
+
+
+def test_line_that_never_moves_does_not_apply():
+    time, line, update = update_case(100 * PERIOD)
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
+
+
+def test_falling_line_needs_its_own_levels():
+    time, line, update = update_case(40.3 * PERIOD, rising=False)
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD, old=1, new=0) == 1
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
+
+
+def test_glitch_before_update_does_not_apply():
+    time, line, update = update_case(40.3 * PERIOD)
+    line = np.where((time > 35 * PERIOD) & (time < 35.2 * PERIOD), 0.6 * VDD, line)
+    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
+
+
+def test_missing_update_edge_fails():
+    time, line, update = update_case(40.3 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, np.zeros_like(update), VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
+
+
+def test_garbled_update_record_fails():
+    time, line, update = update_case(40.3 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, update[:-1], VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
+    line[10] = np.nan
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
