@@ -9,16 +9,27 @@
 .csparam vmid={vdd/2}
 
 * Supplies
-vdd vdd 0 {vdd}
+* After the amplitude states the supply drops to zero and ramps back in 100 ns, 10 us and 100 us,
+* each after 20 us at zero so that every node of the block has discharged. PD is then pulsed with
+* the supply steady.
+vsupply supply 0 pwl(0 {vdd} 46u {vdd} 46.1u 0 66u 0 66.1u {vdd} 80u {vdd} 80.1u 0 100u 0 110u {vdd}
++ 124u {vdd} 124.1u 0 144u 0 244u {vdd})
+rsupply supply vdd 2
 vss vss 0 0
-vpd pd 0 0
+vpower pdsource 0 pwl(0 0 258u 0 258.001u {vdd} 268u {vdd} 268.001u 0)
+rpower pdsource pd 1k
 vcm cm 0 1.0
 
 * Step the pin amplitude
 * Each level is the peak on one pin. The MIM divider halves the source, so the sources run at twice that.
+* The final amplitude returns for 4 us after each supply ramp and after the PD pulse.
 vamp26 amp26 0 pwl(0 0 5u 0 5.01u {lower_threshold/2} 10u {lower_threshold/2} 10.01u {final_amplitude}
-+ 14u {final_amplitude} 14.01u 0)
-vamp35 amp35 0 pwl(0 0 36u 0 36.01u {hp_amplitude})
++ 14u {final_amplitude} 14.01u 0
++ 76u 0 76.01u {final_amplitude} 80u {final_amplitude} 80.01u 0
++ 120u 0 120.01u {final_amplitude} 124u {final_amplitude} 124.01u 0
++ 254u 0 254.01u {final_amplitude} 258u {final_amplitude} 258.01u 0
++ 278u 0 278.01u {final_amplitude} 282u {final_amplitude} 282.01u 0)
+vamp35 amp35 0 pwl(0 0 36u 0 36.01u {hp_amplitude} 46u {hp_amplitude} 46.01u 0)
 bsp sp 0 v = 2 * (v(amp26) * sin(2 * pi * 26e6 * time) + v(amp35) * sin(2 * pi * 3.5e6 * time))
 bsn sn 0 v = -v(sp)
 
@@ -40,7 +51,7 @@ xcpin ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .control
 set num_threads=1
 save ready vpeak
-tran 2n 46u
+tran 2n 282u
 
 * Check READY in each state
 * Low states are checked for their highest value and high states for their lowest, so a glitch counts too.
@@ -48,9 +59,9 @@ tran 2n 46u
 let errors = 0
 let good = 1
 
-let level = -1
+let level = -10
 meas tran level max v(ready) from=2u to=5u
-if level < 0
+if level < -5
   let good = 0
 end
 if level > vmid
@@ -58,9 +69,9 @@ if level > vmid
   echo "zero swing: READY high"
 end
 
-let level = -1
+let level = -10
 meas tran level max v(ready) from=5u to=10u
-if level < 0
+if level < -5
   let good = 0
 end
 if level > vmid
@@ -68,9 +79,9 @@ if level > vmid
   echo "half the lower threshold: READY high"
 end
 
-let level = -1
+let level = -10
 meas tran level min v(ready) from=12.01u to=14u
-if level < 0
+if level < -5
   let good = 0
 end
 if level < vmid
@@ -78,9 +89,9 @@ if level < vmid
   echo "final amplitude: READY low 2 us after the step"
 end
 
-let level = -1
+let level = -10
 meas tran level max v(ready) from=34.01u to=36u
-if level < 0
+if level < -5
   let good = 0
 end
 if level > vmid
@@ -88,14 +99,95 @@ if level > vmid
   echo "swing lost: READY high 20 us after the step"
 end
 
-let level = -1
+let level = -10
 meas tran level max v(ready) from=36u to=46u
-if level < 0
+if level < -5
   let good = 0
 end
 if level > vmid
   let errors = errors + 1
   echo "high-pass mode: READY high"
+end
+
+* Check READY through each supply ramp and the PD pulse, then with the final amplitude
+let level = -10
+meas tran level max v(ready) from=66u to=76u
+if level < -5
+  let good = 0
+end
+if level > vmid
+  let errors = errors + 1
+  echo "supply ramp in 100 ns: READY high"
+end
+
+let level = -10
+meas tran level min v(ready) from=78u to=80u
+if level < -5
+  let good = 0
+end
+if level < vmid
+  let errors = errors + 1
+  echo "after the 100 ns ramp: READY low 2 us after the sine starts"
+end
+
+let level = -10
+meas tran level max v(ready) from=100u to=120u
+if level < -5
+  let good = 0
+end
+if level > vmid
+  let errors = errors + 1
+  echo "supply ramp in 10 us: READY high"
+end
+
+let level = -10
+meas tran level min v(ready) from=122u to=124u
+if level < -5
+  let good = 0
+end
+if level < vmid
+  let errors = errors + 1
+  echo "after the 10 us ramp: READY low 2 us after the sine starts"
+end
+
+let level = -10
+meas tran level max v(ready) from=144u to=254u
+if level < -5
+  let good = 0
+end
+if level > vmid
+  let errors = errors + 1
+  echo "supply ramp in 100 us: READY high"
+end
+
+let level = -10
+meas tran level min v(ready) from=256u to=258u
+if level < -5
+  let good = 0
+end
+if level < vmid
+  let errors = errors + 1
+  echo "after the 100 us ramp: READY low 2 us after the sine starts"
+end
+
+let level = -10
+meas tran level max v(ready) from=259u to=278u
+if level < -5
+  let good = 0
+end
+if level > vmid
+  let errors = errors + 1
+  echo "PD release: READY high"
+end
+
+let level = -10
+meas tran level min v(ready) from=280u to=282u
+if level < -5
+  let good = 0
+end
+if level < vmid
+  let errors = errors + 1
+  echo "after the PD release: READY low 2 us after the sine starts"
 end
 
 * Print the figure only from a complete measurement

@@ -92,11 +92,30 @@ xmcp2 cout replica tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 xmcn1 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcn2 cout cdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Delay the power-down release
+* Check the supply
+* The sense device trips at about 0.4 uA against its 2 Mohm load, so the diode's source-gate
+* voltage plus the sense gate voltage set the trip near 1.55 V rising at ss_cold and 1.1 V at ff_hot.
+* Both follow the thresholds of the comparator and the filter, which work from 1.4 V at ss_cold.
+* The second sense device joins while the supply is good and sets the hysteresis.
+xmsref sref sref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, near its threshold at the trip
+xrsref sref vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm sets the diode current
+xrsload vdd sdet vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm, holds the sense node at the supply below any threshold
+xmsense sdet sref vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, trips in weak inversion
+xmshyst sdet sref shyst vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ four times the sense width when good
+xmshsw shyst sgood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xmsi1n sgood sdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the crossing current
+xmsi1p sgood sdet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the crossing current
+xmsi2n sbad sgood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xmsi2p sbad sgood vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xcsdet vdd sdet sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, lets the sense node follow a 100 ns ramp
+
+* Delay the power-down and supply-good release
 * The comparator output floats up for about 40 ns while the bias wakes, so the clamp and the
 * gate hold READY low for about 0.3 us more through 600 kohm and 0.5 pF.
-xmd1n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd1p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd1n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR input
+xmd1s pd_n sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR input
+xmd1p pd_n pd pd_nor vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the series pair
+xmd1q pd_nor sbad vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the series pair
 xrdelay pd_n pd_rc vss sky130_fd_pr__res_high_po w=0.35 l=600
 xcdelay pd_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xmd2n pd_late pd_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -122,5 +141,11 @@ xmb1n ready_n ready_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xmb1p ready_n ready_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2n ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2p ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+
+* Clamp READY while the supply is low
+* Below about 0.8 V the PMOS devices of the gates are too weak to pull ready_n up, and the last
+* stage then lets READY follow the supply. The sense node sits at the supply through its resistor,
+* so an NMOS on it holds READY low until the supply check trips.
+xmrclamp ready sdet vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outpulls the last PMOS below its threshold
 
 .ends amp_detector
