@@ -121,7 +121,7 @@ wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
 """
     spice.run(deck, f"whole_driven_{amplitude:.4f}")
     time_s, (vdiff, current, vpeak, regulator) = spice.read_wrdata(Path(spice.work_dir()) / "driven.txt", 4)
-    admittance = describing.admittance(time, vdiff, current, crystal.NOMINAL_HZ, 40)
+    admittance = describing.admittance(time_s, vdiff, current, crystal.NOMINAL_HZ, 40)
     return admittance, float(vpeak[-1]), float(regulator[-1])
 
 
