@@ -100,6 +100,30 @@ amplifier brought it to 0.170 V.
 READY pulsed high for 37 ns when pd was released, while the bias woke. The
 comparator clamp and the READY gate now use pd delayed by about 0.3 us.
 
+READY rose with no swing while the supply ramped from zero with PD low: a
+100 us ramp held it high from 29 to 56 us at tt, and a 10 us ramp gave a pulse
+of 1 to 2 us. The comparator and the gates run for tens of us at supplies where
+their outputs mean nothing, and the release delay acted only on a PD edge. A
+supply check now feeds PD or a low supply into that delay, so a supply-good edge
+gets the same 0.3 us. Its trip is the source-gate voltage of a PMOS diode plus
+the gate voltage of a weak-inversion sense device, with a second sense device
+for hysteresis. Below about 0.8 V the gates' PMOS devices can't pull ready_n up
+and READY followed the supply, so the sense node also clamps READY. The check
+trips at 1.34 V rising and 1.27 V falling at tt, 1.57 and 1.52 V at ss_cold and
+1.14 and 1.05 V at ff_hot, for 1.3 to 2.1 uA (scratch ramps of the detector
+alone, schematic). The detector bench now ramps the supply in 100 ns, 10 us and
+100 us and releases PD with the pins at rest, then applies the regulated sine
+each time. It gives 0 errors at every corner, and the block before the check
+gives 2 at tt (READY at 1.09 V on the 10 us ramp and 0.99 V on the 100 us ramp;
+signoff sim runs of the detector bench, schematic).
+
+The trip follows the thresholds over the corners, 0.43 V apart between ss_cold
+and ff_hot. At ss_cold it releases 0.17 V above the 1.4 V at which the
+comparator and the filter start to detect the regulated swing there, and 0.13 V
+below the 1.7 V supply. At tt and ff_hot it releases below 1.4 V but above
+their own working levels (about 1.1 and 0.9 V). A reference flat over the
+corners would need a PTAT term, which is not built.
+
 Logic
 -----
 
