@@ -44,3 +44,14 @@ clean:
 	rm -rf build
 
 FORCE:
+
+# Run the amplitude regulator's closed loop at ff_hot outside the sign-off
+REGULATOR_SCHEMATIC ?= circuits/{cell}.spice
+.PHONY: regulator-loop
+regulator-loop: setup
+	@mkdir -p build/regulator_loop
+	sed -e 's#python3 benches/regulator.py#python3 benches/regulator_loop.py#' \
+	    -e '/benches\/regulator_loop.py/,/minutes/s/minutes = 10/minutes = 60/' \
+	    -e 's#^schematic = .*#schematic = "$(REGULATOR_SCHEMATIC)"#' signoff/komet_xtal.toml > build/regulator_loop/komet_xtal.toml
+	signoff validate build/regulator_loop/komet_xtal.toml
+	timeout 3600 signoff sim build/regulator_loop/komet_xtal.toml regulator --corner ff_hot --samples 0 --out build/regulator_loop/run

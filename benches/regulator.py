@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Amplitude regulator bench."""
 
+import json
 import math
 import os
 import sys
@@ -11,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import blocks, crystal, describing, regulation, spice  # noqa: E402
+from komet import blocks, code, crystal, describing, regulation, spice  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -29,6 +30,15 @@ REFINE_TAIL_SHARE = 0.08
 NOMINAL_LOAD_F = 8e-12
 # The one-period average that smooths vpeak is flat to 2 % up to here
 DETECTOR_VALID_HZ = 3e6
+COARSE_RESET, FINE_RESET = 32, 512
+PLATE_SIDE = 30
+PLATE_GROWTH = 0.15
+# The tail diode carries 1/90 of the tail, so this moves the tail by about 27 uA
+TAIL_NUDGE_A = 0.3e-6
+NUDGE_CYCLES = 50
+LAG_CYCLES = 120
+# The lag is a ratio of two runs through the same one-period window, so it holds well past the window's droop
+LAG_VALID_HZ = 10e6
 
 
 # Step the pin amplitude into the detector, up and back down
@@ -134,6 +144,99 @@ wrdata regulator_ac.txt tail_r tail_i
     spice.run(deck, "regulator_ac")
     frequency, (real, imaginary) = spice.read_wrdata(Path(spice.work_dir()) / "regulator_ac.txt", 2)
     return frequency, real + 1j * imaginary
+
+
+# Measure one pin's network at the reset codes beside one plate
+def pin_network(vdd):
+    levels = code.lines(COARSE_RESET, FINE_RESET)
+    lines = [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+    csel = " ".join(f"csel{j}" for j in range(63))
+    fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
+    deck = f"""Pin network and one plate
+{blocks.header(vdd)}
+{chr(10).join(lines)}
+vxp xp 0 dc 1.0 ac 1
+vplate plate 0 dc 1.0 ac 1
+xcoarse xp 0 {csel} coarse_array
+xfine xp 0 {fine} fine_array
+xpad xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xwire xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w={PLATE_SIDE} l={PLATE_SIDE}
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cpin = imag(-i(vxp)) / {OMEGA}
+let cplate = imag(-i(vplate)) / {OMEGA}
+echo "pin_f = $&cpin"
+echo "plate_f = $&cplate"
+.endc
+.end
+"""
+    values = spice.figures(spice.run(deck, "regulator_pins"))
+    if "pin_f" not in values or "plate_f" not in values:
+        raise spice.SimulationError("pin network capacitance was not printed")
+    if not values["pin_f"] > values["plate_f"] > 0:
+        raise spice.SimulationError(f"pin network {values['pin_f']:.4g} F is not larger than one plate {values['plate_f']:.4g} F")
+    return values["pin_f"], values["plate_f"]
+
+
+# Size plates that load each pin as its network does
+def pin_plates(pin_f, plate_f):
+    count = math.ceil(pin_f / plate_f)
+    side = (PLATE_SIDE + PLATE_GROWTH) * math.sqrt(pin_f / (count * plate_f)) - PLATE_GROWTH
+    lines = []
+    for pin in ("xp", "xn"):
+        lines += [f"xplate{pin}{j} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.4f} l={side:.4f}" for j in range(count)]
+    return lines, count, side
+
+
+# Nudge the tail with the pins' common level held or free
+# The current goes straight into the core's tail gate, so the step is not slowed by the regulator's filter
+def nudge_run(vdd, amplitude, level, vpeak, plates, free):
+    name = f"regulator_nudge_{'free' if free else 'held'}"
+    at = NUDGE_CYCLES * PERIOD
+    if free:
+        drive = [f"vdrive xp xn sin(0 {2 * amplitude} {FREQUENCY} 0 0 90)"] + plates
+        currents = "let ipin = -vdrive#branch\nlet isum = 0 * ipin"
+        saved = "vdrive#branch xp xn"
+    else:
+        drive = [f"vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)",
+                 f"vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)"]
+        currents = "let ipin = -(vxp#branch - vxn#branch) / 2\nlet isum = -(vxp#branch + vxn#branch)"
+        saved = "vxp#branch vxn#branch xp xn"
+    deck = f"""Tail nudge, common level {'free' if free else 'held'}
+{blocks.header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsq sq_pd 0 0
+{chr(10).join(drive)}
+vforce vhold 0 {vpeak}
+inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {TAIL_NUDGE_A})
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+xsquarer vdd 0 xp xn sq_pd clk_out squarer
+xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xwirec clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.options method=trap
+.control
+set num_threads=1
+save {saved}
+tran {PERIOD / POINTS} {LAG_CYCLES * PERIOD} 0 {PERIOD / POINTS}
+linearize
+let vdiff = v(xp) - v(xn)
+let common = (v(xp) + v(xn)) / 2
+{currents}
+wrdata {name}.txt vdiff ipin isum common
+.endc
+.end
+"""
+    spice.run(deck, name)
+    time_s, (vdiff, current, total, common) = spice.read_wrdata(Path(spice.work_dir()) / f"{name}.txt", 4)
+    centres, admittance = regulation.running_admittance(time_s, vdiff, current, FREQUENCY)
+    return centres, admittance.imag, time_s, total, common
 
 
 # Drive the active blocks with vpeak held at the core
@@ -251,8 +354,23 @@ def main():
     else:
         print("regulator: the regulated point still lies outside the held points after one refinement", flush=True)
 
+    # Follow the pins' susceptance after a tail nudge, common level held and free
+    pin_f, plate_f = pin_network(vdd)
+    plates, count, side = pin_plates(pin_f, plate_f)
+    at = NUDGE_CYCLES * PERIOD
+    settle = (LAG_CYCLES - NUDGE_CYCLES - 2) * PERIOD
+    held = nudge_run(vdd, operating, level, vpeak, plates, free=False)
+    free = nudge_run(vdd, operating, level, vpeak, plates, free=True)
+    time_s, total, common = held[2], held[3], free[4]
+    before, after = (time_s > at - 20 * PERIOD) & (time_s < at), time_s > time_s[-1] - 20 * PERIOD
+    nudged = float(total[after].mean() - total[before].mean())
+    moved = float(common[after].mean() - common[before].mean())
+    print(f"regulator: pin network {pin_f * 1e12:.3f} pF a pin ({count} plates of {side:.2f} um); nudge moves the tail "
+          f"{nudged * 1e6:.1f} uA and the free common level {moved * 1e3:.2f} mV", flush=True)
+
     # Close the model loop
     frequency, response = regulator_ac(vdd, level, vpeak)
+    lag = regulation.common_mode_lag(frequency, held[:2], free[:2], at, settle, LAG_VALID_HZ, PERIOD)
     dc_response, pole = regulation.single_pole(frequency, response)
     slope = np.gradient(sweep_i, sweep_v)
     print(f"regulator: tail {dc_response.real * 1e3:.3f} mA/V from .ac and {np.interp(vpeak, sweep_v, slope) * 1e3:.3f} mA/V "
@@ -260,19 +378,53 @@ def main():
     capacitance = c0_eff + dc_da * (operating - centre) + dc_dtail * (tail_at(vpeak) - tails[0])
     loop = regulation.EnvelopeLoop(operating, model.l1, dr_da, dr_dtail, gain, tau, capacitance, dc_da, dc_dtail)
     measured = detector_response(frequency)
-    return_ratio = loop.loop_gain(frequency, response, measured)
+    return_ratio = loop.loop_gain(frequency, response, measured, lag)
     margin = regulation.phase_margin(frequency, return_ratio)
-    single = regulation.phase_margin(frequency, loop.loop_gain(frequency, response))
+    held_margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, response, measured))
+    single = regulation.phase_margin(frequency, loop.loop_gain(frequency, response, None, lag))
     if not margin.crosses:
         print(f"regulator: the loop gain never reaches unity (largest {np.abs(return_ratio).max():.3f}), "
               f"so the margin is the phase at its largest gain", flush=True)
-    at = np.array([margin.frequency_hz])
-    print(f"regulator: detector at {margin.frequency_hz / 1e3:.1f} kHz {abs(detector_response(at)[0]):.4f} V/V, "
-          f"{math.degrees(np.angle(detector_response(at)[0])):.1f} deg from its step, "
-          f"{math.degrees(np.angle(loop.detector(at)[0])):.1f} deg as one pole; "
+    at_crossing = np.array([margin.frequency_hz])
+    print(f"regulator: detector at {margin.frequency_hz / 1e3:.1f} kHz {abs(detector_response(at_crossing)[0]):.4f} V/V, "
+          f"{math.degrees(np.angle(detector_response(at_crossing)[0])):.1f} deg from its step, "
+          f"{math.degrees(np.angle(loop.detector(at_crossing)[0])):.1f} deg as one pole; "
           f"with one pole the margin would read {single.margin_deg:.2f} deg", flush=True)
+    for mark in (0.3e6, 1e6, 2e6, 3e6, 5e6):
+        value = np.interp(mark, frequency, lag.real) + 1j * np.interp(mark, frequency, lag.imag)
+        print(f"regulator: common-mode lag at {mark / 1e6:.1f} MHz {abs(value):.3f}, {math.degrees(np.angle(value)):.1f} deg", flush=True)
+    print(f"regulator: with the common level held the margin would read {held_margin.margin_deg:.2f} deg "
+          f"at {held_margin.frequency_hz / 1e3:.1f} kHz", flush=True)
     print(f"regulator: envelope pole {loop.envelope_rate / (2 * math.pi):.1f} Hz, fast path {loop.fast_gain:.1f} V/A "
           f"({loop.fast_gain * gain * abs(dc_response.real):.2f} around the loop above the envelope), {time.time() - start:.0f} s", flush=True)
+
+    # Keep the model's inputs for the tests
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    filter_plates = [line.split()[-2:] for line in netlist.read_text().splitlines() if line.startswith("xcreg")]
+    case = {
+        "generated": "benches/regulator.py through signoff sim",
+        "run": os.path.relpath(spice.work_dir(), spice.ROOT),
+        "corner": corner,
+        "schematic": f"schematic netlist {os.path.relpath(netlist, spice.ROOT)}, regulator filter of "
+                     f"{len(filter_plates)} MIM plates {' '.join(filter_plates[0]) if filter_plates else 'none'}",
+        "vdd_v": vdd,
+        "amplitude_v": operating,
+        "inductance_h": model.l1,
+        "dr_da_ohm_per_v": dr_da,
+        "dr_dtail_ohm_per_a": dr_dtail,
+        "detector_gain": gain,
+        "detector_tau_s": tau,
+        "capacitance_f": capacitance,
+        "dc_da_f_per_v": dc_da,
+        "dc_dtail_f_per_a": dc_dtail,
+        "margin_deg": margin.margin_deg,
+        "held_margin_deg": held_margin.margin_deg,
+        "frequency_hz": frequency.tolist(),
+        "regulator_a_per_v": [[value.real, value.imag] for value in response],
+        "detector_v_per_v": [[value.real, value.imag] for value in measured],
+        "common_mode_lag": [[value.real, value.imag] for value in lag],
+    }
+    (Path(spice.work_dir()) / "regulator_case.json").write_text(json.dumps(case, indent=1) + "\n")
 
     print(f"loop_margin_deg = {margin.margin_deg:.2f}")
     print(f"loop_crosses = {int(margin.crosses)}")
@@ -285,6 +437,7 @@ def main():
     print(f"fast_path_v_per_a = {loop.fast_gain:.2f}")
     print(f"regulator_pole_khz = {pole / 1e3:.2f}")
     print(f"detector_tau_ns = {tau * 1e9:.2f}")
+    print(f"held_common_margin_deg = {held_margin.margin_deg:.2f}")
     return 0
 
 

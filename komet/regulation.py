@@ -37,21 +37,25 @@ class EnvelopeLoop:
 
     The motional current I obeys dI/dt = (R_neg - R1) / (2 L1) I. The pin
     amplitude is A = I / (2 w C), where C = |Y + j w C0| / w is the pins'
-    effective capacitance, and C moves at once with the tail current and the
-    amplitude while I holds. Small changes give
+    effective capacitance. While I holds, C moves with the amplitude at once
+    and with the tail current through the pins' common level, so its tail
+    term is dC/dI_tail G(s), where G is the measured lag of the pins'
+    susceptance behind the tail with the common level free, over the same
+    with it held (G = 1 when no lag is given). Small changes give
 
-        dA / A = dI / I - (dC/dA dA + dC/dI_tail dI_tail) / C
+        dA / A = dI / I - (dC/dA dA + dC/dI_tail G dI_tail) / C
         d(dI / I) / dt = (dR/dA dA + dR/dI_tail dI_tail) / (2 L1)
 
     With k = A / (1 + A dC/dA / C) and the envelope's own rate
     p = -k dR/dA / (2 L1), the pin amplitude per ampere of tail current is
 
-        k [ (dR/dI_tail - dR/dA k dC/dI_tail / C) / (2 L1) / (s + p) - dC/dI_tail / C ]
+        k [ (dR/dI_tail - dR/dA k dC/dI_tail G / C) / (2 L1) / (s + p) - dC/dI_tail G / C ]
 
     The first term is the slow path through the crystal's envelope. The second
-    is the fast path: the pin swing follows the core's running capacitance at
-    once. At DC the two give -dR/dI_tail / dR/dA; above p only the fast path is
-    left. With dC/dA = dC/dI_tail = 0 the loop is the envelope alone.
+    is the fast path: the pin swing follows the core's running capacitance,
+    delayed only by G. At DC the two give -dR/dI_tail / dR/dA; above p only
+    the fast path is left. With dC/dA = dC/dI_tail = 0 the loop is the
+    envelope alone.
     """
 
     amplitude_v: float
@@ -89,10 +93,10 @@ class EnvelopeLoop:
         """Pin amplitude per ampere of tail current through the capacitance alone, in V/A."""
         return -self.swing_share * self.dc_dtail / self.capacitance_f
 
-    def envelope(self, frequency_hz):
-        """Pin amplitude per ampere of tail current."""
+    def envelope(self, frequency_hz, lag=None):
+        """Pin amplitude per ampere of tail current, with G = lag at each frequency."""
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
-        k, share = self.swing_share, self.dc_dtail / self.capacitance_f
+        k, share = self.swing_share, self.dc_dtail / self.capacitance_f * _lag(s, lag)
         slow = k * (self.dr_dtail - self.dr_da * k * share) / (2.0 * self.inductance_h) / (s + self.envelope_rate)
         return slow - k * share
 
@@ -101,13 +105,14 @@ class EnvelopeLoop:
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
         return self.detector_gain / (1.0 + s * self.detector_tau_s)
 
-    def loop_gain(self, frequency_hz, regulator, detector=None):
+    def loop_gain(self, frequency_hz, regulator, detector=None, lag=None):
         """Return ratio around the loop, positive at DC for negative feedback.
 
         regulator is the tail current per volt of vpeak at each frequency,
         negative at DC because a higher vpeak lowers the tail. detector, when
         given, is the measured vpeak per volt of pin amplitude at the same
-        frequencies and replaces the single-pole detector.
+        frequencies and replaces the single-pole detector. lag is G, the
+        pins' common-mode lag at the same frequencies.
         """
         regulator = np.asarray(regulator, dtype=complex)
         _finite(regulator)
@@ -118,7 +123,73 @@ class EnvelopeLoop:
             _finite(detector)
             if detector.shape != regulator.shape:
                 raise ValueError("detector response does not match the frequencies")
-        return -self.envelope(frequency_hz) * detector * regulator
+        return -self.envelope(frequency_hz, lag) * detector * regulator
+
+
+def _lag(s, lag):
+    if lag is None:
+        return np.ones_like(s)
+    lag = np.asarray(lag, dtype=complex)
+    _finite(lag)
+    if lag.shape != s.shape:
+        raise ValueError("common-mode lag does not match the frequencies")
+    return lag
+
+
+def running_admittance(time_s, voltage, current, frequency_hz):
+    """Admittance I1 / V1 at the fundamental over a centred one-period window.
+
+    The record must be uniform with a whole number of samples a period.
+    Returns the window centres and the admittance at each, so a record of N
+    samples and P a period gives N - P + 1 values.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time_s.shape == voltage.shape == current.shape or time_s.ndim != 1:
+        raise ValueError("time, voltage and current must be equal 1-D arrays")
+    _finite(time_s, voltage, current, frequency_hz)
+    if frequency_hz <= 0 or time_s.size < 2:
+        raise ValueError("need a positive frequency and a record")
+    step = np.diff(time_s)
+    if np.ptp(step) > 1e-6 * step.mean() or step.mean() <= 0:
+        raise ValueError("record is not uniformly sampled")
+    points = (1.0 / frequency_hz) / step.mean()
+    if abs(points - round(points)) > 1e-3 or round(points) < 8:
+        raise ValueError(f"{points:.4f} samples a period is not a whole number of at least 8")
+    points = int(round(points))
+    if time_s.size < 2 * points:
+        raise ValueError("record is shorter than two periods")
+
+    # Sum each window of the rotated signals with one cumulative sum
+    rotation = np.exp(-2j * math.pi * frequency_hz * time_s)
+
+    def fundamental(signal):
+        total = np.concatenate([[0], np.cumsum(signal * rotation)])
+        return (total[points:] - total[:-points]) * 2.0 / points
+
+    v1 = fundamental(voltage)
+    if np.any(np.abs(v1) == 0):
+        raise ValueError("no drive at the fundamental")
+    centres = time_s[:time_s.size - points + 1] + 0.5 * (points - 1) * step.mean()
+    return centres, fundamental(current) / v1
+
+
+def common_mode_lag(frequency_hz, held, free, step_s, settle_s, valid_hz, lead_s=0.0):
+    """G(f), the pins' susceptance step with the common level free over that with it held.
+
+    held and free are (time, susceptance) records of the same tail step at
+    step_s, one with both pins driven and one with the pins driven only
+    differentially. Each goes through step_response, and the ratio cancels
+    what the two share: the tail's own response and the window's smoothing.
+    """
+    responses = []
+    for time_s, susceptance in (held, free):
+        responses.append(step_response(time_s, susceptance, step_s, settle_s, 1.0, frequency_hz, valid_hz, lead_s))
+    held_response, free_response = responses
+    if np.any(np.abs(held_response) < 1e-9 * np.abs(held_response).max()) or not np.abs(held_response).max() > 0:
+        raise ValueError("held susceptance did not move with the tail")
+    return free_response / held_response
 
 
 def step_response(time_s, signal, step_s, settle_s, size, frequency_hz, valid_hz, lead_s=0.0):

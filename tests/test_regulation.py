@@ -1,4 +1,7 @@
+import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -241,3 +244,128 @@ def test_step_response_uncovered_or_garbled_fails():
     record[5000] = np.nan
     with pytest.raises(ValueError):
         regulation.step_response(time, record, 1e-6, 15e-6, 0.02, np.array([1e5]), 2e6)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load_case(name):
+    case = json.loads((CASES / name).read_text())
+    frequency = np.array(case["frequency_hz"])
+
+    def complex_column(key):
+        pairs = np.array(case[key])
+        if pairs.shape != (frequency.size, 2):
+            raise ValueError(f"{key} does not match the frequency grid")
+        return pairs[:, 0] + 1j * pairs[:, 1]
+
+    loop = regulation.EnvelopeLoop(case["amplitude_v"], case["inductance_h"], case["dr_da_ohm_per_v"],
+                                   case["dr_dtail_ohm_per_a"], case["detector_gain"], case["detector_tau_s"],
+                                   case["capacitance_f"], case["dc_da_f_per_v"], case["dc_dtail_f_per_a"])
+    return case, frequency, loop, complex_column("regulator_a_per_v"), complex_column("detector_v_per_v"), \
+        complex_column("common_mode_lag")
+
+
+@pytest.mark.parametrize("name", ["regulator_ff_hot_2p5pf.json", "regulator_ff_hot_25pf.json"])
+def test_case_reproduces_its_bench_margins(name):
+    case, frequency, loop, regulator, detector, lag = load_case(name)
+    held = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector))
+    lagged = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector, lag))
+    print(f"{name}: {held.margin_deg:.2f} deg held, {lagged.margin_deg:.2f} deg with the common-mode lag "
+          f"at {lagged.frequency_hz / 1e3:.1f} kHz")
+    assert held.margin_deg == pytest.approx(case["held_margin_deg"], abs=0.01)
+    assert lagged.margin_deg == pytest.approx(case["margin_deg"], abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a closed loop with the 2.5 pF filter held a 0.87 MHz amplitude "
+                   "cycle at ff_hot, and the model with the measured common-mode lag still reads about 92 degrees")
+def test_ringing_filter_reads_below_45_degrees():
+    _, frequency, loop, regulator, detector, lag = load_case("regulator_ff_hot_2p5pf.json")
+    margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector, lag))
+    print(f"2.5 pF filter, ff_hot: {margin.margin_deg:.2f} deg at {margin.frequency_hz / 1e3:.1f} kHz")
+    assert margin.margin_deg < 45
+
+
+def test_garbled_case_fails(tmp_path, monkeypatch):
+    case = json.loads((CASES / "regulator_ff_hot_2p5pf.json").read_text())
+    del case["dc_dtail_f_per_a"]
+    (tmp_path / "missing.json").write_text(json.dumps(case))
+    case = json.loads((CASES / "regulator_ff_hot_2p5pf.json").read_text())
+    case["common_mode_lag"] = case["common_mode_lag"][:-1]
+    (tmp_path / "short.json").write_text(json.dumps(case))
+    monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
+    with pytest.raises(KeyError):
+        load_case("missing.json")
+    with pytest.raises(ValueError):
+        load_case("short.json")
+
+
+def test_common_mode_lag_scales_the_fast_path():
+    loop = regulation.EnvelopeLoop(0.3, 0.02, -500.0, 300e3, 0.36, 200e-9, 10e-12, 5e-12, -4e-9)
+    frequency = np.array([1e5, 1e7])
+    plain = loop.envelope(frequency)
+    doubled = loop.envelope(frequency, np.full(2, 2.0 + 0j))
+    turned = loop.envelope(frequency, np.full(2, -1.0 + 0j))
+    print(f"fast path {loop.fast_gain:.1f} V/A; at 10 MHz {plain[1]:.2f}, doubled {doubled[1]:.2f}, turned {turned[1]:.2f}")
+    assert plain[1] == pytest.approx(loop.fast_gain, rel=2e-3)
+    assert doubled[1] == pytest.approx(2 * loop.fast_gain, rel=2e-3)
+    assert turned[1] == pytest.approx(-loop.fast_gain, rel=2e-3)
+    with pytest.raises(ValueError):
+        loop.envelope(frequency, np.ones(3))
+    with pytest.raises(ValueError):
+        loop.envelope(frequency, np.array([1.0, np.nan]))
+
+
+def modulated_record(susceptance_us, conductance_us=-250.0, step_s=2e-6, points=100, cycles=150):
+    period = 1 / 26e6
+    time = np.arange(cycles * points) * period / points
+    rise = np.clip((time - step_s) / 5e-9, 0, 1)
+    admittance = (conductance_us + 1j * (susceptance_us[0] + (susceptance_us[1] - susceptance_us[0]) * rise)) * 1e-6
+    voltage = 0.6 * np.sin(2 * math.pi * 26e6 * time)
+    phasor = 0.6 * np.exp(1j * (2 * math.pi * 26e6 * time - math.pi / 2))
+    return time, voltage, np.real(admittance * phasor)
+
+
+def test_running_admittance_follows_a_step():
+    time, voltage, current = modulated_record((300.0, 330.0))
+    centres, admittance = regulation.running_admittance(time, voltage, current, 26e6)
+    early, late = admittance[centres < 1.5e-6], admittance[centres > 2.5e-6]
+    print(f"running admittance {early.mean() * 1e6:.3f} uS before, {late.mean() * 1e6:.3f} uS after")
+    assert np.allclose(early, (-250 + 300j) * 1e-6, atol=1e-9)
+    assert np.allclose(late, (-250 + 330j) * 1e-6, atol=1e-9)
+    middle = centres[np.argmin(np.abs(centres - 2e-6 - 2.5e-9))]
+    assert abs(middle - 2e-6 - 2.5e-9) < 1e-10
+
+
+def test_running_admittance_garbled_fails():
+    time, voltage, current = modulated_record((300.0, 330.0))
+    with pytest.raises(ValueError):
+        regulation.running_admittance(time, voltage, current, 26.3e6)
+    with pytest.raises(ValueError):
+        regulation.running_admittance(time[:-1], voltage, current, 26e6)
+    bent = time.copy()
+    bent[10:] += 1e-12
+    with pytest.raises(ValueError):
+        regulation.running_admittance(bent, voltage, current, 26e6)
+    current[40] = np.nan
+    with pytest.raises(ValueError):
+        regulation.running_admittance(time, voltage, current, 26e6)
+    with pytest.raises(ValueError):
+        regulation.running_admittance(time, np.zeros_like(voltage), current, 26e6)
+
+
+def test_common_mode_lag_of_one_extra_pole():
+    # The free record passes the held one's 300 kHz pole through one more at 2 MHz
+    time = np.linspace(0, 20e-6, 200001)
+    tau = np.clip(time - 1e-6, 0, None)
+    a, b = 2 * math.pi * 3e5, 2 * math.pi * 2e6
+    held = 300e-6 + 30e-6 * (1 - np.exp(-a * tau))
+    free = 300e-6 + 30e-6 * (1 - (b * np.exp(-a * tau) - a * np.exp(-b * tau)) / (b - a))
+    frequency = np.array([1e4, 1e6, 2e6, 4e6])
+    lag = regulation.common_mode_lag(frequency, (time, held), (time, free), 1e-6, 15e-6, 5e6)
+    print(f"lag {np.abs(lag).round(4)}, {np.degrees(np.angle(lag)).round(2)} deg")
+    assert np.allclose(lag, 1 / (1 + 1j * frequency / 2e6), rtol=1e-3, atol=1e-3)
+    turned = regulation.common_mode_lag(frequency, (time, held), (time, 2 * 300e-6 - free), 1e-6, 15e-6, 5e6)
+    assert np.allclose(turned, -1 / (1 + 1j * frequency / 2e6), rtol=1e-3, atol=1e-3)
+    with pytest.raises(ValueError):
+        regulation.common_mode_lag(frequency, (time, np.full_like(held, 300e-6)), (time, free), 1e-6, 15e-6, 5e6)
