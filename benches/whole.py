@@ -236,12 +236,12 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .options {WHOLE_OPTIONS}
 .control
 set num_threads=1
-save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} l.xcrystal.l1#branch
+save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch
 tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
 let vdiff = v(xp) - v(xn)
 let isupply = -vdd#branch
 let imotional = l.xcrystal.l1#branch
-wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update)
+wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) v(xdut.xlogic.gated_clk)
 .endc
 .end
 """
@@ -249,7 +249,7 @@ wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LIN
     spice.run(deck, "whole_run", timeout_s=7200)
     minutes = (time.monotonic() - began) / 60
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 7), minutes, peak_mb
+    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 8), minutes, peak_mb
 
 
 def main():
@@ -262,7 +262,7 @@ def main():
     # Preset the detector where it settles for the seeded swing
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
-    (time_s, (vdiff, clk, ready, supply, motional, line, update)), run_minutes, peak_mb = \
+    (time_s, (vdiff, clk, ready, supply, motional, line, update, gated)), run_minutes, peak_mb = \
         whole_run(vdd, amplitude, regulator, detector, load, model)
     print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
@@ -294,10 +294,17 @@ def main():
           f"{before.max():.3f} V from the word change until then, and between {after.min():.3f} and {after.max():.3f} V "
           f"from two cycles after it", flush=True)
 
+    # Count register clocks that UPDATE did not call for
+    # At trtol 2 the clock gate's latch was seen to flip in one time step with no input moving.
+    stray = clock.pulses_without_enable(time_s, gated, update, vdd, PERIOD)
+    print(f"whole: {len(stray)} register clock pulses without UPDATE"
+          + (f", at cycles {', '.join(f'{edge / PERIOD:.2f}' for edge in stray)}" if stray else ""), flush=True)
+
     print(f"sustained_cycles = {cycles}")
     print(f"supply_current_ua = {current * 1e6:.2f}")
     print(f"drive_level_uw = {drive * 1e6:.2f}")
     print(f"update_applied = {applied}")
+    print(f"clock_pulses_without_update = {len(stray)}")
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
     print(f"transient_minutes = {run_minutes:.1f}")
     print(f"peak_memory_mb = {peak_mb:.0f}")

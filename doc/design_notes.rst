@@ -360,6 +360,31 @@ blocks (scratch runs at tt, schematic). The driven runs then swung the pins
 about the wrong level. The bench now takes the level from the operating point
 that the tuning, pulling and regulator benches share.
 
+Early load of the fine word
+---------------------------
+
+In one whole-circuit run at ss_cold with trtol 2 (trapezoidal rule, KLU, device
+bypass), the fine word reached fine line 80 ten cycles before UPDATE. Two traced
+runs of the same case to cycle 135, one with bypass and one without, did not
+repeat it, and both loaded the word on UPDATE (scratch copies of the whole bench
+at ss_cold, schematic). Both showed the clock gate's latch flipping in a single
+accepted time step, of 325 to 378 ps after steps of 641 ps, about 1 ns before a
+falling edge of CLK_OUT, with CLK_OUT at 1.70 V, UPDATE at 0 V and no device of
+the cell able to pull its state node down. Nodes inside the cell alternated by
+2 to 3 mV from point to point just before each flip, which is the trapezoidal
+rule ringing. Each flip sent a full-height pulse to the registers: three in 238
+falling edges with UPDATE low over both runs, at different times in each, so
+one landing in the ten cycles between the word change and UPDATE has a chance
+of about 12 % a run. The cause is numerical, not device bypass and not the
+circuit. CLK_OUT had no runt or slow edge, so the logic is unchanged. Because a
+flip that lands while the word is unchanged does no harm and shows nowhere else,
+the whole bench now counts the register clock pulses that UPDATE did not call
+for and prints them beside update_applied. A short scratch run of the whole
+bench at tt with the sign-off run's trtol of 1.5 (12 cycles, schematic) showed
+one such flip too, with CLK_OUT steady at 1.800 V, 0.8 ns before the falling
+edge that followed UPDATE's rise. It loaded the new word half a cycle before the
+gated edge was due, after UPDATE, so update_applied still read 1.
+
 Amplitude regulator fast loop
 -----------------------------
 

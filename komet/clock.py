@@ -133,3 +133,26 @@ def update_applied(time_s, line, update, vdd, word_s, stop_s, settle_s, old=0, n
         return values.max() < low if level == 0 else values.min() > high
 
     return int(held(before, old) and held(after, new))
+
+
+def pulses_without_enable(time_s, gated, enable, vdd, period_s):
+    """Rising edges of a gated clock that its enable did not call for.
+
+    The clock gate latches its enable while the clock is low, so a pulse that
+    the enable called for rises about one period after the enable did. Each
+    rising mid-supply edge of `gated` counts when `enable` was below
+    mid-supply half a period before it.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    gated = np.asarray(gated, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if not time_s.shape == gated.shape == enable.shape:
+        raise ValueError("gated clock and enable records do not match the time axis")
+    if not (np.all(np.isfinite(gated)) and np.all(np.isfinite(enable))):
+        raise ValueError("gated clock or enable record is not finite")
+    if period_s <= 0 or vdd <= 0:
+        raise ValueError("period and supply must be positive")
+    edges = crossings(time_s, gated, vdd / 2, rising=True)
+    looked = edges - 0.5 * period_s
+    edges, looked = edges[looked >= time_s[0]], looked[looked >= time_s[0]]
+    return [float(edge) for edge, moment in zip(edges, looked) if np.interp(moment, time_s, enable) < vdd / 2]

@@ -187,3 +187,43 @@ def test_garbled_update_record_fails():
     line[10] = np.nan
     with pytest.raises(ValueError):
         clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
+
+
+def gated_case(extra_at=None):
+    time, clk = square(cycles=40)
+    update = np.where((time >= 20.05 * PERIOD) & (time < 22.05 * PERIOD), VDD, 0.0)
+    # The latch is open while the clock is low, so the enable shows at the next rising edge
+    latched = np.interp(time - 0.5 * PERIOD, time, update, left=0.0)
+    gated = np.where(latched > VDD / 2, clk, 0.0)
+    if extra_at is not None:
+        gated = np.where((time >= extra_at) & (time < extra_at + 0.1 * PERIOD), VDD, gated)
+    return time, gated, update
+
+
+def test_called_pulses_do_not_count():
+    time, gated, update = gated_case()
+    assert clock.crossings(time, gated, VDD / 2).size == 2
+    assert clock.pulses_without_enable(time, gated, update, VDD, PERIOD) == []
+
+
+def test_latch_flip_pulse_counts_once():
+    time, gated, update = gated_case(extra_at=7.38 * PERIOD)
+    found = clock.pulses_without_enable(time, gated, update, VDD, PERIOD)
+    print(f"pulses without UPDATE at {[f'{edge / PERIOD:.2f}' for edge in found]} cycles")
+    assert len(found) == 1 and found[0] == pytest.approx(7.38 * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_pulses_always_enabled_count_none_and_never_enabled_count_all():
+    time, clk = square(cycles=20)
+    assert clock.pulses_without_enable(time, clk, np.full_like(time, VDD), VDD, PERIOD) == []
+    # The square rises at every period from the first to the record's last point
+    assert len(clock.pulses_without_enable(time, clk, np.zeros_like(time), VDD, PERIOD)) == 20
+
+
+def test_garbled_gated_record_fails():
+    time, gated, update = gated_case()
+    with pytest.raises(ValueError):
+        clock.pulses_without_enable(time, gated[:-1], update, VDD, PERIOD)
+    gated[5] = np.inf
+    with pytest.raises(ValueError):
+        clock.pulses_without_enable(time, gated, update, VDD, PERIOD)
