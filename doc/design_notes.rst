@@ -164,6 +164,22 @@ the logic (1.3 and 1.7 minutes alone), and the sparse solver was not the limit
 points 16 s. The bench now uses 60 points a cycle, which the trapezoidal rule
 allows because no frequency is read from it.
 
+The whole bench with 50 settling cycles took 59 minutes and 3.9 GB a corner, so
+CI took 79 to 84 minutes. READY had fallen 5.9 cycles into the ss_cold run and
+risen again only at 14.6 cycles, because the detector's hold and smoothing
+nodes started from their operating point while the regulator's filter was
+preset. The bench now presets vpeak and the hold node to the levels that a
+60-cycle run of the detector alone settles at for the seeded swing, starts
+CLK_OUT low, and settles for 10 cycles. With the inputs driven through kit
+buffers and 1 kohm and UPDATE launched by a flip-flop on CLK_OUT, a scratch run
+at ss_cold counted 200 of 200 cycles, loaded the word on UPDATE and took 47.5
+minutes, 43.5 of them in the transient, at a peak of 3.86 GB (signoff sim of
+the whole bench, schematic, beside two other whole-circuit runs). Two
+restructurings of the decoder (a prefix chain for the fine segments and a
+two-level coarse decode) and a Yosys mapping without the non-inverting cells
+gave 2,375 to 2,555 transistors against the 2,458 of the present netlist, so the
+decoder was left as it is.
+
 Tuning bench
 ------------
 
