@@ -35,10 +35,8 @@ PLATE_SIDE = 30
 PLATE_GROWTH = 0.15
 # The tail diode carries 1/90 of the tail, so this moves the tail by about 27 uA
 TAIL_NUDGE_A = 0.3e-6
-NUDGE_CYCLES = 50
-LAG_CYCLES = 120
-# The lag is a ratio of two runs through the same one-period window, so it holds well past the window's droop
-LAG_VALID_HZ = 10e6
+STEP_CYCLES_CRYSTAL = (50, 200)
+SEED_CYCLES = 40
 
 
 # Step the pin amplitude into the detector, up and back down
@@ -191,52 +189,75 @@ def pin_plates(pin_f, plate_f):
     return lines, count, side
 
 
-# Nudge the tail with the pins' common level held or free
-# The current goes straight into the core's tail gate, so the step is not slowed by the regulator's filter
-def nudge_run(vdd, amplitude, level, vpeak, plates, free):
-    name = f"regulator_nudge_{'free' if free else 'held'}"
-    at = NUDGE_CYCLES * PERIOD
-    if free:
-        drive = [f"vdrive xp xn sin(0 {2 * amplitude} {FREQUENCY} 0 0 90)"] + plates
-        currents = "let ipin = -vdrive#branch\nlet isum = 0 * ipin"
-        saved = "vdrive#branch xp xn"
-    else:
-        drive = [f"vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)",
-                 f"vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)"]
-        currents = "let ipin = -(vxp#branch - vxn#branch) / 2\nlet isum = -(vxp#branch + vxn#branch)"
-        saved = "vxp#branch vxn#branch xp xn"
-    deck = f"""Tail nudge, common level {'free' if free else 'held'}
+# Run the core on the crystal with vpeak held, nudging the tail
+# The crystal holds the motional current for the few microseconds of the run, far inside the envelope's time constant
+def crystal_run(vdd, seed, vpeak, plates, name, nudge=0.0):
+    at = STEP_CYCLES_CRYSTAL[0] * PERIOD
+    deck = f"""Core on the crystal, vpeak held
 {blocks.header(vdd)}
+.include {spice.ROOT}/benches/crystal_26m.spice
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 vpd pd 0 0
 vsq sq_pd 0 0
-{chr(10).join(drive)}
 vforce vhold 0 {vpeak}
-inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {TAIL_NUDGE_A})
+inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {nudge})
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+xcore vddcore 0 xp xn ibias vhold pd 0 0 xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
+xcrystal xp xn crystal_26m vseed={seed:.6g}
+{chr(10).join(plates)}
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xwirec clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .options method=trap
 .control
 set num_threads=1
-save {saved}
-tran {PERIOD / POINTS} {LAG_CYCLES * PERIOD} 0 {PERIOD / POINTS}
+save xp xn vpeak vddcore#branch v.xcrystal.vseed#branch
+tran {PERIOD / POINTS} {STEP_CYCLES_CRYSTAL[1] * PERIOD} 0 {PERIOD / POINTS}
 linearize
 let vdiff = v(xp) - v(xn)
-let common = (v(xp) + v(xn)) / 2
-{currents}
-wrdata {name}.txt vdiff ipin isum common
+let core = -vddcore#branch
+let motional = i(v.xcrystal.vseed)
+wrdata {name}.txt vdiff v(vpeak) core motional
 .endc
 .end
 """
     spice.run(deck, name)
-    time_s, (vdiff, current, total, common) = spice.read_wrdata(Path(spice.work_dir()) / f"{name}.txt", 4)
-    centres, admittance = regulation.running_admittance(time_s, vdiff, current, FREQUENCY)
-    return centres, admittance.imag, time_s, total, common
+    return spice.read_wrdata(Path(spice.work_dir()) / f"{name}.txt", 4)
+
+
+# Nudge the tail with the pins held at their resting level
+def rest_nudge(vdd, level, vpeak):
+    at = STEP_CYCLES_CRYSTAL[0] * PERIOD
+    deck = f"""Tail nudge, pins at rest
+{blocks.header(vdd)}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vxp xp 0 {level}
+vxn xn 0 {level}
+vforce vhold 0 {vpeak}
+inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {TAIL_NUDGE_A})
+xbias vdd 0 pd ibias gm_bias
+xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+.options method=trap
+.control
+set num_threads=1
+save vxp#branch vxn#branch
+tran {PERIOD / POINTS} {STEP_CYCLES_CRYSTAL[1] * PERIOD} 0 {PERIOD / POINTS}
+linearize
+let tail = -(vxp#branch + vxn#branch)
+wrdata regulator_rest_nudge.txt tail
+.endc
+.end
+"""
+    spice.run(deck, "regulator_rest_nudge")
+    return spice.read_wrdata(Path(spice.work_dir()) / "regulator_rest_nudge.txt", 1)
+
+
+def at_index(time_s, moment):
+    return int(np.searchsorted(time_s, moment))
 
 
 # Drive the active blocks with vpeak held at the core
@@ -354,30 +375,60 @@ def main():
     else:
         print("regulator: the regulated point still lies outside the held points after one refinement", flush=True)
 
-    # Follow the pins' susceptance after a tail nudge, common level held and free
+    # Seed the crystal at the regulated amplitude from the pins' capacitance with the crystal in place
     pin_f, plate_f = pin_network(vdd)
     plates, count, side = pin_plates(pin_f, plate_f)
-    at = NUDGE_CYCLES * PERIOD
-    settle = (LAG_CYCLES - NUDGE_CYCLES - 2) * PERIOD
-    held = nudge_run(vdd, operating, level, vpeak, plates, free=False)
-    free = nudge_run(vdd, operating, level, vpeak, plates, free=True)
-    time_s, total, common = held[2], held[3], free[4]
-    before, after = (time_s > at - 20 * PERIOD) & (time_s < at), time_s > time_s[-1] - 20 * PERIOD
-    nudged = float(total[after].mean() - total[before].mean())
-    moved = float(common[after].mean() - common[before].mean())
-    print(f"regulator: pin network {pin_f * 1e12:.3f} pF a pin ({count} plates of {side:.2f} um); nudge moves the tail "
-          f"{nudged * 1e6:.1f} uA and the free common level {moved * 1e3:.2f} mV", flush=True)
+    guess = c0_eff + dc_da * (operating - centre) + dc_dtail * (tail_at(vpeak) - tails[0])
+    time_s, (vdiff, _, _, motional) = crystal_run(vdd, 2 * guess * operating / model.c1, vpeak, plates, "regulator_seed")
+    early = time_s < SEED_CYCLES * PERIOD
+    first = regulation.pin_capacitance(time_s[early][POINTS:], vdiff[early][POINTS:], motional[early][POINTS:], FREQUENCY)
+    seed = 2 * first * operating / model.c1
+    print(f"regulator: pin network {pin_f * 1e12:.3f} pF a pin ({count} plates of {side:.2f} um); "
+          f"pins' C on the crystal {first * 1e12:.3f} pF against {guess * 1e12:.3f} pF from the driven runs", flush=True)
+
+    # Step the tail with the crystal holding the motional current
+    runs = {key: crystal_run(vdd, seed, vpeak, plates, f"regulator_crystal_{key}", nudge)
+            for key, nudge in (("base", 0.0), ("nudge", TAIL_NUDGE_A))}
+    time_s, base = runs["base"]
+    kernel = np.ones(POINTS) / POINTS
+    stop = time_s.size - POINTS
+
+    def change(key, column):
+        return time_s[:stop], np.convolve(runs[key][1][column] - base[column], kernel, mode="same")[:stop]
+
+    at = STEP_CYCLES_CRYSTAL[0] * PERIOD
+    settle = (STEP_CYCLES_CRYSTAL[1] - STEP_CYCLES_CRYSTAL[0] - 2) * PERIOD
+    last = time_s[:stop] > time_s[stop - 1] - 20 * PERIOD
+
+    # Take C from the reseeded run, whose amplitude sits at the regulated point
+    ahead = slice(POINTS, at_index(time_s, at))
+    capacitance = regulation.pin_capacitance(time_s[ahead], base[0][ahead], base[3][ahead], FREQUENCY)
+    amplitude_ahead = float(np.abs(np.fft.rfft(base[0][ahead][-POINTS:]))[1] / POINTS)
+    nudged = float(change("nudge", 2)[1][last].mean())
+
+    # Nudge the tail once more with the pins at rest
+    rest_time, (rest_tail,) = rest_nudge(vdd, level, vpeak)
+    rest_change = np.convolve(rest_tail - rest_tail[0], kernel, mode="same")[:stop]
+    print(f"regulator: pins' C {capacitance * 1e12:.3f} pF on the reseeded crystal at {amplitude_ahead:.4f} V a pin; nudge moves the tail {nudged * 1e6:.1f} uA "
+          f"and vpeak {float(change('nudge', 1)[1][last].mean()) * 1e3:.3f} mV, the tail at rest {float(rest_change[last].mean()) * 1e6:.1f} uA", flush=True)
 
     # Close the model loop
-    frequency, response = regulator_ac(vdd, level, vpeak)
-    lag = regulation.common_mode_lag(frequency, held[:2], free[:2], at, settle, LAG_VALID_HZ, PERIOD)
-    dc_response, pole = regulation.single_pole(frequency, response)
+    frequency, rest_response = regulator_ac(vdd, level, vpeak)
+    dc_response, pole = regulation.single_pole(frequency, rest_response)
+
+    # Take the tail's own response to its gate with the pins swinging over that at rest, because the .ac holds the pins at rest
+    swinging = regulation.step_response(*change("nudge", 2), at, settle, 1.0, frequency, DETECTOR_VALID_HZ, PERIOD)
+    resting = regulation.step_response(rest_time[:stop], rest_change, at, settle, 1.0, frequency, DETECTOR_VALID_HZ, PERIOD)
+    response = rest_response * swinging / resting
+
     slope = np.gradient(sweep_i, sweep_v)
     print(f"regulator: tail {dc_response.real * 1e3:.3f} mA/V from .ac and {np.interp(vpeak, sweep_v, slope) * 1e3:.3f} mA/V "
           f"from the sweep, pole at {pole / 1e3:.1f} kHz", flush=True)
-    capacitance = c0_eff + dc_da * (operating - centre) + dc_dtail * (tail_at(vpeak) - tails[0])
     loop = regulation.EnvelopeLoop(operating, model.l1, dr_da, dr_dtail, gain, tau, capacitance, dc_da, dc_dtail)
     measured = detector_response(frequency)
+    lag = regulation.fast_path_lag(frequency, change("nudge", 1), change("nudge", 2), at, settle, DETECTOR_VALID_HZ,
+                                   loop.fast_gain, measured, PERIOD)
+    rest_margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, rest_response, measured, lag))
     return_ratio = loop.loop_gain(frequency, response, measured, lag)
     margin = regulation.phase_margin(frequency, return_ratio)
     held_margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, response, measured))
@@ -392,9 +443,13 @@ def main():
           f"with one pole the margin would read {single.margin_deg:.2f} deg", flush=True)
     for mark in (0.3e6, 1e6, 2e6, 3e6, 5e6):
         value = np.interp(mark, frequency, lag.real) + 1j * np.interp(mark, frequency, lag.imag)
-        print(f"regulator: common-mode lag at {mark / 1e6:.1f} MHz {abs(value):.3f}, {math.degrees(np.angle(value)):.1f} deg", flush=True)
-    print(f"regulator: with the common level held the margin would read {held_margin.margin_deg:.2f} deg "
-          f"at {held_margin.frequency_hz / 1e3:.1f} kHz", flush=True)
+        swing = np.interp(mark, frequency, response.real) + 1j * np.interp(mark, frequency, response.imag)
+        rest = np.interp(mark, frequency, rest_response.real) + 1j * np.interp(mark, frequency, rest_response.imag)
+        print(f"regulator: at {mark / 1e6:.1f} MHz fast-path lag {abs(value):.3f}, {math.degrees(np.angle(value)):.1f} deg; "
+              f"tail per vpeak {abs(swing) * 1e3:.2f} mA/V, {math.degrees(np.angle(swing)):.1f} deg swinging, "
+              f"{abs(rest) * 1e3:.2f} mA/V, {math.degrees(np.angle(rest)):.1f} deg at rest", flush=True)
+    print(f"regulator: without the fast-path lag the margin would read {held_margin.margin_deg:.2f} deg "
+          f"at {held_margin.frequency_hz / 1e3:.1f} kHz; with the regulator's .ac at rest {rest_margin.margin_deg:.2f} deg", flush=True)
     print(f"regulator: envelope pole {loop.envelope_rate / (2 * math.pi):.1f} Hz, fast path {loop.fast_gain:.1f} V/A "
           f"({loop.fast_gain * gain * abs(dc_response.real):.2f} around the loop above the envelope), {time.time() - start:.0f} s", flush=True)
 
@@ -422,7 +477,7 @@ def main():
         "frequency_hz": frequency.tolist(),
         "regulator_a_per_v": [[value.real, value.imag] for value in response],
         "detector_v_per_v": [[value.real, value.imag] for value in measured],
-        "common_mode_lag": [[value.real, value.imag] for value in lag],
+        "fast_path_lag": [[value.real, value.imag] for value in lag],
     }
     (Path(spice.work_dir()) / "regulator_case.json").write_text(json.dumps(case, indent=1) + "\n")
 
@@ -437,7 +492,9 @@ def main():
     print(f"fast_path_v_per_a = {loop.fast_gain:.2f}")
     print(f"regulator_pole_khz = {pole / 1e3:.2f}")
     print(f"detector_tau_ns = {tau * 1e9:.2f}")
-    print(f"held_common_margin_deg = {held_margin.margin_deg:.2f}")
+    print(f"unlagged_margin_deg = {held_margin.margin_deg:.2f}")
+    print(f"rest_regulator_margin_deg = {rest_margin.margin_deg:.2f}")
+    print(f"crystal_pin_capacitance_pf = {capacitance * 1e12:.3f}")
     return 0
 
 

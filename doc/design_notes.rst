@@ -456,3 +456,24 @@ check too weak: it compares the spread of the window's last tenth with the whole
 step, so a response cut off 1 us after the step, still 15 % short, passes. The
 test stays in as an expected failure and the item is listed; the regulator
 bench's 48-cycle window holds seven to eight detector time constants.
+
+The regulator bench still read 92.9 degrees for the 2.5 pF filter at ff_hot,
+and a closed loop with that filter and the real arrays at the reset codes rang
+at about 560 kHz with a damping ratio near 0.04 (make regulator-loop, 150
+cycles, schematic). The common-mode loop through the PMOS loads' shared gate was
+measured first. It rings at 2 to 5 MHz but moved the margin by only 1.3
+degrees, so it was not the missing lag. The fast path's gain was a third short
+instead. The bench took the pins' capacitance from driven runs that assume an
+8 pF load (12.3 pF at ff_hot), while the crystal sees 7.6 pF. The model also
+lacked the fast path's own lag, which carries the pins' common level into the
+detector, and the regulator's stronger and later response with the pins
+swinging (10 % more gain and about 6 degrees more lag at 1 MHz than at rest).
+The bench now measures all three with the crystal model holding the motional
+current and the tail nudged by 27 uA. The model reads the 2.5 pF case at 38.6
+degrees, crossing at 720 kHz, and the 25 pF filter at 100.7 (ff_hot), 103.3 (tt)
+and 112.0 (ss_cold) degrees (signoff sim of the regulator bench at each corner,
+schematic). A damping ratio of 0.04 corresponds to about 5 degrees, so the model
+still reads the ringing case as more stable than the closed loop shows. The 2.5
+pF case is kept in tests/cases/ with a test that the model reads it below 45
+degrees. With the 25 pF filter the closed loop relaxed without ringing at
+ff_hot over its 150 cycles, too few to give a damping figure.

@@ -37,11 +37,11 @@ class EnvelopeLoop:
 
     The motional current I obeys dI/dt = (R_neg - R1) / (2 L1) I. The pin
     amplitude is A = I / (2 w C), where C = |Y + j w C0| / w is the pins'
-    effective capacitance. While I holds, C moves with the amplitude at once
-    and with the tail current through the pins' common level, so its tail
-    term is dC/dI_tail G(s), where G is the measured lag of the pins'
-    susceptance behind the tail with the common level free, over the same
-    with it held (G = 1 when no lag is given). Small changes give
+    effective capacitance, read as the motional current over the
+    differential pin swing in a run with the crystal in place. While I holds,
+    C moves with the amplitude at once and with the tail current through the
+    core, so its tail term is dC/dI_tail G(s). G is the measured lag of that
+    fast path (G = 1 when no lag is given). Small changes give
 
         dA / A = dI / I - (dC/dA dA + dC/dI_tail G dI_tail) / C
         d(dI / I) / dt = (dR/dA dA + dR/dI_tail dI_tail) / (2 L1)
@@ -55,7 +55,9 @@ class EnvelopeLoop:
     is the fast path: the pin swing follows the core's running capacitance,
     delayed only by G. At DC the two give -dR/dI_tail / dR/dA; above p only
     the fast path is left. With dC/dA = dC/dI_tail = 0 the loop is the
-    envelope alone.
+    envelope alone. G comes from fast_path_lag, which reads the detector's
+    output after a tail step with the crystal holding I, so it also carries
+    the pins' common level into the detector.
     """
 
     amplitude_v: float
@@ -112,7 +114,7 @@ class EnvelopeLoop:
         negative at DC because a higher vpeak lowers the tail. detector, when
         given, is the measured vpeak per volt of pin amplitude at the same
         frequencies and replaces the single-pole detector. lag is G, the
-        pins' common-mode lag at the same frequencies.
+        fast path's measured lag at the same frequencies.
         """
         regulator = np.asarray(regulator, dtype=complex)
         _finite(regulator)
@@ -132,7 +134,7 @@ def _lag(s, lag):
     lag = np.asarray(lag, dtype=complex)
     _finite(lag)
     if lag.shape != s.shape:
-        raise ValueError("common-mode lag does not match the frequencies")
+        raise ValueError("fast-path lag does not match the frequencies")
     return lag
 
 
@@ -175,21 +177,37 @@ def running_admittance(time_s, voltage, current, frequency_hz):
     return centres, fundamental(current) / v1
 
 
-def common_mode_lag(frequency_hz, held, free, step_s, settle_s, valid_hz, lead_s=0.0):
-    """G(f), the pins' susceptance step with the common level free over that with it held.
+def pin_capacitance(time_s, voltage, motional, frequency_hz):
+    """C = |I1| / (w |V1|), the motional current over the differential pin swing at the fundamental.
 
-    held and free are (time, susceptance) records of the same tail step at
-    step_s, one with both pins driven and one with the pins driven only
-    differentially. Each goes through step_response, and the ratio cancels
-    what the two share: the tail's own response and the window's smoothing.
+    The record must suit running_admittance. The value is the mean over its
+    one-period windows.
     """
-    responses = []
-    for time_s, susceptance in (held, free):
-        responses.append(step_response(time_s, susceptance, step_s, settle_s, 1.0, frequency_hz, valid_hz, lead_s))
-    held_response, free_response = responses
-    if np.any(np.abs(held_response) < 1e-9 * np.abs(held_response).max()) or not np.abs(held_response).max() > 0:
-        raise ValueError("held susceptance did not move with the tail")
-    return free_response / held_response
+    _, admittance = running_admittance(time_s, voltage, motional, frequency_hz)
+    capacitance = float(np.abs(admittance).mean() / (2.0 * math.pi * frequency_hz))
+    if not capacitance > 0:
+        raise ValueError("no motional current at the fundamental")
+    return capacitance
+
+
+def fast_path_lag(frequency_hz, vpeak, tail, step_s, settle_s, valid_hz, fast_gain, detector, lead_s=0.0):
+    """G(f), vpeak per ampere of tail with the motional current held, over fast_gain times the detector.
+
+    vpeak and tail are (time, change) records of one tail step at step_s
+    with the crystal in place, each the difference from a run without the
+    step. Both go through step_response, so the tail's own rise cancels.
+    detector is the measured vpeak per volt of pin amplitude at the same
+    frequencies.
+    """
+    detector = np.asarray(detector, dtype=complex)
+    _finite(detector, fast_gain)
+    if detector.shape != np.shape(frequency_hz) or fast_gain == 0 or np.any(detector == 0):
+        raise ValueError("detector response must match the frequencies and neither it nor the fast gain may be zero")
+    moved = step_response(tail[0], tail[1], step_s, settle_s, 1.0, frequency_hz, valid_hz, lead_s)
+    if np.any(np.abs(moved) < 1e-9 * np.abs(moved).max()) or not np.abs(moved).max() > 0:
+        raise ValueError("tail did not move at the step")
+    followed = step_response(vpeak[0], vpeak[1], step_s, settle_s, 1.0, frequency_hz, valid_hz, lead_s)
+    return followed / moved / (fast_gain * detector)
 
 
 def step_response(time_s, signal, step_s, settle_s, size, frequency_hz, valid_hz, lead_s=0.0):

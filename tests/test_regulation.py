@@ -263,7 +263,7 @@ def load_case(name):
                                    case["dr_dtail_ohm_per_a"], case["detector_gain"], case["detector_tau_s"],
                                    case["capacitance_f"], case["dc_da_f_per_v"], case["dc_dtail_f_per_a"])
     return case, frequency, loop, complex_column("regulator_a_per_v"), complex_column("detector_v_per_v"), \
-        complex_column("common_mode_lag")
+        complex_column("fast_path_lag")
 
 
 @pytest.mark.parametrize("name", ["regulator_ff_hot_2p5pf.json", "regulator_ff_hot_25pf.json"])
@@ -271,14 +271,12 @@ def test_case_reproduces_its_bench_margins(name):
     case, frequency, loop, regulator, detector, lag = load_case(name)
     held = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector))
     lagged = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector, lag))
-    print(f"{name}: {held.margin_deg:.2f} deg held, {lagged.margin_deg:.2f} deg with the common-mode lag "
+    print(f"{name}: {held.margin_deg:.2f} deg without, {lagged.margin_deg:.2f} deg with the fast-path lag "
           f"at {lagged.frequency_hz / 1e3:.1f} kHz")
     assert held.margin_deg == pytest.approx(case["held_margin_deg"], abs=0.01)
     assert lagged.margin_deg == pytest.approx(case["margin_deg"], abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a closed loop with the 2.5 pF filter held a 0.87 MHz amplitude "
-                   "cycle at ff_hot, and the model with the measured common-mode lag still reads about 92 degrees")
 def test_ringing_filter_reads_below_45_degrees():
     _, frequency, loop, regulator, detector, lag = load_case("regulator_ff_hot_2p5pf.json")
     margin = regulation.phase_margin(frequency, loop.loop_gain(frequency, regulator, detector, lag))
@@ -291,7 +289,7 @@ def test_garbled_case_fails(tmp_path, monkeypatch):
     del case["dc_dtail_f_per_a"]
     (tmp_path / "missing.json").write_text(json.dumps(case))
     case = json.loads((CASES / "regulator_ff_hot_2p5pf.json").read_text())
-    case["common_mode_lag"] = case["common_mode_lag"][:-1]
+    case["fast_path_lag"] = case["fast_path_lag"][:-1]
     (tmp_path / "short.json").write_text(json.dumps(case))
     monkeypatch.setattr(sys.modules[__name__], "CASES", tmp_path)
     with pytest.raises(KeyError):
@@ -300,7 +298,7 @@ def test_garbled_case_fails(tmp_path, monkeypatch):
         load_case("short.json")
 
 
-def test_common_mode_lag_scales_the_fast_path():
+def test_lag_scales_the_fast_path():
     loop = regulation.EnvelopeLoop(0.3, 0.02, -500.0, 300e3, 0.36, 200e-9, 10e-12, 5e-12, -4e-9)
     frequency = np.array([1e5, 1e7])
     plain = loop.envelope(frequency)
@@ -354,18 +352,68 @@ def test_running_admittance_garbled_fails():
         regulation.running_admittance(time, np.zeros_like(voltage), current, 26e6)
 
 
-def test_common_mode_lag_of_one_extra_pole():
-    # The free record passes the held one's 300 kHz pole through one more at 2 MHz
-    time = np.linspace(0, 20e-6, 200001)
-    tau = np.clip(time - 1e-6, 0, None)
-    a, b = 2 * math.pi * 3e5, 2 * math.pi * 2e6
-    held = 300e-6 + 30e-6 * (1 - np.exp(-a * tau))
-    free = 300e-6 + 30e-6 * (1 - (b * np.exp(-a * tau) - a * np.exp(-b * tau)) / (b - a))
-    frequency = np.array([1e4, 1e6, 2e6, 4e6])
-    lag = regulation.common_mode_lag(frequency, (time, held), (time, free), 1e-6, 15e-6, 5e6)
-    print(f"lag {np.abs(lag).round(4)}, {np.degrees(np.angle(lag)).round(2)} deg")
-    assert np.allclose(lag, 1 / (1 + 1j * frequency / 2e6), rtol=1e-3, atol=1e-3)
-    turned = regulation.common_mode_lag(frequency, (time, held), (time, 2 * 300e-6 - free), 1e-6, 15e-6, 5e6)
-    assert np.allclose(turned, -1 / (1 + 1j * frequency / 2e6), rtol=1e-3, atol=1e-3)
+def test_pin_capacitance_of_a_known_load():
+    period = 1 / 26e6
+    time = np.arange(40 * 100) * period / 100
+    voltage = 0.7 * np.sin(2 * math.pi * 26e6 * time)
+    phasor = 0.7 * np.exp(1j * (2 * math.pi * 26e6 * time - math.pi / 2))
+    admittance = -150e-6 + 1j * 2 * math.pi * 26e6 * 8e-12
+    current = np.real(admittance * phasor)
+    capacitance = regulation.pin_capacitance(time, voltage, current, 26e6)
+    print(f"pin capacitance {capacitance * 1e12:.4f} pF, expected {abs(admittance) / (2 * math.pi * 26e6) * 1e12:.4f} pF")
+    assert capacitance == pytest.approx(abs(admittance) / (2 * math.pi * 26e6), rel=1e-6)
+    assert regulation.pin_capacitance(time, voltage, 2 * current, 26e6) == pytest.approx(2 * capacitance, rel=1e-6)
+    assert regulation.pin_capacitance(time, voltage, -current, 26e6) == pytest.approx(capacitance, rel=1e-6)
+
+
+def test_pin_capacitance_garbled_fails():
+    period = 1 / 26e6
+    time = np.arange(40 * 100) * period / 100
+    voltage = 0.7 * np.sin(2 * math.pi * 26e6 * time)
     with pytest.raises(ValueError):
-        regulation.common_mode_lag(frequency, (time, np.full_like(held, 300e-6)), (time, free), 1e-6, 15e-6, 5e6)
+        regulation.pin_capacitance(time, voltage, np.zeros_like(voltage), 26e6)
+    with pytest.raises(ValueError):
+        regulation.pin_capacitance(time, voltage, voltage[:-1], 26e6)
+    current = 1e-3 * np.cos(2 * math.pi * 26e6 * time)
+    current[7] = np.inf
+    with pytest.raises(ValueError):
+        regulation.pin_capacitance(time, voltage, current, 26e6)
+
+
+def fast_path_records(fast_gain, extra_hz, detector_hz, tail_a=27e-6):
+    # Step the tail in one sample and pass it through the detector's pole and one more
+    time = np.linspace(0, 12e-6, 120001)
+    tau = np.clip(time - 1e-6, 0, None)
+    tail = tail_a * (tau > 0)
+    a, b = 2 * math.pi * detector_hz, 2 * math.pi * extra_hz
+    vpeak = fast_gain * 0.25 * tail_a * (1 - (b * np.exp(-a * tau) - a * np.exp(-b * tau)) / (b - a))
+    return time, vpeak, tail
+
+
+def test_fast_path_lag_of_one_extra_pole():
+    frequency = np.array([1e4, 3e5, 1e6, 2e6])
+    detector = 0.25 / (1 + 1j * frequency / 1e6)
+    time, vpeak, tail = fast_path_records(120.0, 2e6, 1e6)
+    lag = regulation.fast_path_lag(frequency, (time, vpeak), (time, tail), 1e-6, 10e-6, 5e6, 120.0, detector)
+    print(f"fast-path lag {np.abs(lag).round(4)}, {np.degrees(np.angle(lag)).round(2)} deg")
+    assert np.allclose(lag, 1 / (1 + 1j * frequency / 2e6), rtol=2e-3, atol=2e-3)
+    doubled = regulation.fast_path_lag(frequency, (time, vpeak), (time, tail), 1e-6, 10e-6, 5e6, 60.0, detector)
+    assert np.allclose(doubled, 2 / (1 + 1j * frequency / 2e6), rtol=2e-3, atol=4e-3)
+    turned = regulation.fast_path_lag(frequency, (time, -vpeak), (time, tail), 1e-6, 10e-6, 5e6, 120.0, detector)
+    assert np.allclose(turned, -1 / (1 + 1j * frequency / 2e6), rtol=2e-3, atol=2e-3)
+
+
+def test_fast_path_lag_garbled_fails():
+    frequency = np.array([1e4, 3e5, 1e6])
+    detector = 0.25 / (1 + 1j * frequency / 1e6)
+    time, vpeak, tail = fast_path_records(120.0, 2e6, 1e6)
+    with pytest.raises(ValueError):
+        regulation.fast_path_lag(frequency, (time, vpeak), (time, np.zeros_like(tail)), 1e-6, 10e-6, 5e6, 120.0, detector)
+    with pytest.raises(ValueError):
+        regulation.fast_path_lag(frequency, (time, vpeak), (time, tail), 1e-6, 10e-6, 5e6, 0.0, detector)
+    with pytest.raises(ValueError):
+        regulation.fast_path_lag(frequency, (time, vpeak), (time, tail), 1e-6, 10e-6, 5e6, 120.0, detector[:2])
+    with pytest.raises(ValueError):
+        regulation.fast_path_lag(frequency, (time, vpeak), (time, tail), 1e-6, 10e-6, 5e6, float("nan"), detector)
+    with pytest.raises(ValueError):
+        regulation.fast_path_lag(frequency, (time[:-1], vpeak), (time, tail), 1e-6, 10e-6, 5e6, 120.0, detector)
