@@ -178,7 +178,10 @@ the whole bench, schematic, beside two other whole-circuit runs). Two
 restructurings of the decoder (a prefix chain for the fine segments and a
 two-level coarse decode) and a Yosys mapping without the non-inverting cells
 gave 2,375 to 2,555 transistors against the 2,458 of the present netlist, so the
-decoder was left as it is.
+decoder was left as it is. In the CI run, with all three corners and the other
+benches on 8 cores, the whole bench took 49.0 minutes at tt, 47.0 at ss_cold
+and 50.5 at ff_hot, at a peak of 3.86 GB, so it is still above its 45-minute
+budget and is listed.
 
 Tuning bench
 ------------
@@ -399,7 +402,10 @@ for and prints them beside update_applied. A short scratch run of the whole
 bench at tt with the sign-off run's trtol of 1.5 (12 cycles, schematic) showed
 one such flip too, with CLK_OUT steady at 1.800 V, 0.8 ns before the falling
 edge that followed UPDATE's rise. It loaded the new word half a cycle before the
-gated edge was due, after UPDATE, so update_applied still read 1.
+gated edge was due, after UPDATE, so update_applied still read 1. The CI run of
+the committed bench counted no such pulse at tt and ss_cold and one at ff_hot,
+again on the falling edge that followed UPDATE's rise (cycle 61.19, UPDATE at
+60.71), and loaded the word on UPDATE at every corner.
 
 Amplitude regulator fast loop
 -----------------------------
