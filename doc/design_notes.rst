@@ -124,6 +124,11 @@ below the 1.7 V supply. At tt and ff_hot it releases below 1.4 V but above
 their own working levels (about 1.1 and 0.9 V). A reference flat over the
 corners would need a PTAT term, which is not built.
 
+The detector bench's measures started from a sentinel of -1 V, and a reading
+below zero marked the measure as failed. During the supply ramps READY dips a
+little below 0 V, so a valid low reading could have been taken as a failed
+measure. The sentinel is now -10 V and a reading below -5 V marks a failure.
+
 Logic
 -----
 
@@ -182,6 +187,12 @@ decoder was left as it is. In the CI run, with all three corners and the other
 benches on 8 cores, the whole bench took 49.0 minutes at tt, 47.0 at ss_cold
 and 50.5 at ff_hot, at a peak of 3.86 GB, so it is still above its 45-minute
 budget and is listed.
+
+The first run of the reworked bench at ss_cold stopped after its driven runs
+with a TypeError, because a renamed time axis left one call reading the time
+module instead of the record. A shortened scratch copy had replaced the driven
+runs with fixed values and so never reached that call. The call now takes the
+record's own axis, and the next ss_cold run completed.
 
 Tuning bench
 ------------
