@@ -16,11 +16,13 @@ build: logic/xtal_logic_gates.spice
 # Synthesise the tuning logic to a kit-cell SPICE netlist
 # Yosys scripts expand no environment variables, so the Liberty file is linked under build/logic.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # Rebuild it on every run, because a fresh clone gives the committed copy a new time stamp
-logic/xtal_logic_gates.spice: logic/xtal_logic.sv logic/synth.ys logic/gates_to_spice.py FORCE
+logic/xtal_logic_gates.spice: logic/xtal_logic.sv logic/synth.ys logic/gates_to_spice.py logic/transistor_liberty.py FORCE
 	@mkdir -p build/logic
 	ln -sf $(LIBERTY) build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(PYTHON) logic/transistor_liberty.py $(KIT_SPICE) $(LIBERTY) build/logic/transistors.lib
 	yosys -q -l build/logic/synth.log logic/synth.ys
 	$(PYTHON) logic/gates_to_spice.py build/logic/xtal_logic_gates.v $@
 

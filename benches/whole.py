@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -41,6 +42,8 @@ LINE_SETTLE_CYCLES = 2
 RESET_RELEASE_S = 20e-9
 EDGE_S = 0.2e-9
 SOURCE_OHMS = 1000
+PRESET_NODES = {"regulator": "xdut.xanalog.xcore.reg", "vpeak": "xdut.xanalog.vpeak", "peak": "xdut.xanalog.xdetector.peak"}
+SEED_STEP_S = 20e-12
 SEED_SHARE = 0.85
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -128,22 +131,25 @@ wrdata driven.txt vdiff ipin v(vpeak) v(xcore.reg)
 def final_amplitude(vdd, model):
     """Pin amplitude at which the motional arm sees exactly R1 of loss, with the regulator settled there."""
     omega = 2 * math.pi * crystal.NOMINAL_HZ
-    passive = passive_admittance(vdd)
-    level = blocks.rest_level(vdd, "whole_level")
-    print(f"whole: pin level {level:.3f} V, pin network {passive.real * 1e6:.2f} uS, "
-          f"{passive.imag / omega * 1e12:.3f} pF", flush=True)
     runs = {}
 
-    def measure(amplitude):
-        active, vpeak, regulator = driven_run(vdd, amplitude, level)
+    def measure(amplitude, active, vpeak, regulator):
         total = active + passive
         resistance = model.series_resistance(total.real, total.imag)
         runs[amplitude] = (-resistance, regulator, vpeak, model.load_from_admittance(total.real, total.imag))
         print(f"whole: {amplitude:.4f} V a pin gives {resistance:.1f} ohm, C_L {runs[amplitude][3] * 1e12:.3f} pF, "
               f"vpeak {vpeak:.4f} V, reg {regulator:.4f} V", flush=True)
 
-    for amplitude in AMPLITUDES:
-        measure(amplitude)
+    # Measure the pin network beside the first driven runs, since its set-up takes as long as they do
+    with ThreadPoolExecutor(1) as pool:
+        network = pool.submit(passive_admittance, vdd)
+        level = blocks.rest_level(vdd, "whole_level")
+        first = {amplitude: driven_run(vdd, amplitude, level) for amplitude in AMPLITUDES}
+        passive = network.result()
+    print(f"whole: pin level {level:.3f} V, pin network {passive.real * 1e6:.2f} uS, "
+          f"{passive.imag / omega * 1e12:.3f} pF", flush=True)
+    for amplitude, driven in first.items():
+        measure(amplitude, *driven)
 
     # Halve the bracket, because the regulator turns R_neg around within a few tens of mV
     for _ in range(MAX_HALVINGS + 1):
@@ -155,7 +161,8 @@ def final_amplitude(vdd, model):
             break
         if len(runs) == len(AMPLITUDES) + MAX_HALVINGS:
             raise spice.SimulationError(f"final amplitude still between {low:.4f} and {high:.4f} V after {MAX_HALVINGS} halvings")
-        measure(round((low + high) / 2, 5))
+        middle = round((low + high) / 2, 5)
+        measure(middle, *driven_run(vdd, middle, level))
 
     pair = [low, high] if high > low else [low, low]
     share = 0.0 if high == low else (estimate - low) / (high - low)
@@ -205,14 +212,18 @@ def control_inputs():
     return lines
 
 
-# Run the whole circuit from a seeded motional current
-def whole_run(vdd, amplitude, regulator, detector, load, model):
-    total = SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES
-    stop = total * PERIOD
-    seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
-    vpeak, peak = detector
+# Set up the whole circuit from a seeded motional current
+# Its set-up takes minutes, so it starts before the driven runs and takes its presets and seed
+# when they are known. A .ic value can't be changed once the deck is read, so each slow node is
+# held by a source through a switch that opens at the first step, as .ic holds it in the
+# operating point.
+def whole_session(vdd):
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
+    presets = []
+    for name, node in PRESET_NODES.items():
+        presets += [f"vpreset_{name} preset_{name} 0 0",
+                    f"spreset_{name} {node} preset_{name} preset_release 0 preset_switch"]
     deck = f"""Whole circuit
 {header(vdd)}
 .include {KIT_CELLS}
@@ -223,30 +234,41 @@ vdd vdd 0 {vdd}
 vpmic pmic 0 {vdd}
 {chr(10).join(control_inputs())}
 xdut vdd 0 xp xn pd sq_pd hp_sel0 hp_sel1 rst_n update {coarse} {fine} clk_out ready komet_xtal
-xcrystal xp xn crystal_26m vseed={seed:.6g}
+xcrystal xp xn crystal_26m vseed=1
 xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Preset the slow nodes
+{chr(10).join(presets)}
+vpreset_release preset_release 0 pwl(0 1 {SEED_STEP_S} 0)
+.model preset_switch sw vt=0.5 ron=1 roff=1e15
 * An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
 * and the launching flip-flop start low.
-.ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
+.ic v(clk_out)=0 v(drv_update)=0
 .options {WHOLE_OPTIONS}
-.control
-set num_threads=1
-save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch
-tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
-let vdiff = v(xp) - v(xn)
-let isupply = -vdd#branch
-let imotional = l.xcrystal.l1#branch
-wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) v(xdut.xlogic.gated_clk)
-.endc
 .end
 """
+    return spice.Session(deck, "whole_run")
+
+
+# Run it from the settled levels
+def whole_run(session, amplitude, regulator, detector, load, model):
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES) * PERIOD
+    seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
+    levels = dict(zip(PRESET_NODES, (regulator, *detector)))
+    commands = [f"alter vpreset_{name} dc = {level:.6g}" for name, level in levels.items()]
+    commands += [f"alter @v.xcrystal.vseed[pwl] = [ 0 {seed:.6g} {SEED_STEP_S} 0 ]",
+                 f"save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch",
+                 f"tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}",
+                 "let vdiff = v(xp) - v(xn)",
+                 "let isupply = -vdd#branch",
+                 "let imotional = l.xcrystal.l1#branch",
+                 f"wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) "
+                 f"v(xdut.xlogic.gated_clk)"]
     began = time.monotonic()
-    spice.run(deck, "whole_run", timeout_s=7200)
+    session.finish(commands, timeout_s=7200)
     minutes = (time.monotonic() - began) / 60
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 8), minutes, peak_mb
@@ -256,6 +278,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     model = crystal.load_model()
     began = time.monotonic()
+    session = whole_session(vdd)
     amplitude, regulator, load, level = final_amplitude(vdd, model)
     print(f"whole: final amplitude {amplitude:.3f} V a pin, C_L {load * 1e12:.3f} pF, seeding at {SEED_SHARE:.2f} of it", flush=True)
 
@@ -263,8 +286,8 @@ def main():
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
     (time_s, (vdiff, clk, ready, supply, motional, line, update, gated)), run_minutes, peak_mb = \
-        whole_run(vdd, amplitude, regulator, detector, load, model)
-    print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
+        whole_run(session, amplitude, regulator, detector, load, model)
+    print(f"whole: transient took {run_minutes:.1f} min after the driven runs with a peak of {peak_mb:.0f} MB", flush=True)
 
     # Judge the window after the settling cycles
     start = SETTLE_CYCLES * PERIOD

@@ -188,6 +188,46 @@ benches on 8 cores, the whole bench took 49.0 minutes at tt, 47.0 at ss_cold
 and 50.5 at ff_hot, at a peak of 3.86 GB, so it is still above its 45-minute
 budget and is listed.
 
+A profile of the bench at tt (a scratch copy cut to four cycles, schematic,
+ngspice's own timing) found that before the transient began ngspice had spent
+8.6 minutes setting up decks: 99 s expanding the arrays' kit models for the
+pin network's .ac, 21 to 25 s for each of eight driven runs, and 223 s
+expanding the whole deck. The whole deck is now read in ngspice's pipe mode
+at the bench's start, beside the driven runs, and takes its three presets and
+the crystal's seed by alter commands once they are known. Because a .ic value
+can't be altered, each preset node is held by a source through a switch that
+opens at 20 ps, as .ic holds it in the operating point. The pin network's .ac
+runs beside the first four driven runs. In a run of the whole bench at
+ff_hot (signoff sim, schematic, alone on the machine) the transient then began
+4.4 minutes after the bench started, and the bench took 50.3 minutes, 46.3 of
+them after the driven runs, with 200 of 200 cycles and the word loaded on
+UPDATE. Against the CI run's 50.5 minutes nothing was gained, because the
+transient itself ran 4 minutes slower than in that run. Three 20-cycle decks
+run side by side at ff_hot took 267 to 298 s of transient for the same
+circuit, so a run's time moves by about 10 % with what else the machine runs.
+
+The logic is now mapped by ABC on a copy of the kit's Liberty file whose
+areas are the cells' transistor counts, and the fine decode takes each
+sub-group from the segment's own threshold (segment at least k) instead of
+an equality. The netlist fell from 2,458 to 2,216 transistors, and an Icarus
+run of the RTL against the gate netlist over all 65,536 word pairs, each
+loaded by UPDATE, found no difference (scratch bench, kit Verilog models).
+Three 20-cycle decks at ff_hot, one in pipe mode with the new netlist, one in
+batch mode with it and one in batch mode with the old netlist, took 269, 267
+and 270 s of transient, so the logic's size is not what sets the time.
+
+Those decks take 134 accepted and 50 rejected time points a cycle, against
+the 60 that the largest step allows. A deck of the analog blocks alone with
+ideal capacitors for the arrays takes the same points, and they gather around
+the edges of CLK_OUT, so the squarer's edges set the step through the
+truncation error at trtol 1.5. Raising itl4 in that deck changed nothing, and
+vntol of 10 and 100 uV in the whole deck changed neither the points nor the
+time. A chgtol of 1e-13 cut the points by 40 % but spread single periods of
+CLK_OUT over 2.1 % against 0.9 % in the same analog-only deck, so it was not
+taken. Each Newton iteration of the whole deck costs about 11 ms, 57 times
+one of the analog-only deck, and the devices of the arrays and the logic
+account for the difference.
+
 The first run of the reworked bench at ss_cold stopped after its driven runs
 with a TypeError, because a renamed time axis left one call reading the time
 module instead of the record. A shortened scratch copy had replaced the driven

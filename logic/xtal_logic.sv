@@ -20,7 +20,7 @@ module xtal_logic (
     logic [4:0] segment;
     logic [4:0] binary;
     logic [31:0] therm;
-    logic [31:0] partial;
+    logic [31:0] reached;
 
     // Gate the register clock with UPDATE
     // The kit cell is placed by hand so that synthesis keeps its glitch-free latch.
@@ -56,9 +56,9 @@ module xtal_logic (
     always_comb begin
         for (int k = 0; k < 32; k++) begin
             therm[k] = (segment > 5'(k));
-            partial[k] = (segment == 5'(k));
+            reached[k] = (segment >= 5'(k));
             for (int i = 0; i < 5; i++)
-                fine_sub[5 * k + i] = therm[k] | (partial[k] & binary[i]);
+                fine_sub[5 * k + i] = therm[k] | (reached[k] & binary[i]);
         end
         fine_full = therm[30:0];
     end
