@@ -17,6 +17,7 @@ from komet import code, crystal, loopgain, spice  # noqa: E402
 ROOT = spice.ROOT
 CODES = {"centre": (32, 512), "low": (0, 0), "high": (63, 1023)}
 TONE_CODES = ["centre", "low"]
+NOMINAL_CODES = ["centre", "low"]
 CRYSTAL_SWEEP = (25.99e6, 26.01e6, 4001)
 HIGH_PASS_SWEEP = (0.5e6, 20e6, 100)
 TONE_HZ = crystal.NOMINAL_HZ
@@ -272,6 +273,9 @@ def main():
 
     _, ratio = loopgain.smallest(ratios)
     print(f"mode_ratio = {ratio:.4f}", flush=True)
+    # The crystal caps the ratio below 4 at codes 63,1023, so the nominal codes have their own row
+    _, nominal = loopgain.smallest({label: ratios[label] for label in NOMINAL_CODES})
+    print(f"nominal_mode_ratio = {nominal:.4f}", flush=True)
 
     # Take the incremental resistance at the tone with the high-pass mode running
     resistances = {}
