@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -31,29 +30,6 @@ AGREEMENT, FLOOR = 0.2, 0.3
 OPEN, SHORT = 1e12, 1.0
 
 
-# Read the netlist the run uses, following its includes
-def netlist_text(path):
-    path = Path(path)
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            target = Path(match.group(1).strip("'\""))
-            lines.append(netlist_text(target if target.is_absolute() else path.parent / target))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def subcircuit(text, name):
-    """Lines of one subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spice.SimulationError(f"subcircuit {name} is not in the netlist")
-    return match.group(0).splitlines()
-
-
 def open_core(text):
     """The core with both gates brought out, drive and sense apart.
 
@@ -61,7 +37,7 @@ def open_core(text):
     coupling network ends on gate_sense_p or gate_sense_n. The bias node and
     the tail node come out as ports for the test source and the replicas.
     """
-    lines = subcircuit(text, "xtal_core")
+    lines = spice.subcircuit(text, "xtal_core")
     ports = lines[0].split()[2:]
     halves = [index for index, line in enumerate(lines) if line.split()[-1:] == ["xtal_core_half"]]
     if len(halves) != 2:
@@ -85,7 +61,7 @@ def open_core(text):
 
 def pair_device(text):
     """Model and sizes of the pair device in xtal_core_half."""
-    for line in subcircuit(text, "xtal_core_half"):
+    for line in spice.subcircuit(text, "xtal_core_half"):
         tokens = line.split()
         if tokens and tokens[0].lower() == "xpair":
             return " ".join(tokens[5:])
@@ -248,7 +224,7 @@ def main():
     model = crystal.load_model()
     directory = Path(spice.work_dir())
     began = time.time()
-    log = spice.run(deck(vdd, netlist_text(netlist)), "loopgain", timeout_s=3600)
+    log = spice.run(deck(vdd, spice.netlist_text(netlist)), "loopgain", timeout_s=3600)
     print(f"loopgain: ngspice took {time.time() - began:.0f} s", flush=True)
     values = spice.figures(log)
 

@@ -353,6 +353,32 @@ swung 1.33 V differential and held the pair switched for most of its cycle, so
 the crystal could not have grown through it there. With the 2 pF MIM the
 readings are 209 ohm at codes 0,0 and 206 to 214 ohm at the centre.
 
+Stability bench
+---------------
+
+The stability bench breaks each loop at a gate node, carries the operating
+point across the break through 1e9 H, injects the test signal through 1 F, and
+loads the sensed side with replica gates of the devices that were moved. At
+the reset codes with the tail at full current (signoff sim, schematic) it read:
+
+=======  ==================  ===================  ==================
+Corner   Detector amplifier  Squarer first stage  Core common mode
+=======  ==================  ===================  ==================
+tt       95.6 deg, 84.6 MHz  44.3 deg, 50.0 MHz   25.6 deg, 3.27 MHz
+ss_cold  95.8 deg, 52.7 MHz  74.7 deg, 8.5 MHz    26.0 deg, 3.06 MHz
+ff_hot   96.7 deg, 117 MHz   44.2 deg, 82.6 MHz   27.5 deg, 3.66 MHz
+=======  ==================  ===================  ==================
+
+The core's common-mode loop is short, as the hand estimate of 14 to 23 degrees
+said, because pg carries 5 to 7 pF of gate behind R_L. In scratch copies of the
+netlists, a MIM of 31.5 um (about 2 pF) from each pin to pg gave 96.4 to 97.0
+degrees, 0.5 pF gave 64.4 and 1 pF 86.1 (tt only), and 13 fF across each of the
+squarer's feedback resistors gave 78.2 to 87.9 degrees. Neither mend is in the
+circuits yet. Because pg stays still in the oscillation mode, a pin-to-pg MIM
+adds its whole value to the pin, so the fixed MIM must give up the same amount,
+and the squarer's mend turns its first stage into a capacitive-feedback
+amplifier whose duty cycle and pulling must be taken again.
+
 Whole-circuit oscillation
 -------------------------
 

@@ -290,8 +290,9 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        trimmed after the pin network was measured, which alone costs 6 ppm of
        trim reach at ss_cold.
      - Serious
-     - Trim the fixed MIM and take the tuning rows again at every corner.
-     - centre_frequency, fine_range, trim_reach (pending)
+     - The fixed MIM is trimmed by the excess that the tuning bench measured,
+       and the tuning rows are taken again at every corner.
+     - centre_frequency, fine_range, trim_reach
    * - R35
      - The detector's AC-coupled inverter amplifier, the squarer's self-biased
        first stages and the core's common-mode loop have no stability figure.
@@ -334,5 +335,7 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        the budget's ceiling.
      - Moderate
      - The bench prints its minutes and peak memory at every corner, recorded
-       from the CI run. A smaller decoder is the lever left.
-     - CI time of the whole bench, recorded in the README
+       from the CI run. The whole deck is set up beside the driven runs, and the
+       logic is mapped for the fewest transistors. The squarer's edges set the
+       time points, so the budget is still missed.
+     - CI time of the whole bench, recorded in the README (pending)

@@ -104,6 +104,29 @@ class Session:
         return checked(self.log.read_text(), self.name, self.log, returncode)
 
 
+def netlist_text(path):
+    """Text of a netlist with its includes read in place."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1).strip("'\""))
+            lines.append(netlist_text(target if target.is_absolute() else path.parent / target))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"subcircuit {name} is not in the netlist")
+    return match.group(0).splitlines()
+
+
 def figures(text):
     """Lines 'name = number' of a log, as a dict."""
     found = {}
