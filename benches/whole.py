@@ -213,10 +213,9 @@ def control_inputs():
 
 
 # Set up the whole circuit from a seeded motional current
-# Its set-up takes minutes, so it starts before the driven runs and takes its presets and seed
-# when they are known. A .ic value can't be changed once the deck is read, so each slow node is
-# held by a source through a switch that opens at the first step, as .ic holds it in the
-# operating point.
+# The deck takes its presets and seed by alter commands. A .ic value can't be changed once the
+# deck is read, so each slow node is held by a source through a switch that opens at the first
+# step, as .ic holds it in the operating point.
 def whole_session(vdd):
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
@@ -278,16 +277,17 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     model = crystal.load_model()
     began = time.monotonic()
-    session = whole_session(vdd)
     amplitude, regulator, load, level = final_amplitude(vdd, model)
     print(f"whole: final amplitude {amplitude:.3f} V a pin, C_L {load * 1e12:.3f} pF, seeding at {SEED_SHARE:.2f} of it", flush=True)
 
     # Preset the detector where it settles for the seeded swing
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
+    # Three whole decks set up beside the driven runs and the other benches ran the machine out of memory
+    session = whole_session(vdd)
     (time_s, (vdiff, clk, ready, supply, motional, line, update, gated)), run_minutes, peak_mb = \
         whole_run(session, amplitude, regulator, detector, load, model)
-    print(f"whole: transient took {run_minutes:.1f} min after the driven runs with a peak of {peak_mb:.0f} MB", flush=True)
+    print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
     # Judge the window after the settling cycles
     start = SETTLE_CYCLES * PERIOD

@@ -192,19 +192,26 @@ A profile of the bench at tt (a scratch copy cut to four cycles, schematic,
 ngspice's own timing) found that before the transient began ngspice had spent
 8.6 minutes setting up decks: 99 s expanding the arrays' kit models for the
 pin network's .ac, 21 to 25 s for each of eight driven runs, and 223 s
-expanding the whole deck. The whole deck is now read in ngspice's pipe mode
-at the bench's start, beside the driven runs, and takes its three presets and
-the crystal's seed by alter commands once they are known. Because a .ic value
+expanding the whole deck. The whole deck was then read in ngspice's pipe mode
+at the bench's start, beside the driven runs, taking its three presets and the
+crystal's seed by alter commands once they were known. Because a .ic value
 can't be altered, each preset node is held by a source through a switch that
 opens at 20 ps, as .ic holds it in the operating point. The pin network's .ac
-runs beside the first four driven runs. In a run of the whole bench at
-ff_hot (signoff sim, schematic, alone on the machine) the transient then began
-4.4 minutes after the bench started, and the bench took 50.3 minutes, 46.3 of
-them after the driven runs, with 200 of 200 cycles and the word loaded on
-UPDATE. Against the CI run's 50.5 minutes nothing was gained, because the
-transient itself ran 4 minutes slower than in that run. Three 20-cycle decks
-run side by side at ff_hot took 267 to 298 s of transient for the same
-circuit, so a run's time moves by about 10 % with what else the machine runs.
+runs beside the first four driven runs. In a run of the whole bench at ff_hot
+(signoff sim, schematic, alone on the machine) the transient then began 4.4
+minutes after the bench started, and the bench took 50.3 minutes, 46.3 of them
+after the driven runs, with 200 of 200 cycles and the word loaded on UPDATE.
+Against the CI run's 50.5 minutes nothing was gained, because the transient
+itself ran 4 minutes slower than in that run. Three 20-cycle decks run side by
+side at ff_hot took 267 to 298 s of transient for the same circuit, so a run's
+time moves by about 10 % with what else the machine runs. In the next
+sign-off run (.ci/run on a clean clone) the three corners' whole decks were set
+up at once beside the pin network's .ac and the other benches, and the machine
+ran out of memory, so the kernel stopped the ff_hot deck during its set-up. The
+whole deck is now set up after the driven runs again, in pipe mode, so a corner
+holds one large deck at a time as before. A run at tt with the deck set up
+beside the driven runs took 48.4 minutes (200 cycles, word loaded on UPDATE,
+signoff sim, schematic).
 
 The logic is now mapped by ABC on a copy of the kit's Liberty file whose
 areas are the cells' transistor counts, and the fine decode takes each

@@ -33,6 +33,8 @@ The whole bench's time and memory in that run, each corner on one thread beside 
 
 Every corner is above the 45-minute budget, and the miss is listed in `signoff/pending`.
 
+Later commits trimmed the fixed MIM (the centre codes at 0.27 ppm and the trim reach at 11.7 ppm or more in single runs of the tuning bench at each corner), added the stability bench with its feedback_margin row (25.6 to 27.5 degrees, set by the core's common-mode loop) and the nominal_mode_ratio row (3.82 at tt), and mapped the logic for the fewest transistors. Those figures come from single-bench runs named in the design notes, on the schematic. No complete sign-off run covers those commits: the one started on them ran the machine out of memory at ff_hot, and the change that caused it was taken back.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Fine step, smallest at any coarse code | at least 0.005 | 0.01051 | ppm | ff_hot | 0.01051 | 0.01094 | met on the schematic |
