@@ -256,16 +256,6 @@ The first version took each line's admittance with the line on as its step, so
 the running admittance read as zero. A line's step is now its difference from
 the all-off baseline, and a test covers it.
 
-The fixed MIM was first sized from estimates of the pads, wiring and blocks,
-and the centre codes then ran at C_T 9.954 pF at tt, 4.33 ppm low, with the
-trim reach at ss_cold at 7.68 ppm (tuning bench, schematic). The model needs
-9.478 pF there, and the core's running capacitance falls by about 0.25 pF for
-each pF of C_T, so the pins carried 0.594 pF more differential capacitance than
-the model, 1.188 pF a pin. komet/arrays.py now takes that excess off the fixed
-MIM (7.012 to 5.823 pF a pin). The tuning bench at tt then put the centre at
-C_T 9.473 pF and 0.27 ppm, with the fine range at 11.14 ppm and the fine step
-between 0.0115 and 0.0379 ppm (schematic).
-
 Pulling and regulator benches
 -----------------------------
 

@@ -32,10 +32,6 @@ FINE_STEP_PPM = FINE_HALF_RANGE_PPM / CENTRE_FINE
 PAD_F = 1.0e-12
 PARASITIC_F = 1.0e-12
 BLOCKS_F = 0.5e-12
-# The tuning bench at tt put the centre codes at C_T 9.954 pF, 4.33 ppm low, where the model
-# gives 9.478 pF. With the core's running capacitance falling by 0.25 pF a pF of C_T, that is
-# 0.594 pF more differential capacitance than the model holds, 1.188 pF a pin, taken off the fixed MIM.
-MEASURED_EXCESS_F = 1.188e-12
 
 # Kit MIM at tt, square plates
 # The model grows each side by 0.15 um, which is its whole perimeter term (0.15 fF/um).
@@ -210,7 +206,7 @@ def size(model=None):
 
     # Fill the centre codes' pin capacitance with the fixed MIM
     target = pin_capacitance_at(coarse_offset(CENTRE_COARSE), model)
-    known = PAD_F + PARASITIC_F + BLOCKS_F + MEASURED_EXCESS_F + arrays_at(partial, CENTRE_COARSE, CENTRE_FINE)
+    known = PAD_F + PARASITIC_F + BLOCKS_F + arrays_at(partial, CENTRE_COARSE, CENTRE_FINE)
     fixed = target - known
     side = mim_side(fixed / FIXED_INSTANCES)
     return Design(coarse, fine, side, FIXED_INSTANCES * mim_capacitance(side))
@@ -218,7 +214,7 @@ def size(model=None):
 
 def pin_capacitance(design, coarse_code, fine_code):
     """Modelled per-pin capacitance at a code pair, pad and blocks included."""
-    return PAD_F + PARASITIC_F + BLOCKS_F + MEASURED_EXCESS_F + design.fixed_f + arrays_at(design, coarse_code, fine_code)
+    return PAD_F + PARASITIC_F + BLOCKS_F + design.fixed_f + arrays_at(design, coarse_code, fine_code)
 
 
 def offset_from_pin(pin_f, model):
@@ -273,8 +269,7 @@ def coarse_text(design):
         f"* {PAD_F * 1e12:.1f} pF of pad, {PARASITIC_F * 1e12:.1f} pF of wiring and "
         f"{BLOCKS_F * 1e12:.1f} pF for the core, squarer and detector on",
         "* each pin besides both arrays, and the core's running negative capacitance at x = 1.",
-        f"* It is trimmed by {MEASURED_EXCESS_F * 1e12:.3f} pF that the tuning bench measured beyond the model at tt.",
-        "* Four plates keep each side",
+        "* It is trimmed once the whole pin network is measured. Four plates keep each side",
         f"* under the kit's {MIM_MAX_SIDE_UM:.0f} um limit.",
         f".param fixed_side={design.fixed_side_um:.3f}",
     ]
