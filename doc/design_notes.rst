@@ -256,6 +256,18 @@ The first version took each line's admittance with the line on as its step, so
 the running admittance read as zero. A line's step is now its difference from
 the all-off baseline, and a test covers it.
 
+The fixed MIM was sized from estimates of the pads, wiring and blocks, and the
+centre codes run at C_T 9.954 pF at tt, 4.33 ppm low, where the model needs
+9.478 pF (tuning bench, schematic). Taking 1.188 pF a pin off the fixed MIM
+(7.012 to 5.823 pF) put the centre at 0.27 ppm at tt and the trim reach at
+23.2, 14.7 and 11.7 ppm at tt, ss_cold and ff_hot (tuning bench at each
+corner, samples 0, schematic). In the sign-off run that followed, the loopgain
+bench read crystal_under_high_pass at -623 ohm at tt at codes 0,0, against
+209 ohm before, with the high-pass mode at 8.76 MHz, close to a third of
+26 MHz, and the reading over the first and last 80 % of the window at -666
+and -548 ohm. The trim was taken back until the tone reading at those codes
+is understood, so trim_reach stays listed.
+
 Pulling and regulator benches
 -----------------------------
 
@@ -356,7 +368,8 @@ Stability bench
 The stability bench breaks each loop at a gate node, carries the operating
 point across the break through 1e9 H, injects the test signal through 1 F, and
 loads the sensed side with replica gates of the devices that were moved. At
-the reset codes with the tail at full current (signoff sim, schematic) it read:
+the reset codes with the tail at full current and the fixed MIM trimmed by
+1.188 pF a pin (signoff sim, schematic) it read:
 
 =======  ==================  ===================  ==================
 Corner   Detector amplifier  Squarer first stage  Core common mode
@@ -366,7 +379,8 @@ ss_cold  95.8 deg, 52.7 MHz  74.7 deg, 8.5 MHz    26.0 deg, 3.06 MHz
 ff_hot   96.7 deg, 117 MHz   44.2 deg, 82.6 MHz   27.5 deg, 3.66 MHz
 =======  ==================  ===================  ==================
 
-The core's common-mode loop is short, as the hand estimate of 14 to 23 degrees
+With the untrimmed fixed MIM the core's loop read 25.2, 25.6 and 26.9 degrees
+at tt, ss_cold and ff_hot. The core's common-mode loop is short, as the hand estimate of 14 to 23 degrees
 said, because pg carries 5 to 7 pF of gate behind R_L. In scratch copies of the
 netlists, a MIM of 31.5 um (about 2 pF) from each pin to pg gave 96.4 to 97.0
 degrees, 0.5 pF gave 64.4 and 1 pF 86.1 (tt only), and 13 fF across each of the

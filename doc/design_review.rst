@@ -290,9 +290,9 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        trimmed after the pin network was measured, which alone costs 6 ppm of
        trim reach at ss_cold.
      - Serious
-     - The fixed MIM is trimmed by the excess that the tuning bench measured,
-       and the tuning rows are taken again at every corner.
-     - centre_frequency, fine_range, trim_reach
+     - Trim the fixed MIM and take the tuning rows again at every corner. A
+       first trim was taken back (design notes, tuning bench).
+     - centre_frequency, fine_range, trim_reach (pending)
    * - R35
      - The detector's AC-coupled inverter amplifier, the squarer's self-biased
        first stages and the core's common-mode loop have no stability figure.

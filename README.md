@@ -33,7 +33,7 @@ The whole bench's time and memory in that run, each corner on one thread beside 
 
 Every corner is above the 45-minute budget, and the miss is listed in `signoff/pending`.
 
-Later commits trimmed the fixed MIM (the centre codes at 0.27 ppm and the trim reach at 11.7 ppm or more in single runs of the tuning bench at each corner), added the stability bench with its feedback_margin row (25.6 to 27.5 degrees, set by the core's common-mode loop) and the nominal_mode_ratio row (3.82 at tt), and mapped the logic for the fewest transistors. Those figures come from single-bench runs named in the design notes, on the schematic. No complete sign-off run covers those commits: the one started on them ran the machine out of memory at ff_hot, and the change that caused it was taken back.
+Later commits added the stability bench with its feedback_margin row (25.2 to 26.9 degrees, set by the core's common-mode loop) and the nominal_mode_ratio row (3.78 at tt), and mapped the logic for the fewest transistors. Those figures come from single-bench runs named in the design notes, on the schematic. No complete sign-off run covers those commits: the one started on them ran the machine out of memory at ff_hot, and the change that caused it was taken back. A trim of the fixed MIM was also taken back, because in that run the loopgain bench read crystal_under_high_pass at -623 ohm at tt with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
