@@ -42,8 +42,6 @@ LINE_SETTLE_CYCLES = 2
 RESET_RELEASE_S = 20e-9
 EDGE_S = 0.2e-9
 SOURCE_OHMS = 1000
-PRESET_NODES = {"regulator": "xdut.xanalog.xcore.reg", "vpeak": "xdut.xanalog.vpeak", "peak": "xdut.xanalog.xdetector.peak"}
-SEED_STEP_S = 20e-12
 SEED_SHARE = 0.85
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -212,17 +210,14 @@ def control_inputs():
     return lines
 
 
-# Set up the whole circuit from a seeded motional current
-# The deck takes its presets and seed by alter commands. A .ic value can't be changed once the
-# deck is read, so each slow node is held by a source through a switch that opens at the first
-# step, as .ic holds it in the operating point.
-def whole_session(vdd):
+# Run the whole circuit from a seeded motional current
+def whole_run(vdd, amplitude, regulator, detector, load, model):
+    total = SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES
+    stop = total * PERIOD
+    seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
+    vpeak, peak = detector
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
-    presets = []
-    for name, node in PRESET_NODES.items():
-        presets += [f"vpreset_{name} preset_{name} 0 0",
-                    f"spreset_{name} {node} preset_{name} preset_release 0 preset_switch"]
     deck = f"""Whole circuit
 {header(vdd)}
 .include {KIT_CELLS}
@@ -233,41 +228,30 @@ vdd vdd 0 {vdd}
 vpmic pmic 0 {vdd}
 {chr(10).join(control_inputs())}
 xdut vdd 0 xp xn pd sq_pd hp_sel0 hp_sel1 rst_n update {coarse} {fine} clk_out ready komet_xtal
-xcrystal xp xn crystal_26m vseed=1
+xcrystal xp xn crystal_26m vseed={seed:.6g}
 xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xloadclk clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Preset the slow nodes
-{chr(10).join(presets)}
-vpreset_release preset_release 0 pwl(0 1 {SEED_STEP_S} 0)
-.model preset_switch sw vt=0.5 ron=1 roff=1e15
 * An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
 * and the launching flip-flop start low.
-.ic v(clk_out)=0 v(drv_update)=0
+.ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
 .options {WHOLE_OPTIONS}
+.control
+set num_threads=1
+save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch
+tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
+let vdiff = v(xp) - v(xn)
+let isupply = -vdd#branch
+let imotional = l.xcrystal.l1#branch
+wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) v(xdut.xlogic.gated_clk)
+.endc
 .end
 """
-    return spice.Session(deck, "whole_run")
-
-
-# Run it from the settled levels
-def whole_run(session, amplitude, regulator, detector, load, model):
-    stop = (SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES) * PERIOD
-    seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
-    levels = dict(zip(PRESET_NODES, (regulator, *detector)))
-    commands = [f"alter vpreset_{name} dc = {level:.6g}" for name, level in levels.items()]
-    commands += [f"alter @v.xcrystal.vseed[pwl] = [ 0 {seed:.6g} {SEED_STEP_S} 0 ]",
-                 f"save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch",
-                 f"tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}",
-                 "let vdiff = v(xp) - v(xn)",
-                 "let isupply = -vdd#branch",
-                 "let imotional = l.xcrystal.l1#branch",
-                 f"wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) "
-                 f"v(xdut.xlogic.gated_clk)"]
     began = time.monotonic()
-    session.finish(commands, timeout_s=7200)
+    spice.run(deck, "whole_run", timeout_s=7200)
     minutes = (time.monotonic() - began) / 60
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 8), minutes, peak_mb
@@ -283,10 +267,8 @@ def main():
     # Preset the detector where it settles for the seeded swing
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
-    # Three whole decks set up beside the driven runs and the other benches ran the machine out of memory
-    session = whole_session(vdd)
     (time_s, (vdiff, clk, ready, supply, motional, line, update, gated)), run_minutes, peak_mb = \
-        whole_run(session, amplitude, regulator, detector, load, model)
+        whole_run(vdd, amplitude, regulator, detector, load, model)
     print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
     # Judge the window after the settling cycles

@@ -208,8 +208,10 @@ time moves by about 10 % with what else the machine runs. In the next
 sign-off run (.ci/run on a clean clone) the three corners' whole decks were set
 up at once beside the pin network's .ac and the other benches, and the machine
 ran out of memory, so the kernel stopped the ff_hot deck during its set-up. The
-whole deck is now set up after the driven runs again, in pipe mode, so a corner
-holds one large deck at a time as before. A run at tt with the deck set up
+whole deck is now the batch deck with its .ic presets again, run after the
+driven runs, so a corner holds one large deck at a time as before, and pipe
+mode, which served only the overlap, was removed. Only the pin network's .ac
+still runs beside the first driven runs. A run at tt with the deck set up
 beside the driven runs took 48.4 minutes (200 cycles, word loaded on UPDATE,
 signoff sim, schematic).
 

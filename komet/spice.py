@@ -53,55 +53,13 @@ def run(deck_text, name, directory=None, timeout_s=1800):
         raise SimulationError(f"{name}: ngspice timed out after {timeout_s} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    return checked(text, name, log, result.returncode)
-
-
-def checked(text, name, log, returncode):
-    """The log's text, once the exit code and every line of it show no failure."""
-    if returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {returncode}, see {log}")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "failed" in lowered and "meas" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
-
-
-class Session:
-    """One deck in ngspice's pipe mode, set up at once and run when its commands are known.
-
-    A large deck takes minutes to set up, so it is read while the caller
-    works out the values that its commands alter. The same checks as run()
-    apply to its log.
-    """
-
-    def __init__(self, deck_text, name, directory=None):
-        directory = Path(directory or work_dir())
-        self.name = name
-        self.log = directory / f"{name}.log"
-        (directory / f"{name}.sp").write_text(deck_text)
-        self.stream = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=directory, stdin=subprocess.PIPE,
-                                        stdout=self.stream, stderr=subprocess.STDOUT, text=True)
-        self.send(["set noaskquit", "set num_threads=1", f"source {name}.sp"])
-
-    def send(self, commands):
-        self.process.stdin.write("\n".join(commands) + "\n")
-        self.process.stdin.flush()
-
-    def finish(self, commands, timeout_s=1800):
-        """Run the commands, quit, and return the log's text."""
-        self.send(commands + ["quit"])
-        self.process.stdin.close()
-        try:
-            returncode = self.process.wait(timeout_s)
-        except subprocess.TimeoutExpired as error:
-            self.process.kill()
-            self.process.wait()
-            raise SimulationError(f"{self.name}: ngspice timed out after {timeout_s} s") from error
-        finally:
-            self.stream.close()
-        return checked(self.log.read_text(), self.name, self.log, returncode)
 
 
 def netlist_text(path):
