@@ -14,6 +14,12 @@ xpair pin gate_drive source vss sky130_fd_pr__nfet_01v8 w=440 l=0.5 nf=44 ad=63.
 xload pin pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=46.4 as=46.4 pd=330 ps=330
 xrload pin pg vss sky130_fd_pr__res_high_po w=1 l=250
 
+* Steady the common-mode loop
+* pg carries 5 to 7 pF of load gate behind R_L, so the loop through it held only 25 deg. About 1 pF from
+* each pin to pg passes the pins' common mode to the gate at once and gives 86 deg at tt. pg stays still in
+* the oscillation mode, so the MIM loads each pin by its whole value and the fixed MIM gives it up
+xstabilise pin pg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * Couple the opposite pin
 * 2 pF against 1.3 pF of gate load keeps 0.6 of the pin swing. Keep it small, because its loss through R_hp
 * at 26 MHz grows with the square of the MIM (150 uS more differential at 6 pF) and sets the loop-gain ratio

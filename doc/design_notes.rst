@@ -392,6 +392,12 @@ adds its whole value to the pin, so the fixed MIM must give up the same amount,
 and the squarer's mend turns its first stage into a capacitive-feedback
 amplifier whose duty cycle and pulling must be taken again.
 
+The core now has a MIM of 22.2 um (1.0 pF) from each pin to pg, and the fixed
+MIM gave up the same 1.0 pF a pin (7.012 to 6.013 pF). The stability bench
+(signoff sim, schematic, untrimmed centre) read the common-mode loop at 86.3
+degrees at tt, 89.7 at ss_cold and 84.5 at ff_hot, crossing at 4.8 to 5.0 MHz,
+and the tuning bench at tt put the centre at 4.333 ppm, as before the change.
+
 Whole-circuit oscillation
 -------------------------
 

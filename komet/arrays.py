@@ -32,6 +32,8 @@ FINE_STEP_PPM = FINE_HALF_RANGE_PPM / CENTRE_FINE
 PAD_F = 1.0e-12
 PARASITIC_F = 1.0e-12
 BLOCKS_F = 0.5e-12
+# Side of the core's MIM from each pin to pg (xstabilise), a load on the pin in the oscillation mode
+STABILISE_SIDE_UM = 22.2
 
 # Kit MIM at tt, square plates
 # The model grows each side by 0.15 um, which is its whole perimeter term (0.15 fF/um).
@@ -116,6 +118,10 @@ def mim_capacitance(side_um, area=MIM_AREA_F_PER_UM2, growth=MIM_GROWTH_UM):
     if side_um < MIM_MIN_SIDE_UM:
         raise ValueError(f"MIM side {side_um} um is below the kit's {MIM_MIN_SIDE_UM} um")
     return area * (side_um + growth) ** 2
+
+
+def stabilise_capacitance():
+    return mim_capacitance(STABILISE_SIDE_UM)
 
 
 def mim_side(capacitance_f, area=MIM_AREA_F_PER_UM2, growth=MIM_GROWTH_UM):
@@ -206,7 +212,7 @@ def size(model=None):
 
     # Fill the centre codes' pin capacitance with the fixed MIM
     target = pin_capacitance_at(coarse_offset(CENTRE_COARSE), model)
-    known = PAD_F + PARASITIC_F + BLOCKS_F + arrays_at(partial, CENTRE_COARSE, CENTRE_FINE)
+    known = PAD_F + PARASITIC_F + BLOCKS_F + stabilise_capacitance() + arrays_at(partial, CENTRE_COARSE, CENTRE_FINE)
     fixed = target - known
     side = mim_side(fixed / FIXED_INSTANCES)
     return Design(coarse, fine, side, FIXED_INSTANCES * mim_capacitance(side))
@@ -214,7 +220,8 @@ def size(model=None):
 
 def pin_capacitance(design, coarse_code, fine_code):
     """Modelled per-pin capacitance at a code pair, pad and blocks included."""
-    return PAD_F + PARASITIC_F + BLOCKS_F + design.fixed_f + arrays_at(design, coarse_code, fine_code)
+    return (PAD_F + PARASITIC_F + BLOCKS_F + stabilise_capacitance() + design.fixed_f
+            + arrays_at(design, coarse_code, fine_code))
 
 
 def offset_from_pin(pin_f, model):
@@ -264,7 +271,8 @@ def coarse_text(design):
         f"{load_at_offset(coarse_offset(CENTRE_COARSE), crystal.load_model()) * 1e12:.2f} pF at tt. It assumes",
         f"* {PAD_F * 1e12:.1f} pF of pad, {PARASITIC_F * 1e12:.1f} pF of wiring and "
         f"{BLOCKS_F * 1e12:.1f} pF for the core, squarer and detector on",
-        "* each pin besides both arrays, and the core's running negative capacitance at x = 1.",
+        f"* each pin besides both arrays and the core's {stabilise_capacitance() * 1e12:.2f} pF from the pin to pg,",
+        "* and the core's running negative capacitance at x = 1.",
         "* It is trimmed once the whole pin network is measured. Four plates keep each side",
         f"* under the kit's {MIM_MAX_SIDE_UM:.0f} um limit.",
     ]

@@ -70,7 +70,7 @@ def test_design_reproduces_code_map(model, design):
     for codes, offset in expected.items():
         pin = arrays.pin_capacitance(design, *codes)
         assert arrays.offset_from_pin(pin, model) == pytest.approx(offset, abs=0.15), codes
-    assert design.fixed_f == pytest.approx(7.01e-12, abs=0.05e-12)
+    assert design.fixed_f + arrays.stabilise_capacitance() == pytest.approx(7.01e-12, abs=0.05e-12)
 
 
 def test_generated_netlists(design, tmp_path):
