@@ -57,3 +57,20 @@ regulator-loop: setup
 	    -e 's#^schematic = .*#schematic = "$(REGULATOR_SCHEMATIC)"#' signoff/komet_xtal.toml > build/regulator_loop/komet_xtal.toml
 	signoff validate build/regulator_loop/komet_xtal.toml
 	timeout 3600 signoff sim build/regulator_loop/komet_xtal.toml regulator --corner ff_hot --samples 0 --out build/regulator_loop/run
+
+# Run each block's own bench once at the crossings of the sign-off corners, outside the sign-off
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := negres startup tuning squarer detector
+.PHONY: crossings
+crossings: setup build
+	@mkdir -p build/crossings
+	signoff validate crossings/komet_xtal_crossings.toml
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  if timeout 1800 signoff sim crossings/komet_xtal_crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; then \
+	    grep -E '^row |^[a-z]+ [a-z_]+: ' build/crossings/$$bench-$$corner.log; \
+	  else echo "crossings: $$bench at $$corner did not complete, see build/crossings/$$bench-$$corner.log"; \
+	    failed="$$failed $$bench-$$corner"; fi; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings: not completed:$$failed"; exit 1; fi
