@@ -74,3 +74,10 @@ crossings: setup build
 	    failed="$$failed $$bench-$$corner"; fi; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: not completed:$$failed"; exit 1; fi
+
+# Record a start-up from 5 % of the final amplitude at the reset codes at tt, outside the sign-off
+.PHONY: startup-record
+startup-record: setup build
+	@mkdir -p build/startup_record
+	signoff validate records/startup.toml
+	timeout 10800 signoff sim records/startup.toml startup_record --corner tt --samples 0 --out build/startup_record/run

@@ -79,6 +79,7 @@ Each command installs the Python packages it needs on a fresh machine.
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
 | `make whole` | the whole-circuit bench at tt (49 minutes on one thread in the CI run above, 45 of them in the 8.2 us transient) |
 | `make crossings` | each block's own bench once at the crossings of the sign-off corners (crossings/komet_xtal_crossings.toml, outside CI) |
+| `make startup-record` | a start-up from 5 % of the final amplitude at the reset codes at tt, with the motional arm scaled by 100 (records/startup.toml, outside CI, about 25 minutes) |
 | `make regulator-loop` | the amplitude regulator's closed loop at ff_hot with the real arrays at the reset codes, outside CI (about 5 minutes) |
 | `make ci` | `signoff run` on every configuration in `signoff/`, then `make test` (what `.ci/run` calls) |
 | `make tables` | regenerates the gm/ID and inverter delay tables in `doc/tables/` |
@@ -93,5 +94,6 @@ Each command installs the Python packages it needs on a fresh machine.
 | komet/ | Python package: crystal equations, array sizing, decoding and the benches' measurements |
 | signoff/ | configuration, the locked limits and the pending list |
 | crossings/ | configuration of the corner crossings that CI does not run |
+| records/ | configuration of the start-up record that CI does not run |
 | tests/ | tests of the project's own measurement code, with cases and planted faults |
 | doc/ | design review, design notes, sizing tables |
