@@ -237,6 +237,17 @@ taken. Each Newton iteration of the whole deck costs about 11 ms, 57 times
 one of the analog-only deck, and the devices of the arrays and the logic
 account for the difference.
 
+Most of the set-up was ngspice expanding the arrays' nested subcircuits. Each
+unit was a subcircuit with its sizes as parameters, placed by a segment
+subcircuit with parameters of its own, and ngspice took 44.5 s to expand both
+fine arrays that way against 4.4 s for the same 2,048 MIMs and switches written
+flat with literal sizes (scratch decks at tt, operating point only). The
+generator now writes both arrays flat. An .ac of both fine arrays gave the same
+admittance to ten digits. Set up for an operating point, the whole deck took
+192 s with the nested arrays and 16 s flat, and its peak fell from 3.70 to
+3.24 GB (scratch copies of the whole deck at tt). A 300 ns transient of each
+took 56 and 51 s, so the transient itself barely moved.
+
 The first run of the reworked bench at ss_cold stopped after its driven runs
 with a TypeError, because a renamed time axis left one call reading the time
 module instead of the record. A shortened scratch copy had replaced the driven
