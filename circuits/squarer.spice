@@ -11,6 +11,9 @@ xcn xn gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Feedback 500 kohm sets the high-pass corner near 2 MHz with the gate node.
 xrfp gp op vss sky130_fd_pr__res_high_po w=0.35 l=410
 xrfn gn on vss sky130_fd_pr__res_high_po w=0.35 l=410
+* 9 fF across each resistor puts a zero near 35 MHz, under the loop's 50 MHz crossing, for 77 deg of margin or more.
+xcfp gp op sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcfn gn on sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * First stages, always on
 * L=0.5 keeps the idle current near 3 uA at a gain of about 60, and the gate area holds the threshold mismatch near 5 mV.

@@ -409,6 +409,19 @@ MIM gave up the same 1.0 pF a pin (7.012 to 6.013 pF). The stability bench
 degrees at tt, 89.7 at ss_cold and 84.5 at ff_hot, crossing at 4.8 to 5.0 MHz,
 and the tuning bench at tt put the centre at 4.333 ppm, as before the change.
 
+The squarer's self-biased first stages held only 44 degrees at tt and ff_hot,
+because their output pole, set by the 500 kohm feedback resistor against the
+inverter's own output resistance and the second stage's gate, sits at the
+loop's 50 MHz crossing. A MIM of 2 um (9 fF) across each feedback resistor puts
+a zero near 35 MHz, and the stability bench then read 76.8, 77.2 and 83.4
+degrees at tt, ss_cold and ff_hot. Over ten mismatch samples the squarer bench
+read the duty cycle at 49.35 to 50.70 % at tt, 48.76 to 51.61 % at ss_cold and
+49.51 to 50.78 % at ff_hot, and the pulling bench read 0.0188, 0.0051 and
+0.0136 ppm (signoff sim, schematic). A smaller feedback resistor reached 55
+degrees at ff_hot only near 170 kohm and widened the duty spread at ss_cold
+more, and a larger coupling MIM or a shorter first stage fell short at tt
+(scratch decks with the stability bench's break and replica load).
+
 Whole-circuit oscillation
 -------------------------
 
