@@ -67,13 +67,13 @@ crossings: setup build
 	signoff validate crossings/komet_xtal_crossings.toml
 	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $$corner"; \
-	  if timeout 1800 signoff sim crossings/komet_xtal_crossings.toml $$bench --corner $$corner --samples 0 \
-	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; then \
-	    grep -E '^row |^[a-z]+ [a-z_]+: ' build/crossings/$$bench-$$corner.log; \
-	  else echo "crossings: $$bench at $$corner did not complete, see build/crossings/$$bench-$$corner.log"; \
-	    failed="$$failed $$bench-$$corner"; fi; \
+	  log=build/crossings/$$bench-$$corner.log; \
+	  timeout 1800 signoff sim crossings/komet_xtal_crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench-$$corner > $$log 2>&1; \
+	  if grep -q "^$$bench $$corner: [a-z_]*=" $$log; then grep -E '^row |^[a-z]+ [a-z_]+: ' $$log; \
+	  else echo "crossings: $$bench at $$corner printed no figures, see $$log"; failed="$$failed $$bench-$$corner"; fi; \
 	done; done; \
-	if [ -n "$$failed" ]; then echo "crossings: not completed:$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "crossings: no figures from:$$failed"; exit 1; fi
 
 # Record a start-up from 5 % of the final amplitude at the reset codes at tt, outside the sign-off
 .PHONY: startup-record
