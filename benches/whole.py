@@ -22,8 +22,9 @@ PERIOD = 1.0 / crystal.NOMINAL_HZ
 # KLU and device bypass pay for the extra points; neither moved the squarer deck's edges (tt, and bypass at ff_hot).
 POINTS = 60
 WHOLE_OPTIONS = "method=trap trtol=1.5 klu bypass=1"
-# The detector's and the regulator's filters start at their settled levels, so a few cycles serve
-SETTLE_CYCLES = 10
+# The detector's and the regulator's filters start at their settled levels, and CLK_OUT's periods were
+# within 1 % from the fourth cycle at every corner in the whole bench's records, so five cycles serve
+SETTLE_CYCLES = 5
 WINDOW_CYCLES = 200
 # The window's last cycle ends just past it
 TAIL_CYCLES = 2
