@@ -20,7 +20,9 @@ NOMINAL_CODES = ["centre", "low"]
 CRYSTAL_SWEEP = (25.99e6, 26.01e6, 4001)
 HIGH_PASS_SWEEP = (0.5e6, 20e6, 100)
 TONE_HZ = crystal.NOMINAL_HZ
-TONE_VOLTS = 10.0
+# A 10 uA tone pulled the high-pass mode by 30 degrees where it ran near 26/3 MHz, and at 0.3 uA the
+# integration noise moved the reading by 8 % over the window, so the tone is 1 uA.
+TONE_VOLTS = 1.0
 TONE_OHMS = 1e6
 TONE_START = 1.2e-6
 SETTLED = 1.4e-6
@@ -270,6 +272,9 @@ def main():
         if swing < 0.1:
             raise spice.SimulationError(f"the high-pass mode did not start at the {label} codes ({swing:.3f} V)")
         high_pass_hz = loopgain.oscillation_frequency(time_plus, mode, SETTLED, STOP)
+        pull = loopgain.mode_pull(time_plus, voltage_plus, voltage_minus, SETTLED, STOP)
+        print(f"loopgain: {label} codes, the tone pulls the high-pass mode by {math.degrees(pull):.2f} degrees",
+              flush=True)
 
         # Read the tone over the settled span and over its first and last 80 %, which must agree
         trim = (STOP - SETTLED) / 5

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+# Largest phase pull between the tone's signs that still reads as small-signal
+PULL_LIMIT_RAD = math.radians(5.0)
 
 
 def _checked_sweep(frequency_hz, gain):
@@ -118,6 +120,22 @@ def mode_phase(time_s, mode, start_s, stop_s):
     return result, frequency
 
 
+def mode_pull(time_s, mode_plus, mode_minus, start_s, stop_s):
+    """Largest phase change of a running mode from one run to the other, in radians.
+
+    A steady offset and a steady drift between the runs are left out, because
+    the tone fit takes them up through the mode's slope.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    phase_plus, _ = mode_phase(time_s, np.asarray(mode_plus, dtype=float), start_s, stop_s)
+    phase_minus, _ = mode_phase(time_s, np.asarray(mode_minus, dtype=float), start_s, stop_s)
+    time = time_s[(time_s >= start_s) & (time_s <= stop_s)]
+    centred = (time - time.mean()) / (stop_s - start_s)
+    difference = phase_plus - phase_minus
+    trend = np.polyval(np.polyfit(centred, difference, 1), centred)
+    return float(np.max(np.abs(difference - trend)))
+
+
 def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s):
     """Incremental admittance at a test tone from two runs with the tone in opposite signs.
 
@@ -126,7 +144,10 @@ def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_m
     tone is fitted by least squares together with its sidebands, which follow
     the mode's own phase (w_tone t + k phi_mode), and with those changes, so that
     neither can leak into the reading. A sideband too close to the tone for the
-    window to part them leaves the reading undecided, and raises. Y = dI1 / dV1.
+    window to part them leaves the reading undecided, and raises. So does a tone
+    that pulls the mode's phase apart in the two runs by more than
+    PULL_LIMIT_RAD, since the half-difference then holds more of the mode than
+    its first-order change. Y = dI1 / dV1.
     """
     time_s = np.asarray(time_s, dtype=float)
     records = [np.asarray(record, dtype=float) for record in (voltage_plus, current_plus, voltage_minus, current_minus)]
@@ -149,6 +170,12 @@ def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_m
     if nearest * span < 1.0:
         raise ValueError(f"a sideband {nearest / 1e3:.0f} kHz from the tone needs a window longer than "
                          f"{span * 1e6:.2f} us")
+
+    # Refuse a mode that the tone pulls
+    pull = mode_pull(time_s, voltage_plus, voltage_minus, start_s, stop_s)
+    if pull > PULL_LIMIT_RAD:
+        raise ValueError(f"the tone pulls the running mode by {math.degrees(pull):.1f} degrees between its signs, "
+                         f"more than {math.degrees(PULL_LIMIT_RAD):.0f}, so the reading is not incremental")
 
     # Fit the tone in each half-difference, with its sidebands and the mode's change
     time = time_s[inside]

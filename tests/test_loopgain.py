@@ -225,3 +225,54 @@ def test_oscillation_frequency():
     assert frequency == pytest.approx(3.9e6, rel=1e-4)
     with pytest.raises(ValueError):
         loopgain.oscillation_frequency(time, np.zeros_like(time), 0.0, time[-1])
+
+
+def subharmonic_record(sign, admittance, pull_rad, tone_amplitude=1e-6, mode_hz=8.76e6, cycles=140, points=40):
+    """Mode near 26/3 MHz whose phase the tone moves, plus its 6th-order image 0.56 MHz above the tone."""
+    time = np.arange(cycles * points) / (F0 * points)
+    omega = 2 * math.pi * F0
+    steady = 2 * math.pi * mode_hz * time
+    beat = 2 * math.pi * (3 * mode_hz - F0) * time
+    phase = steady + sign * pull_rad * np.cos(beat + 0.7)
+    voltage = 1.2 * np.sin(phase) + 0.08 * np.sin(3 * phase) + 0.03 * np.sin(6 * phase)
+    response = sign * tone_amplitude / admittance
+    voltage = voltage + abs(response) * np.cos(omega * time + np.angle(response))
+    voltage = voltage + 0.4 * abs(response) * np.cos(omega * time - 6 * steady + 0.3)
+    current = 1e-3 * np.sin(phase + 0.4) + sign * tone_amplitude * np.cos(omega * time)
+    return time, voltage, current
+
+
+def test_tone_near_third_harmonic_of_mode():
+    omega = 2 * math.pi * F0
+    admittance = complex(-0.15e-3, omega * 3e-12)
+    pull = math.radians(1.0)
+    time, voltage_plus, current_plus = subharmonic_record(1, admittance, pull)
+    _, voltage_minus, current_minus = subharmonic_record(-1, admittance, pull)
+
+    # Add the share of the pulled 3rd harmonic that lands on the tone
+    voltage = 1e-6 / admittance + 1.5 * 0.08 * pull * np.exp(-0.7j)
+    expected = 1e-6 / voltage
+    readings = []
+    for start, stop in ((1.4e-6, time[-1]), (1.4e-6, time[-1] - 0.8e-6), (2.2e-6, time[-1])):
+        value = loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                         F0, start, stop)
+        readings.append(value)
+        print(f"{start * 1e6:.1f} to {stop * 1e6:.1f} us: {value.real * 1e3:.4f} mS, "
+              f"{value.imag / omega * 1e12:.4f} pF, expected {expected.real * 1e3:.4f} mS")
+    for value in readings:
+        assert value.real == pytest.approx(expected.real, rel=2e-2)
+        assert value.imag == pytest.approx(expected.imag, rel=2e-2)
+    found = loopgain.mode_pull(time, voltage_plus, voltage_minus, 1.4e-6, time[-1])
+    print(f"pull between the signs {math.degrees(found):.2f} degrees")
+    assert 1.0 < math.degrees(found) < math.degrees(loopgain.PULL_LIMIT_RAD)
+
+
+def test_tone_that_pulls_the_mode_fails():
+    omega = 2 * math.pi * F0
+    admittance = complex(-0.15e-3, omega * 3e-12)
+    time, voltage_plus, current_plus = subharmonic_record(1, admittance, math.radians(15.0), tone_amplitude=1e-5)
+    _, voltage_minus, current_minus = subharmonic_record(-1, admittance, math.radians(15.0), tone_amplitude=1e-5)
+    print("a mode pulled 30 degrees apart between the signs must fail")
+    with pytest.raises(ValueError, match="pulls"):
+        loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                 F0, 1.4e-6, time[-1])
