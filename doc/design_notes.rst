@@ -159,6 +159,50 @@ there read 174.3 ohm. The divider now puts vpeak below the detector's zero-swing
 level at every corner, and R_neg at ss_cold reads 186.2 ohm (negres bench,
 schematic). At ff_hot it stays at 168.4 ohm because x falls to 0.79 there.
 
+Tail, pair and high-pass changes were tried in scratch copies of the core
+(negres bench at each corner and the loopgain bench at tt, schematic, with the
+core's pin-to-pg MIM for the last row only):
+
+===================================  ============================  ============================
+Core                                 R_neg at tt, ss_cold, ff_hot  Ratio, nominal and all codes
+===================================  ============================  ============================
+as built, 90:1 tail                  180.5, 186.4, 164.5 ohm       3.78, 3.30
+150:1 tail                           214.5, 217.6, 204.3 ohm       3.48, 3.17
+cascode on each pair device, 90:1    186.4, 189.3, 173.8 ohm       4.18, 3.48
+cascode, 120:1                       206.6, 209.0, 196.4 ohm       4.11, 3.45
+cascode, 130:1, gate 0.25 V over vb  211.8, 214.6, 202.6 ohm       4.12, 3.45
+R_hp 31 % longer (x 1.3 at tt)       202.4, 203.6, 194.2 ohm       3.61, 3.09
+===================================  ============================  ============================
+
+The larger tail alone costs the ratios through the pair's output conductance.
+The cascode takes that conductance off the pin, so the tail can rise and both
+R_neg and the nominal ratio pass their rows, but with the high-pass mode
+running the crystal then saw only 72 ohm at the centre codes at tt, against 228
+with the present core and a row of 90. The cascode takes about 0.3 V of the
+pin's headroom, and the high-pass mode's 1.35 V differential swing holds both
+devices out of saturation for more of its cycle. The full-tail supply current
+also rose from 0.99 to 1.39 mA at tt. The cascode was not taken. A cascode of
+lower threshold or a lower cascode gate would give back some headroom, and a
+tail share that rises with temperature was not tried.
+
+A longer R_hp raises x, so the gate takes more of the swing in phase and R_neg
+passes 180 ohm at every corner, but the high-pass mode grows with it (1.43 V
+differential at codes 0,0 at tt) and the crystal then saw 35 ohm under it at
+codes 0,0 and 119 ohm at the centre, so it was not taken either. With a 0.6 pF
+trim of the fixed MIM on top, the tuning bench put the centre at 3.87 ppm at tt
+and the trim reach at 8.99 ppm at ss_cold, and with 1.05 pF at 2.06 ppm and
+11.7 ppm (samples 0, schematic).
+
+A smaller coupling MIM, the lever that took the ratios from 2.8 to 3.8, was
+tried once more: 1.5 pF with R_hp 18 % longer to hold x and a 110:1 tail to
+hold G. At tt the loopgain bench's open-loop part read the nominal ratio at
+3.88 (3.88 at the centre, 4.01 at codes 0,0) and the all-code ratio at 3.36,
+and the negres bench read 163.7 ohm at ff_hot (scratch copy, schematic; the
+tone runs were stopped by the bench's time-out). That makes three recorded
+attempts at the nominal ratio, with 4.12 from the cascoded pair as the best
+figure and 3.88 as the best that keeps every other row of the core, so the row
+stays listed at 3.78 with its best figures.
+
 Whole-circuit run time
 ----------------------
 
@@ -225,6 +269,17 @@ Three 20-cycle decks at ff_hot, one in pipe mode with the new netlist, one in
 batch mode with it and one in batch mode with the old netlist, took 269, 267
 and 270 s of transient, so the logic's size is not what sets the time.
 
+Measured per time point, the logic is a large share after all. A 300 ns
+transient of the whole deck took 29.8 s and 1,517 Newton iterations, and the
+same deck with the logic removed and the array lines held by sources took
+12.5 s and 1,160 (scratch decks at tt from the operating point, schematic). The
+logic alone, with every input static, cost 6.1 ms an iteration with bypass on
+and the same with it off, so ngspice evaluates every BSIM4 device of the static
+logic at every iteration. The decoder's size is therefore the lever, but the
+present netlist already maps 254 lines at about 6.9 transistors a line,
+registers included, and the 10 % that the transistor-costed mapping took off
+was within the machine's run-to-run spread.
+
 Those decks take 134 accepted and 50 rejected time points a cycle, against
 the 60 that the largest step allows. A deck of the analog blocks alone with
 ideal capacitors for the arrays takes the same points, and they gather around
@@ -247,6 +302,14 @@ admittance to ten digits. Set up for an operating point, the whole deck took
 192 s with the nested arrays and 16 s flat, and its peak fell from 3.70 to
 3.24 GB (scratch copies of the whole deck at tt). A 300 ns transient of each
 took 56 and 51 s, so the transient itself barely moved.
+
+With the flat arrays the whole bench took 49.6 minutes at ff_hot (46.6 of them
+in the transient, 3.25 GB) and 43.0 at ss_cold (39.7, 3.25 GB), with 200 of 200
+cycles and the word loaded on UPDATE at both (signoff sim, schematic, each
+beside five to seven other single-thread runs). In those records and the tt
+record before them, CLK_OUT's periods were within 1 % from the fourth cycle and
+READY was high from the second, and the window counted 200 cycles from a start
+at 4, 5, 6 or 10 cycles alike, so the bench now settles for five cycles.
 
 The first run of the reworked bench at ss_cold stopped after its driven runs
 with a TypeError, because a renamed time axis left one call reading the time
@@ -375,6 +438,36 @@ swung 1.33 V differential and held the pair switched for most of its cycle, so
 the crystal could not have grown through it there. With the 2 pF MIM the
 readings are 209 ohm at codes 0,0 and 206 to 214 ohm at the centre.
 
+With the fixed MIM trimmed to 5.823 pF (before the core's pin-to-pg MIM) the
+reading at codes 0,0 at tt fell to -623 ohm. The high-pass mode ran there at
+8.76 MHz, and its third harmonic sat 0.3 MHz from the tone. The tone pulls the
+mode's phase in step with itself, and the pulled third harmonic returns a share
+at exactly 26 MHz that absorbs energy. That share is linear in the tone: a tone
+ten times smaller (1 uA) pulled the mode by 3 degrees instead of 31 and still
+read -639 ohm, so the reading is the circuit's, not the fit's. Cases with 1.2 to
+1.6 MHz between the third harmonic and 26 MHz read 209 to 257 ohm (scratch runs
+of the loopgain bench at tt, schematic). A trim of the present fixed MIM by the
+same 1.188 pF would put the mode at 8.80 MHz at codes 0,0, so the centre trim
+waits until the running high-pass mode is moved at least about 1 MHz from
+26/3 MHz at every corner, for example by the high-pass network's time constant.
+The running mode sits at 8.2 to 8.8 MHz at codes 0,0, well above the 5.5 MHz
+that the .ac sweep gives, so only the transient places it.
+
+The 10 uA tone itself pulled the mode by 31 degrees in that case and moved a
+normal reading by about 4.5 % (257.5 against 246.3 ohm at codes 0,0 with the
+5.823 pF MIM and the present core). The bench now injects 1 uA, which is as low
+as the integration noise allows (0.33 uA spread the reading over 8 % of the
+window), prints the pull between the two tone signs for each code pair, and
+refuses a reading whose pull passes 5 degrees. With the present fixed MIM it
+read 228.5 ohm at the centre codes and 225.8 at codes 0,0 at tt, with pulls of
+1.0 and 0.6 degrees.
+At ss_cold it read 297.4 and 118.7 ohm, and at ff_hot 645.2 and 92.0 ohm, where
+the first and last 80 % of the window read 83.3 and 89.9 ohm and the high-pass
+mode ran at 11.2 MHz at codes 0,0 (signoff sim, schematic). The bench took 32
+minutes at ff_hot beside two other runs, against about 18 at tt in the sign-off
+runs before the circuits' last changes, with the same time step, so its time-out
+is now 60 minutes.
+
 Stability bench
 ---------------
 
@@ -421,6 +514,56 @@ read the duty cycle at 49.35 to 50.70 % at tt, 48.76 to 51.61 % at ss_cold and
 degrees at ff_hot only near 170 kohm and widened the duty spread at ss_cold
 more, and a larger coupling MIM or a shorter first stage fell short at tt
 (scratch decks with the stability bench's break and replica load).
+
+Corner crossings
+----------------
+
+make crossings runs each block's own bench once at the crossings that the three
+sign-off corners do not reach (crossings/komet_xtal_crossings.toml, signoff sim,
+samples 0, schematic, with the core's pin-to-pg MIM and the squarer's feedback
+MIMs). The bias came up to its operating point (ratio 1.00) at every crossing.
+
+=================================  =========  ==========  =========  ==========  =======  ===============
+Crossing                           R_neg      Trim reach  Centre     Fine range  Duty     Detector errors
+=================================  =========  ==========  =========  ==========  =======  ===============
+ss, 1.7 V, 85 C                    180.7 ohm  17.0 ppm    3.86 ppm   10.01 ppm   50.16 %  0
+ff, 1.7 V, 85 C                    179.0 ohm  19.2 ppm    2.89 ppm   10.55 ppm   49.96 %  0
+ff, 1.9 V, -40 C                   178.7 ohm  no figure   no figure  no figure   50.07 %  0
+ss, 1.7 V, -40 C, res and cap low  152.6 ohm  12.6 ppm    18.06 ppm  13.02 ppm   49.92 %  0
+ff, 1.9 V, 85 C, res and cap high  195.6 ohm  6.39 ppm    14.17 ppm  10.57 ppm   49.97 %  0
+=================================  =========  ==========  =========  ==========  =======  ===============
+
+R_neg misses its 180 ohm at three crossings, worst with slow transistors
+against low resistors and capacitors (152.6 ohm), where x falls the most, so
+that crossing is the case that a mend of negative_resistance must hold. The
+trim reach misses at fast transistors against high passives, where the centre
+sits 14.2 ppm low, as at ss_cold. The centre frequency row binds at tt only,
+and its figures at the crossings are given for the trim. At ff, 1.9 V and
+-40 C the tuning bench stopped, because the sum of the lines' steps missed a
+direct run of a code pair by 0.230 % against its 0.2 % check, so that crossing
+gave no tuning figures. The squarer's duty cycle stayed within 0.17 % of 50 %
+and the detector made no error at any crossing. The misses are listed in
+signoff/pending.
+
+Start-up
+--------
+
+make startup-record runs the analog blocks with the array lines held at the
+reset codes from 5 % of the final amplitude at tt, with the motional arm
+scaled by 100 (L1 divided and C1 multiplied, R1 and f_s kept), so the crystal
+grows 100 times faster than it would (records/startup.toml, signoff sim,
+schematic, 500 cycles). The high-pass mode starts first and swings 1.05 to
+1.13 V differential over the first 1.5 us while READY stays low. The crystal's
+motional current grows from 0.059 mA with a time constant of about 1.3 us
+through it, READY rises at 2.27 us, and in the window ending at 2.69 us the
+crystal's 26 MHz swing (0.41 V) passes the rest of the pins' swing (0.10 V),
+after which the high-pass mode stays near 0.1 to 0.2 V. Scaled back by 100, READY
+rises after about 227 us. That figure is an upper bound, because only the
+crystal's growth scales: the regulator and the detector keep their own time
+constants. For the same reason the regulator lags the scaled crystal, the
+motional current overshoots to 1.90 mA at 6.9 us and is back at 0.92 mA by
+19.2 us while the regulator's control settles, so the overshoot is larger than
+a real start-up would give.
 
 Whole-circuit oscillation
 -------------------------

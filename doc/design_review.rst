@@ -281,9 +281,10 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
      - The whole bench took 59 minutes and 3.9 GB a corner, so CI took 79 to 84
        minutes, and whole runs beside other large decks were killed for memory.
      - Serious
-     - Ten cycles of settling with the detector's hold and smoothing nodes
-       preset, and CLK_OUT started low. Time and peak memory are printed by the
-       bench at every corner.
+     - Five cycles of settling with the detector's hold and smoothing nodes
+       preset, CLK_OUT started low, and both arrays written flat for a set-up
+       of seconds. Time and peak memory are printed by the bench at every
+       corner.
      - CI time of the whole bench, recorded in the README
    * - R34
      - The centre codes sit 4.3 ppm low at tt, because the fixed MIM was never
@@ -291,15 +292,17 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        trim reach at ss_cold.
      - Serious
      - Trim the fixed MIM and take the tuning rows again at every corner. A
-       first trim was taken back (design notes, tuning bench).
+       first trim was taken back, because it put the running high-pass mode's
+       third harmonic near 26 MHz at codes 0,0 (design notes, loop-gain bench).
      - centre_frequency, fine_range, trim_reach (pending)
    * - R35
      - The detector's AC-coupled inverter amplifier, the squarer's self-biased
        first stages and the core's common-mode loop have no stability figure.
      - Moderate
      - A stability bench breaks each loop and prints its phase margin, at least
-       45 degrees at every corner.
-     - feedback_margin (pending)
+       45 degrees at every corner. The squarer has 9 fF across each feedback
+       resistor.
+     - feedback_margin
    * - R36
      - One switch a fine line puts the line's bottom-plate wire on the switched
        node, so the carry from 15 to 16 units grows to about 0.08 ppm and a
@@ -321,7 +324,8 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
      - Serious
      - Measure it in the stability bench and mend the core where it falls short.
        It is the first candidate for the lag that the envelope model missed.
-     - feedback_margin (pending), amplitude_loop
+       1 pF from each pin to pg gives 84 to 90 degrees.
+     - feedback_margin, amplitude_loop
    * - R39
      - The detector's resistor-diode bias settles in under 0.1 us and tracks a
        slow ramp, so a bias-good term can't hold READY low, and no bench checked
