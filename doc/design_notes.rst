@@ -267,7 +267,7 @@ run of the RTL against the gate netlist over all 65,536 word pairs, each
 loaded by UPDATE, found no difference (scratch bench, kit Verilog models).
 Three 20-cycle decks at ff_hot, one in pipe mode with the new netlist, one in
 batch mode with it and one in batch mode with the old netlist, took 269, 267
-and 270 s of transient, so the logic's size is not what sets the time.
+and 270 s of transient, a difference within the machine's run-to-run spread.
 
 Measured per time point, the logic is a large share after all. A 300 ns
 transient of the whole deck took 29.8 s and 1,517 Newton iterations, and the
@@ -310,6 +310,11 @@ beside five to seven other single-thread runs). In those records and the tt
 record before them, CLK_OUT's periods were within 1 % from the fourth cycle and
 READY was high from the second, and the window counted 200 cycles from a start
 at 4, 5, 6 or 10 cycles alike, so the bench now settles for five cycles.
+In the sign-off run that followed (.ci/run on a clean clone, all corners and
+benches on 8 cores) the whole bench took 49.1 minutes at tt, 46.6 at ss_cold
+and 53.4 at ff_hot, 45.2, 43.0 and 49.3 of them in the transient, at a peak of
+3.25 GB, and counted 200 cycles at every corner, so it stays above its budget
+and is listed.
 
 The first run of the reworked bench at ss_cold stopped after its driven runs
 with a TypeError, because a renamed time axis left one call reading the time
