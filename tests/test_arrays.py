@@ -1,3 +1,4 @@
+import re
 import pytest
 
 from komet import arrays, crystal
@@ -103,3 +104,11 @@ def test_garbled_inputs_fail(model):
         arrays.size_switched(0.0)
     with pytest.raises(ValueError):
         arrays.load_at_offset(-500.0, model)
+
+
+def test_stabilise_side_matches_core():
+    print("reading the core's pin-to-pg MIM")
+    text = (arrays.ROOT / "circuits" / "xtal_core.spice").read_text()
+    match = re.search(r"^xstabilise pin pg sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", text, re.MULTILINE)
+    assert match, "xstabilise is missing from the core"
+    assert float(match.group(1)) == float(match.group(2)) == arrays.STABILISE_SIDE_UM
