@@ -94,6 +94,95 @@ def mean_over(time_s, signal, start_s, stop_s):
     return float(area / (stop_s - start_s))
 
 
+def due_edges(time_s, clock, enable, vdd, period_s):
+    """Rising clock edges at which a clock gate passes a pulse for `enable`.
+
+    The gate's latch is open while the clock is low, so an edge is due when
+    the enable was above mid-supply a quarter period before it, in the low
+    phase that ends at the edge.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if not time_s.shape == clock.shape == enable.shape:
+        raise ValueError("clock and enable records do not match the time axis")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(enable))):
+        raise ValueError("clock or enable record is not finite")
+    if period_s <= 0 or vdd <= 0:
+        raise ValueError("period and supply must be positive")
+    edges = crossings(time_s, clock, vdd / 2, rising=True)
+    edges = edges[edges - 0.25 * period_s >= time_s[0]]
+    return np.array([edge for edge in edges if np.interp(edge - 0.25 * period_s, time_s, enable) > vdd / 2])
+
+
+def update_loaded(time_s, line, update, clock, vdd, period_s, word_s, stop_s, old=0, new=1):
+    """1 when an array line takes its new level at the gated edge due after UPDATE.
+
+    UPDATE's first rising mid-supply crossing after the word changed at
+    word_s requests the load, and the first clock edge due for it loads the
+    registers. The line must stay on the old side of the quarter-supply band
+    from word_s until that edge, be on the new side a quarter period after
+    it, and stay there until stop_s. A record without the UPDATE edge or the
+    due clock edge can't be judged and raises.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    line = np.asarray(line, dtype=float)
+    update = np.asarray(update, dtype=float)
+    if not time_s.shape == line.shape == update.shape:
+        raise ValueError("line and UPDATE records do not match the time axis")
+    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(update))):
+        raise ValueError("line or UPDATE record is not finite")
+    if {old, new} != {0, 1}:
+        raise ValueError(f"old and new levels {old!r} and {new!r} must be 0 and 1, one each")
+    if time_s[0] > word_s or time_s[-1] < stop_s:
+        raise ValueError("the record does not cover the word change and the window")
+    rises = crossings(time_s, update, vdd / 2, rising=True)
+    rises = rises[rises > word_s]
+    if rises.size == 0:
+        raise ValueError("UPDATE never rose after the word changed")
+    due = due_edges(time_s, clock, update, vdd, period_s)
+    due = due[due > rises[0]]
+    if due.size == 0:
+        raise ValueError("no clock edge was due after UPDATE rose")
+    edge_s = float(due[0])
+    settled_s = edge_s + 0.25 * period_s
+    if settled_s >= stop_s:
+        raise ValueError(f"the due edge at {edge_s:.4g} s leaves no settled part before {stop_s:.4g} s")
+
+    # Read the line on each side of the due edge
+    before = line[(time_s >= word_s) & (time_s <= edge_s)]
+    after = line[(time_s >= settled_s) & (time_s <= stop_s)]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no samples on one side of the due edge")
+    low, high = 0.25 * vdd, 0.75 * vdd
+
+    def held(values, level):
+        return values.max() < low if level == 0 else values.min() > high
+
+    return int(held(before, old) and held(after, new))
+
+
+def stray_pulses(time_s, gated, clock, enable, vdd, period_s):
+    """Times of gated clock pulses that no due edge called for.
+
+    Every rise of `gated` through a quarter of the supply counts, so a runt
+    that could load some registers and not others counts too. A pulse is
+    called for when it rises within an eighth of a period of an edge due for
+    `enable`.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    gated = np.asarray(gated, dtype=float)
+    if gated.shape != time_s.shape or not np.all(np.isfinite(gated)):
+        raise ValueError("gated clock record does not match the time axis or is not finite")
+    due = due_edges(time_s, clock, enable, vdd, period_s)
+    pulses = crossings(time_s, gated, 0.25 * vdd, rising=True)
+    pulses = pulses[pulses - 0.25 * period_s >= time_s[0]]
+    if due.size == 0:
+        return [float(pulse) for pulse in pulses]
+    nearest = np.min(np.abs(pulses[:, None] - due[None, :]), axis=1)
+    return [float(pulse) for pulse, gap in zip(pulses, nearest) if gap > 0.125 * period_s]
+
+
 def update_applied(time_s, line, update, vdd, word_s, stop_s, settle_s, old=0, new=1):
     """1 when an array line takes its new level on UPDATE and not before.
 

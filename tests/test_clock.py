@@ -227,3 +227,58 @@ def test_garbled_gated_record_fails():
     gated[5] = np.inf
     with pytest.raises(ValueError):
         clock.pulses_without_enable(time, gated, update, VDD, PERIOD)
+
+
+def loaded_case(line_step_s, stray_at=None):
+    time, clk = square(cycles=80, points=200)
+    # UPDATE is launched just after the rising edge of cycle 40 and held for two cycles
+    update = np.where((time >= 40.01 * PERIOD) & (time < 42.01 * PERIOD), VDD, 0.0)
+    latched = np.interp(time - 0.5 * PERIOD, time, update, left=0.0)
+    gated = np.where(latched > VDD / 2, clk, 0.0)
+    if stray_at is not None:
+        gated = np.where((time >= stray_at) & (time < stray_at + 0.05 * PERIOD), 0.4 * VDD, gated)
+    line = np.where(time >= line_step_s, VDD, 0.0)
+    return time, clk, update, gated, line
+
+
+def test_edges_due_follow_the_latched_enable():
+    time, clk, update, gated, _ = loaded_case(41.05 * PERIOD)
+    due = clock.due_edges(time, clk, update, VDD, PERIOD)
+    print(f"due edges at {[f'{edge / PERIOD:.2f}' for edge in due]} cycles")
+    assert due == pytest.approx([41 * PERIOD, 42 * PERIOD], abs=0.01 * PERIOD)
+
+
+def test_line_loaded_at_the_due_edge_applies():
+    time, clk, update, _, line = loaded_case(41.05 * PERIOD)
+    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 1
+
+
+def test_line_loaded_half_a_cycle_early_does_not_apply():
+    # A stray pulse on the falling edge after UPDATE rose loads the word before its due edge
+    time, clk, update, _, line = loaded_case(40.55 * PERIOD)
+    print("line loaded on the falling edge after UPDATE")
+    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+
+
+def test_line_loaded_a_cycle_late_does_not_apply():
+    time, clk, update, _, line = loaded_case(42.05 * PERIOD)
+    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+
+
+def test_no_due_edge_fails():
+    time, clk, update, _, line = loaded_case(41.05 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.update_loaded(time, line, update, np.zeros_like(clk), VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
+
+
+def test_called_pulses_are_not_stray():
+    time, clk, update, gated, _ = loaded_case(41.05 * PERIOD)
+    assert clock.crossings(time, gated, VDD / 2).size == 2
+    assert clock.stray_pulses(time, gated, clk, update, VDD, PERIOD) == []
+
+
+def test_runt_on_the_falling_edge_is_stray():
+    time, clk, update, gated, _ = loaded_case(41.05 * PERIOD, stray_at=40.5 * PERIOD)
+    found = clock.stray_pulses(time, gated, clk, update, VDD, PERIOD)
+    print(f"stray pulses at {[f'{edge / PERIOD:.2f}' for edge in found]} cycles")
+    assert len(found) == 1 and found[0] == pytest.approx(40.5 * PERIOD, abs=0.01 * PERIOD)
