@@ -7,6 +7,9 @@ import numpy as np
 # Largest phase pull between the tone's signs that still reads as small-signal
 PULL_LIMIT_RAD = math.radians(5.0)
 
+# Share of the tone window that each sub-window covers
+SUB_WINDOW_SHARE = 0.8
+
 
 def _checked_sweep(frequency_hz, gain):
     frequency_hz = np.asarray(frequency_hz, dtype=float)
@@ -223,3 +226,40 @@ def oscillation_frequency(time_s, signal, start_s, stop_s):
     share = -signal[rising] / (signal[rising + 1] - signal[rising])
     crossings = time_s[rising] + share * (time_s[rising + 1] - time_s[rising])
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def tone_windows(start_s, stop_s, share=SUB_WINDOW_SHARE):
+    """The full tone window and its first and last `share`, as name: (start, stop)."""
+    if not (math.isfinite(start_s) and math.isfinite(stop_s) and stop_s > start_s):
+        raise ValueError("the tone window must end after it starts")
+    if not 0 < share < 1:
+        raise ValueError("a sub-window must cover a share between 0 and 1 of the window")
+    trim = (1 - share) * (stop_s - start_s)
+    return {"full": (start_s, stop_s), "first": (start_s, stop_s - trim), "last": (start_s + trim, stop_s)}
+
+
+def window_resistances(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, c0_f,
+                       start_s, stop_s):
+    """Chip admittance and motional R_neg read over the full window and each sub-window.
+
+    The records hold C0, so it is taken out of the chip's admittance and put
+    back for R_neg. Any window whose reading is undecided or pulled raises.
+    """
+    readings = {}
+    for name, (start, stop) in tone_windows(start_s, stop_s).items():
+        total = tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz,
+                                start, stop)
+        chip = total - 1j * 2 * math.pi * frequency_hz * c0_f
+        readings[name] = (chip, motional_resistance(chip, c0_f, frequency_hz))
+    return readings
+
+
+def window_figure(readings):
+    """Smallest R_neg over the windows' readings, with the window that gave it.
+
+    The windows disagree by a few percent where the mode wanders, and only
+    the weakest reading is safe to take for the crystal.
+    """
+    if set(readings) != {"full", "first", "last"}:
+        raise ValueError(f"tone readings hold windows {sorted(readings)}, expected full, first and last")
+    return smallest({name: resistance for name, (_, resistance) in readings.items()})

@@ -276,3 +276,80 @@ def test_tone_that_pulls_the_mode_fails():
     with pytest.raises(ValueError, match="pulls"):
         loopgain.tone_admittance(time, voltage_plus, current_plus, voltage_minus, current_minus,
                                  F0, 1.4e-6, time[-1])
+
+
+def test_tone_windows_of_a_known_span():
+    windows = loopgain.tone_windows(1.4e-6, 4.6e-6)
+    print(f"windows of 1.4 to 4.6 us: {windows}")
+    assert windows["full"] == (1.4e-6, 4.6e-6)
+    assert windows["first"] == pytest.approx((1.4e-6, 3.96e-6), rel=1e-12)
+    assert windows["last"] == pytest.approx((2.04e-6, 4.6e-6), rel=1e-12)
+    print("a reversed window and a share outside 0 to 1 must fail")
+    with pytest.raises(ValueError):
+        loopgain.tone_windows(4.6e-6, 1.4e-6)
+    with pytest.raises(ValueError):
+        loopgain.tone_windows(1.4e-6, 4.6e-6, share=1.0)
+
+
+def test_window_figure_is_the_smallest_reading():
+    # Use the readings of the long window at codes 0,0 at ff_hot
+    readings = {"full": (0j, 92.0), "first": (0j, 83.3), "last": (0j, 89.9)}
+    name, value = loopgain.window_figure(readings)
+    print(f"full 92.0, first 83.3, last 89.9 ohm: {value} ohm from the {name} window")
+    assert (name, value) == ("first", 83.3)
+    assert loopgain.window_figure(dict(reversed(list(readings.items())))) == ("first", 83.3)
+    assert loopgain.window_figure({"full": (0j, 70.0), "first": (0j, 83.3), "last": (0j, 89.9)}) == ("full", 70.0)
+    assert loopgain.window_figure({"full": (0j, 92.0), "first": (0j, 95.0), "last": (0j, -12.0)}) == ("last", -12.0)
+    print("a missing window and a NaN reading must fail")
+    with pytest.raises(ValueError):
+        loopgain.window_figure({"full": (0j, 92.0), "first": (0j, 83.3)})
+    with pytest.raises(ValueError):
+        loopgain.window_figure({"full": (0j, 92.0), "first": (0j, float("nan")), "last": (0j, 89.9)})
+
+
+def test_window_resistances_of_known_admittance():
+    omega = 2 * math.pi * F0
+    c0 = 1.5e-12
+    chip = complex(-0.9e-3, omega * 9e-12)
+    expected = loopgain.motional_resistance(chip, c0, F0)
+    total = chip + 1j * omega * c0
+    time, voltage_plus, current_plus = running_record(1e-6, total, shift_s=0.2e-9, size=1.002)
+    _, voltage_minus, current_minus = running_record(-1e-6, total)
+    readings = loopgain.window_resistances(time, voltage_plus, current_plus, voltage_minus, current_minus,
+                                           F0, c0, 20 / F0, time[-1])
+    for name, (admittance, resistance) in readings.items():
+        print(f"{name} window: {admittance.real * 1e3:.4f} mS, R_neg {resistance:.2f} ohm, "
+              f"expected {expected:.2f} ohm")
+        assert admittance.real == pytest.approx(chip.real, rel=1e-2)
+        assert admittance.imag == pytest.approx(chip.imag, rel=1e-2)
+        assert resistance == pytest.approx(expected, rel=1e-2)
+    name, value = loopgain.window_figure(readings)
+    assert value == min(resistance for _, resistance in readings.values())
+
+
+def test_window_figure_follows_a_weakening_chip():
+    omega = 2 * math.pi * F0
+    c0 = 1.5e-12
+    strong = complex(-1.2e-3, omega * 9e-12)
+    weak = complex(-0.6e-3, omega * 9e-12)
+    records = []
+    for sign in (1, -1):
+        time, voltage_strong, current = running_record(sign * 1e-6, strong + 1j * omega * c0)
+        _, voltage_weak, _ = running_record(sign * 1e-6, weak + 1j * omega * c0)
+        # Switch the chip from strong to weak halfway through the window
+        voltage = np.where(time < (20 / F0 + time[-1]) / 2, voltage_strong, voltage_weak)
+        records += [voltage, current]
+    readings = loopgain.window_resistances(time, *records, F0, c0, 20 / F0, time[-1])
+    low = loopgain.motional_resistance(weak, c0, F0)
+    high = loopgain.motional_resistance(strong, c0, F0)
+
+    # R_neg is linear in the fitted voltage, so each window reads the mean weighted by its share before the step
+    shares = {"full": 0.5, "first": 0.5 / 0.8, "last": 0.3 / 0.8}
+    for name, (_, resistance) in readings.items():
+        expected = shares[name] * high + (1 - shares[name]) * low
+        print(f"{name} window: R_neg {resistance:.2f} ohm, expected {expected:.2f} ohm")
+        assert resistance == pytest.approx(expected, rel=1e-2)
+    name, value = loopgain.window_figure(readings)
+    print(f"figure {value:.2f} ohm from the {name} window")
+    assert name == "last"
+    assert value < readings["full"][1] < readings["first"][1]
