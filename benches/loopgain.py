@@ -3,8 +3,10 @@
 
 import math
 import os
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,10 +28,15 @@ TONE_VOLTS = 1.0
 TONE_OHMS = 1e6
 TONE_START = 1.2e-6
 SETTLED = 1.4e-6
-STOP = 5.4e-6
+# A 3.2 us window keeps its 80 % sub-windows within the 2.4 to 3.2 us over which readings agreed within 4 %
+STOP = 4.6e-6
 STEP = 1.0 / (TONE_HZ * 40)
 AGREEMENT, FLOOR = 0.2, 0.3
 OPEN, SHORT = 1e12, 1.0
+# Every tone code and sign is its own single-thread ngspice job
+WORKERS = 4
+JOB_TIMEOUT_S = 3000
+SIGNS = ("plus", "minus")
 
 
 def open_core(text):
@@ -95,13 +102,9 @@ def alter_codes(levels, vdd):
     return [f"alter v{name} dc = {vdd if level else 0}" for name, level in levels.items()]
 
 
-def deck(vdd, text):
-    csel = " ".join(f"csel{j}" for j in range(63))
-    fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
-    first = code.lines(*CODES["centre"])
+def sweep_control(vdd):
+    """Open-loop sweeps at each code pair."""
     control = []
-
-    # Sweep the open loop at each code pair
     for label, (coarse, fine_code) in CODES.items():
         start, stop, points = CRYSTAL_SWEEP
         control += alter_codes(code.lines(coarse, fine_code), vdd)
@@ -120,29 +123,30 @@ def deck(vdd, text):
             "let loop_im = imag(loop)",
             f"wrdata high_pass_{label}.txt loop_re loop_im",
         ]
+    return control
 
-    # Close the loop, open the motional arm and let the detector drive vpeak
-    control += [
+
+def tone_control(label, sign):
+    """High-pass mode with the tone in one sign."""
+    return [
+        # Close the loop, open the motional arm and let the detector drive vpeak
         f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
         f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
         f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
         f"alter @r.xcrystal.r1[resistance] = {OPEN}",
+        f"alter r{sign}p {TONE_OHMS}", f"alter r{sign}n {TONE_OHMS}",
+        f"tran {STEP} {STOP} 0 {STEP}",
+        "linearize",
+        "let vdiff = v(xp) - v(xn)",
+        f"let itone = (v{sign}n#branch - v{sign}p#branch)/2",
+        f"wrdata tone_{label}_{sign}.txt vdiff itone v(vpeak) v(xcore.reg)",
     ]
 
-    # Run the high-pass mode with the tone in each sign
-    for label in TONE_CODES:
-        control += alter_codes(code.lines(*CODES[label]), vdd)
-        for sign in ("plus", "minus"):
-            control += [
-                f"alter r{sign}p {TONE_OHMS}", f"alter r{sign}n {TONE_OHMS}",
-                f"tran {STEP} {STOP} 0 {STEP}",
-                "linearize",
-                "let vdiff = v(xp) - v(xn)",
-                f"let itone = (v{sign}n#branch - v{sign}p#branch)/2",
-                f"wrdata tone_{label}_{sign}.txt vdiff itone v(vpeak) v(xcore.reg)",
-                f"alter r{sign}p {OPEN}", f"alter r{sign}n {OPEN}",
-            ]
 
+def deck(vdd, text, codes, control, saved):
+    csel = " ".join(f"csel{j}" for j in range(63))
+    fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
+    first = code.lines(*codes)
     pad = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
     return f"""Loop gain of the oscillator core
 {chr(10).join(spice.header_lines())}
@@ -206,7 +210,7 @@ rminusn tone_minus_n xn {OPEN}
 .options method=trap
 .control
 set num_threads=1
-save gate_sense_p gate_sense_n gate_drive_p gate_drive_n xp xn vplusp#branch vplusn#branch vminusp#branch vminusn#branch vpeak xcore.reg
+save {saved}
 {chr(10).join(control)}
 .endc
 .end
@@ -225,10 +229,32 @@ def main():
         raise spice.SimulationError("SIGNOFF_NETLIST must be set (run through signoff)")
     model = crystal.load_model()
     directory = Path(spice.work_dir())
+    text = spice.netlist_text(netlist)
+
+    # Build the sweep deck and one deck a tone code and sign
+    sweep_saved = "gate_sense_p gate_sense_n gate_drive_p gate_drive_n"
+    jobs = {}
+    for label in TONE_CODES:
+        for sign in SIGNS:
+            saved = f"xp xn v{sign}p#branch v{sign}n#branch vpeak xcore.reg"
+            jobs[f"loopgain_tone_{label}_{sign}"] = deck(vdd, text, CODES[label], tone_control(label, sign), saved)
+    jobs["loopgain_sweep"] = deck(vdd, text, CODES["centre"], sweep_control(vdd), sweep_saved)
+
+    # Run the jobs in parallel, the long tone runs first
     began = time.time()
-    log = spice.run(deck(vdd, spice.netlist_text(netlist)), "loopgain", timeout_s=3600)
-    print(f"loopgain: ngspice took {time.time() - began:.0f} s", flush=True)
-    values = spice.figures(log)
+
+    def run(name):
+        started = time.time()
+        log = spice.run(jobs[name], name, directory=directory, timeout_s=JOB_TIMEOUT_S)
+        print(f"loopgain: {name} took {(time.time() - started) / 60:.1f} min", flush=True)
+        return log
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        logs = dict(zip(jobs, pool.map(run, jobs)))
+    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    print(f"loopgain: {len(jobs)} ngspice jobs on {WORKERS} workers took {(time.time() - began) / 60:.1f} min, "
+          f"largest peak {peak_mb:.0f} MB", flush=True)
+    values = spice.figures(logs["loopgain_sweep"])
 
     # Take each mode's gain at its own 0-degree point
     ratios = {}
@@ -276,21 +302,22 @@ def main():
         print(f"loopgain: {label} codes, the tone pulls the high-pass mode by {math.degrees(pull):.2f} degrees",
               flush=True)
 
-        # Read the tone over the settled span and over its first and last 80 %, which must agree
-        trim = (STOP - SETTLED) / 5
-        readings = []
-        for start, stop in ((SETTLED, STOP), (SETTLED, STOP - trim), (SETTLED + trim, STOP)):
-            total = loopgain.tone_admittance(time_plus, voltage_plus, current_plus, voltage_minus, current_minus,
-                                             TONE_HZ, start, stop)
-            chip = total - 1j * omega * model.c0
-            readings.append((chip, loopgain.motional_resistance(chip, model.c0, TONE_HZ)))
-        (chip, resistance), (_, first), (_, second) = readings
-        print(f"loopgain: {label} codes, R_neg {resistance:.1f} ohm, {first:.1f} and {second:.1f} ohm "
-              f"over the first and last 80 % of the window", flush=True)
+        # Read the tone over the settled span and over its first and last 80 %, and take the smallest
+        readings = loopgain.window_resistances(time_plus, voltage_plus, current_plus, voltage_minus, current_minus,
+                                               TONE_HZ, model.c0, SETTLED, STOP)
+        windows = loopgain.tone_windows(SETTLED, STOP)
+        for name, (chip, reading) in readings.items():
+            start, stop = windows[name]
+            print(f"loopgain: {label} codes, {name} window {start * 1e6:.2f} to {stop * 1e6:.2f} us, "
+                  f"R_neg {reading:.1f} ohm", flush=True)
+            print(f"crystal_rneg_under_hp_{label}_{name}_ohm = {reading:.2f}")
+        first, second = readings["first"][1], readings["last"][1]
         if abs(first - second) > max(AGREEMENT * max(abs(first), abs(second)), FLOOR * model.r1):
             raise spice.SimulationError(f"the tone reading at the {label} codes differs between the first "
                                         f"and last 80 % of the window ({first:.1f} and {second:.1f} ohm)")
-        resistances[label] = resistance
+        weakest, resistances[label] = loopgain.window_figure(readings)
+        chip = readings["full"][0]
+        print(f"loopgain: {label} codes, R_neg {resistances[label]:.1f} ohm from the {weakest} window", flush=True)
         print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential at {high_pass_hz / 1e6:.3f} MHz, "
               f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, chip {chip.real * 1e3:.3f} mS, "
               f"{chip.imag / omega * 1e12:.3f} pF", flush=True)
