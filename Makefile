@@ -11,20 +11,24 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: logic/xtal_logic_gates.spice
+build: logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.vvp
 
-# Synthesise the tuning logic to a kit-cell SPICE netlist
+# Synthesise the tuning logic and split it into the registers and the decoder
 # Yosys scripts expand no environment variables, so the Liberty file is linked under build/logic.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-# Rebuild it on every run, because a fresh clone gives the committed copy a new time stamp
-logic/xtal_logic_gates.spice: logic/xtal_logic.sv logic/synth.ys logic/gates_to_spice.py logic/transistor_liberty.py FORCE
+# Rebuild them on every run, because a fresh clone gives the committed copies a new time stamp
+logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.v &: logic/xtal_logic.sv logic/synth.ys logic/split_gates.py komet/code.py FORCE
 	@mkdir -p build/logic
 	ln -sf $(LIBERTY) build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib
-	$(PYTHON) logic/transistor_liberty.py $(KIT_SPICE) $(LIBERTY) build/logic/transistors.lib
 	yosys -q -l build/logic/synth.log logic/synth.ys
-	$(PYTHON) logic/gates_to_spice.py build/logic/xtal_logic_gates.v $@
+	$(PYTHON) logic/split_gates.py build/logic/xtal_logic_gates.v logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.v
+
+# Compile the decoder for the whole bench's co-simulation
+build/logic/xtal_decoder.vvp: build/logic/xtal_decoder.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s xtal_decoder_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $<
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do \

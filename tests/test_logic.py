@@ -1,57 +1,58 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
+import importlib.util
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "logic" / "transistor_liberty.py"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LIBRARY = """library (sky130_fd_sc_hd__tt_025C_1v80) {
-    cell ("sky130_fd_sc_hd__inv_1") {
-        area : 3.7536000000;
-    }
-    cell ("sky130_fd_sc_hd__dfrtp_1") {
-        area : 25.023999999;
-    }
-    cell ("sky130_fd_sc_hd__tapvpwrvgnd_1") {
-        area : 1.2512;
-    }
-}
-"""
+from komet import spice
+
+ROOT = spice.ROOT
+CASE = ROOT / "tests/cases/split_gates_small.v"
 
 
-def costed(tmp_path, text):
-    source, target = tmp_path / "in.lib", tmp_path / "out.lib"
-    source.write_text(text)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(KIT), str(source), str(target)],
-                            capture_output=True, text=True)
-    return result, target
+def splitter():
+    spec = importlib.util.spec_from_file_location("split_gates", ROOT / "logic/split_gates.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_areas_become_transistor_counts(tmp_path):
-    print("costing an inverter, a reset flip-flop and a tap cell")
-    result, target = costed(tmp_path, LIBRARY)
-    assert result.returncode == 0, result.stderr
-    areas = [line.split(":")[1].strip(" ;") for line in target.read_text().splitlines() if "area" in line]
-    # The tap cell has no transistor, so it keeps its area
-    assert areas == ["2", "28", "1.2512"]
+def narrow(module, monkeypatch):
+    monkeypatch.setattr(module, "WORDS", [("coarse", 1), ("fine", 1)])
+    return module
 
 
-def test_a_library_with_no_known_cell_fails(tmp_path):
-    print("costing a library of unknown cells")
-    result, _ = costed(tmp_path, LIBRARY.replace("sky130_fd_sc_hd__", "nokit__"))
-    assert result.returncode != 0
-    assert "no cell area" in result.stderr
+def test_clocked_cells_and_decoder_are_parted(monkeypatch):
+    print("splitting a two-register netlist into its clocked cells and its decoder")
+    module = narrow(splitter(), monkeypatch)
+    clocked, decoder, registers, reset, gated = module.split(module.read_instances(CASE))
+    assert sorted(cell for cell, _, _ in clocked) == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1",
+                                                        "sky130_fd_sc_hd__dlclkp_1"]
+    assert sorted(cell for cell, _, _ in decoder) == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
+                                                        "sky130_fd_sc_hd__nand2_1"]
+    assert registers == {"coarse_q[0]": "coarse_q[0]", "fine_q[0]": "fine_q[0]"}
+    assert reset == {"coarse_q[0]": 0, "fine_q[0]": 1}
+    assert gated == "gated_clk"
 
 
-@pytest.mark.parametrize("missing", ["kit", "library"])
-def test_a_missing_file_fails(tmp_path, missing):
-    print(f"costing with the {missing} file missing")
-    source, target = tmp_path / "in.lib", tmp_path / "out.lib"
-    source.write_text(LIBRARY)
-    kit = tmp_path / "absent.spice" if missing == "kit" else KIT
-    library = tmp_path / "absent.lib" if missing == "library" else source
-    result = subprocess.run([sys.executable, str(SCRIPT), str(kit), str(library), str(target)], capture_output=True, text=True)
-    assert result.returncode != 0
+def test_a_decoder_cell_on_a_word_input_fails(monkeypatch, tmp_path):
+    print("splitting a netlist whose decoder reads a word bit ahead of its register")
+    module = narrow(splitter(), monkeypatch)
+    case = tmp_path / "early.v"
+    case.write_text(CASE.read_text().replace(".A(\\coarse_q[0] ),", ".A(\\coarse[0] ),"))
+    with pytest.raises(ValueError, match="not a register output"):
+        module.split(module.read_instances(case))
+
+
+def test_a_register_without_a_known_reset_fails(monkeypatch, tmp_path):
+    print("splitting a netlist with a register of no known reset value")
+    module = narrow(splitter(), monkeypatch)
+    case = tmp_path / "unknown.v"
+    case.write_text(CASE.read_text().replace("sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfxtp_1"))
+    with pytest.raises(ValueError, match="no known reset value"):
+        module.split(module.read_instances(case))
+
+
+def test_a_missing_register_fails():
+    print("splitting a two-register netlist against the 16-bit word")
+    module = splitter()
+    with pytest.raises(ValueError, match="exactly the 16 word bits"):
+        module.split(module.read_instances(CASE))
