@@ -161,3 +161,37 @@ wrdata lines.txt {' '.join(names)}
         wrong = [name for name, got, want in zip(names, levels, flat(coarse, fine)) if got != want]
         print(f"word {coarse}, {fine} at {at * 1e9:.1f} ns: {len(wrong)} lines differ")
         assert not wrong, f"lines {wrong[:6]} differ at {coarse}, {fine}"
+
+
+def test_split_decoder_equals_rtl_for_every_word(split, tmp_path):
+    print("loading all 65,536 word pairs into the RTL and comparing the split gate decoder in Icarus")
+    need("iverilog", "vvp")
+    bench = f"""`timescale 1ns / 1ps
+module bench;
+    logic clk = 0, rst_n = 1, update = 1;
+    logic [5:0] coarse = 0;
+    logic [9:0] fine = 0;
+    logic [62:0] csel, gate_csel;
+    logic [30:0] fine_full, gate_full;
+    logic [159:0] fine_sub, gate_sub;
+    integer word, differences = 0;
+    xtal_logic dut (.*);
+    xtal_decoder gates (.coarse_q(coarse), .fine_q(fine), .csel(gate_csel), .fine_full(gate_full), .fine_sub(gate_sub));
+    always #{PERIOD_NS / 2} clk = ~clk;
+    initial begin
+        for (word = 0; word < 65536; word++) begin
+            @(negedge clk) {{coarse, fine}} = word;
+            @(negedge clk) if ({{csel, fine_full, fine_sub}} !== {{gate_csel, gate_full, gate_sub}}) differences++;
+        end
+        $display("differences %0d", differences);
+        $finish;
+    end
+endmodule
+"""
+    (tmp_path / "every.sv").write_text(bench)
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o", "every.vvp", str(KIT_VERILOG / "primitives.v"),
+         str(KIT_VERILOG / "sky130_fd_sc_hd.v"), str(ROOT / "logic/xtal_logic.sv"), str(split / "xtal_decoder.v"), "every.sv"],
+        tmp_path)
+    printed = [line for line in run(["vvp", "-n", "every.vvp"], tmp_path, timeout=900).splitlines() if line.startswith("differences")]
+    print(printed)
+    assert printed == ["differences 0"]
