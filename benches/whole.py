@@ -45,6 +45,12 @@ EDGE_S = 0.2e-9
 SOURCE_OHMS = 1000
 SEED_SHARE = 0.85
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DECODER = ROOT / "build/logic/xtal_decoder.vvp"
+# The decoder's delay is an estimate of three kit gates at tt, not a timing figure
+DECODER_DELAY_S = 0.3e-9
+REGISTERS = [f"coarse_q{bit}" for bit in range(6)] + [f"fine_q{bit}" for bit in range(10)]
+# Registers are read this far into the cycle after each gated edge
+REGISTER_READ_CYCLES = 0.5
 
 
 def header(vdd):
@@ -219,12 +225,17 @@ def whole_run(vdd, amplitude, regulator, detector, load, model):
     vpeak, peak = detector
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
+    if not DECODER.is_file():
+        raise spice.SimulationError(f"{DECODER} is missing (make build compiles it)")
+    registers = " ".join(f"v(xdut.xlogic.{name})" for name in REGISTERS)
     deck = f"""Whole circuit
 {header(vdd)}
 .include {KIT_CELLS}
-.include {ROOT}/logic/xtal_logic_gates.spice
+.include {ROOT}/logic/xtal_registers.spice
+.include {ROOT}/logic/xtal_logic.spice
 .include {ROOT}/circuits/komet_xtal_analog.spice
 .include {ROOT}/circuits/komet_xtal.spice
+.model xtal_decoder d_cosim simulation="ivlng" sim_args=["{DECODER}"] delay={DECODER_DELAY_S}
 vdd vdd 0 {vdd}
 vpmic pmic 0 {vdd}
 {chr(10).join(control_inputs())}
@@ -242,12 +253,13 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .options {WHOLE_OPTIONS}
 .control
 set num_threads=1
-save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch
+save xp xn clk_out ready update vdd#branch xdut.{UPDATED_LINE} xdut.xlogic.gated_clk l.xcrystal.l1#branch {registers}
 tran {PERIOD / POINTS} {stop} 0 {PERIOD / POINTS}
 let vdiff = v(xp) - v(xn)
 let isupply = -vdd#branch
 let imotional = l.xcrystal.l1#branch
-wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) v(xdut.xlogic.gated_clk)
+wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LINE}) v(update) v(xdut.xlogic.gated_clk) {registers}
+wrdata clock_gate.txt v(clk_out) v(update)
 .endc
 .end
 """
@@ -255,7 +267,29 @@ wrdata whole.txt vdiff v(clk_out) v(ready) isupply imotional v(xdut.{UPDATED_LIN
     spice.run(deck, "whole_run", timeout_s=7200)
     minutes = (time.monotonic() - began) / 60
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 8), minutes, peak_mb
+    return spice.read_wrdata(Path(spice.work_dir()) / "whole.txt", 8 + len(REGISTERS)), minutes, peak_mb
+
+
+# Compare the registers with the word after every gated clock edge
+def register_mismatches(time_s, gated, registers, vdd, word_at):
+    edges = clock.crossings(time_s, gated, vdd / 2, rising=True)
+    mismatches = 0
+    for edge in edges:
+        # The word changes mid-cycle, so an edge within a cycle of it may load either word
+        words = [FINE_RESET] if edge < word_at - PERIOD else [FINE_UPDATED] if edge > word_at + PERIOD \
+            else [FINE_RESET, FINE_UPDATED]
+        row = int(abs(time_s - (edge + REGISTER_READ_CYCLES * PERIOD)).argmin())
+        levels = [int(column[row] > vdd / 2) for column in registers]
+        held = sum(level << bit for bit, level in enumerate(levels[:6])), sum(level << bit for bit, level in enumerate(levels[6:]))
+        agreed = held[0] == COARSE_RESET and held[1] in words
+        if not agreed:
+            mismatches += 1
+        print(f"whole: gated edge at cycle {edge / PERIOD:.2f}, registers hold {held[0]}, {held[1]}"
+              + ("" if agreed else f" against {COARSE_RESET}, {' or '.join(str(word) for word in words)}"), flush=True)
+    if len(edges) == 0:
+        print("whole: no gated clock edge, which counts as a mismatch", flush=True)
+        mismatches = 1
+    return mismatches, len(edges)
 
 
 def main():
@@ -268,7 +302,7 @@ def main():
     # Preset the detector where it settles for the seeded swing
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
-    (time_s, (vdiff, clk, ready, supply, motional, line, update, gated)), run_minutes, peak_mb = \
+    (time_s, (vdiff, clk, ready, supply, motional, line, update, gated, *registers)), run_minutes, peak_mb = \
         whole_run(vdd, amplitude, regulator, detector, load, model)
     print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
@@ -306,11 +340,15 @@ def main():
     print(f"whole: {len(stray)} register clock pulses without UPDATE"
           + (f", at cycles {', '.join(f'{edge / PERIOD:.2f}' for edge in stray)}" if stray else ""), flush=True)
 
+    mismatches, edges = register_mismatches(time_s, gated, registers, vdd, word_at)
+
     print(f"sustained_cycles = {cycles}")
     print(f"supply_current_ua = {current * 1e6:.2f}")
     print(f"drive_level_uw = {drive * 1e6:.2f}")
     print(f"update_applied = {applied}")
     print(f"clock_pulses_without_update = {len(stray)}")
+    print(f"register_edges = {edges}")
+    print(f"register_mismatches = {mismatches}")
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
     print(f"transient_minutes = {run_minutes:.1f}")
     print(f"peak_memory_mb = {peak_mb:.0f}")
