@@ -129,11 +129,74 @@ xmclamp cout pd_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xmi1n cout_n cout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p cout_n cout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Gate with PD
+* Edge stage on the pins
+* The pins drive only the gates of a minimum lvt pair, about 1 fF a pin. The pair sits on the
+* pins' own common mode (0.8 to 1.2 V), so lvt devices keep the tail above 0.3 V at ss_cold.
+* It runs from vdd, not vdda, so its edges put no ripple on the thresholds, and pd_n turns it off.
+xmep eda xp etail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest gate on the pin
+xmen edb xn etail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest gate on the pin
+xmea eda eda vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror, L=0.5 for output resistance
+xmeb edb eda vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror, L=0.5 for output resistance
+xretail etail eon vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kohm, 2 to 3 uA at the pins' common mode
+xmeon eon pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum enable switch
+xmeq1n edge_n edb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 limits the current while edb rests at the tail level
+xmeq1p edge_n edb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ strong side raises the trip above the tail level
+xmeq2n edge edge_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xmeq2p edge edge_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+
+* Time each half period
+* One RC timer runs while edge is high and the other while it is low, and each resets at the
+* next edge. The RC runs about 20 % short at ff_hot, so it is centred there on 30 ns, between
+* the crystal's 19.2 ns and the 43.5 ns half period of the fastest high-pass mode (11.5 MHz).
+xmtap tra edge_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xrta tra ta vss sky130_fd_pr__res_high_po w=0.35 l=310 $ with 200 fF sets 30 ns at ff_hot
+xmtan ta edge_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum reset
+xcta ta vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+xmtbp trb edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xrtb trb tb vss sky130_fd_pr__res_high_po w=0.35 l=310 $ with 200 fF sets 30 ns at ff_hot
+xmtbn tb edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum reset
+xctb tb vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 200 fF
+
+* Flag an expired half period
+xmtsan ta_n ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+xmtsap ta_n ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+xmtsbn tb_n tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+xmtsbp tb_n tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+xmxan expired ta_n xnand vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the series pair
+xmxbn xnand tb_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the series pair
+xmxap expired ta_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NAND input
+xmxbp expired tb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NAND input
+
+* Open a window at the start of each expiry
+* Three slow inverters, two of them loaded, give a window of several ns. Only the start of an
+* expiry starts the hold, so pins at rest, which leave the timers expired, do not delay READY
+* once the swing arrives.
+xmw1n expw1 expired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+xmw1p expw1 expired vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+xcw1 expw1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF of delay
+xmw2n expw2 expw1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+xmw2p expw2 expw1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+xcw2 expw2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF of delay
+xmw3n expw3 expw2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+xmw3p expw3 expw2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for delay
+
+* Hold READY low after an expiry
+* The window empties 3 pF, which then recharges through 1.5 Mohm and holds READY low for at
+* least 2 us at ff_hot. The node starts empty, so READY is also held after a supply ramp.
+xmhd1 wait expired hd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 3 pF within the window
+xmhd2 hd expw3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 3 pF within the window
+xrwait vdd wait vss sky130_fd_pr__res_high_po w=0.35 l=1500 $ 1.5 Mohm
+xcwait wait vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
+xmhsn held wait vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+xmhsp held wait vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 limits the current on the slow ramp
+
+* Gate with PD and the period hold
 xmnor1 ready_int cout_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnor2 ready_int pd_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnor3 ready_int cout_n norp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmnor4 norp pd_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnor5 ready_int held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnor3 ready_int cout_n norp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tripled for the series stack
+xmnor4 norp pd_late norq vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tripled for the series stack
+xmnor6 norq held vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tripled for the series stack
 
 * Output buffer
 * The last stage drives 0.2 pF of pin with 10 to 90 % edges of 0.4 to 0.8 ns (tt, ss_cold).
