@@ -34,7 +34,8 @@ STEP = 1.0 / (TONE_HZ * 40)
 AGREEMENT, FLOOR = 0.2, 0.3
 OPEN, SHORT = 1e12, 1.0
 # Every tone code and sign is its own single-thread ngspice job
-WORKERS = 4
+# A tone deck peaks near 1.8 GB and the sign-off runs the three corners beside the whole bench, so two at a time
+WORKERS = 2
 JOB_TIMEOUT_S = 3000
 SIGNS = ("plus", "minus")
 
