@@ -129,6 +129,67 @@ below zero marked the measure as failed. During the supply ramps READY dips a
 little below 0 V, so a valid low reading could have been taken as a failed
 measure. The sentinel is now -10 V and a reading below -5 V marks a failure.
 
+Period qualifier
+----------------
+
+READY rose on the running high-pass mode. The loopgain transients record the
+mode at 3.8 to 11.2 MHz, clipped at 1.0 to 1.4 V differential, and a clipped
+mode's harmonics near 26 MHz pass any filter that passes the crystal, so the
+amplitude path alone can't tell the two apart. Driven through the detector
+bench's source network at 1.4 V differential, the detector before this change
+held READY high at 6.3, 8.2, 11.2 and 11.5 MHz at ff_hot (4 errors, the
+present bench deck run on the earlier netlist, schematic).
+
+The detector now qualifies READY by the period of the oscillation. An edge
+stage on the pins, ahead of the filter, squares the differential swing. It is a
+minimum lvt NMOS pair with its gates on XP and XN, a PMOS mirror load, a
+250 kohm tail switched off by PD or a low supply, and two inverters. It runs
+from vdd rather than the switched vdda, so that its edges put no ripple on the
+thresholds. Two RC timers (310 kohm and 200 fF each) run while the squared
+swing is high and while it is low, and each resets at the next edge, so a timer
+expires only when a half period lasts longer than its time. The start of an
+expiry opens a window of a few ns that empties a 3 pF hold node, which then
+recharges through 1.5 Mohm and holds READY low for at least 2 us, so READY
+can't pulse at the mode's rate. Pins at rest leave the timers expired without
+opening a new window, so a 26 MHz swing that arrives after a pause is not
+delayed by the hold. The hold node starts empty, so it also holds READY low
+after a supply ramp.
+
+The RC timer runs about 20 % short at ff_hot and long at ss_cold, so it is
+centred on the fast corner, between the crystal's 19.2 ns half period and the
+43.5 ns of an 11.5 MHz mode. The figures below come from scratch runs of the
+detector alone with the pins driven directly (0.3 V a pin, differential steps),
+schematic.
+
+======== ================ ================ =====================
+Corner   Timer            Hold after the   Fastest mode caught
+         (edge to expiry) last expiry
+======== ================ ================ =====================
+ff_hot   28.9 ns          2.55 us          17.3 MHz
+tt       37.1 ns          3.16 us          13.5 MHz
+ss_cold  49.0 ns          3.78 us          10.2 MHz
+======== ================ ================ =====================
+
+Note that the timer at ss_cold is longer than the half period of an 11.2 MHz
+mode, which the loopgain transients place only at ff_hot (ss_cold runs at 3.8
+and 6.3 MHz). A timer built on a long PMOS instead of poly spread further
+(78 to 176 ns for the same stage, scratch runs, schematic), so the poly RC was
+kept. The detector bench therefore drives the clipped mode (a 1.0 V sine a pin
+clipped at 0.7 V, 1.4 V differential) at 3.8, 5.3, 6.3 and 8.2 MHz at every
+corner and at 11.2 and 11.5 MHz at the fast corner, 8 us each, counts every
+READY pulse during each mode and for 1 us after it, and then checks that READY
+rises within 2 us of the regulated sine 8 us after the mode stops. The bench
+gives 0 errors at tt, ss_cold and ff_hot with every earlier case (signoff sim
+runs of the detector bench, schematic, 1.6 to 1.9 minutes each on one thread,
+104 MB).
+
+The edge stage adds 0.42 fF to each pin under a differential drive at tt
+(30.07 to 30.50 fF, .ac at 26 MHz of the detector alone, scratch run,
+schematic), which is counted in the fixed MIM's trim and the pulling budget. It
+does not change with SQ_PD. The detector draws 7.7 uA more at tt with a 26 MHz
+swing of 0.1 V a pin (6.5 uA at ss_cold, 9.6 uA at ff_hot), and 3.9 uA more
+with the pins at rest (0.9 and 12.3 uA), from the same scratch runs.
+
 Logic
 -----
 
@@ -470,8 +531,48 @@ At ss_cold it read 297.4 and 118.7 ohm, and at ff_hot 645.2 and 92.0 ohm, where
 the first and last 80 % of the window read 83.3 and 89.9 ohm and the high-pass
 mode ran at 11.2 MHz at codes 0,0 (signoff sim, schematic). The bench took 32
 minutes at ff_hot beside two other runs, against about 18 at tt in the sign-off
-runs before the circuits' last changes, with the same time step, so its time-out
-is now 60 minutes.
+runs before the circuits' last changes, with the same time step.
+
+The loopgain bench took 32 minutes at ff_hot, because its four tone transients
+ran one after the other in one ngspice deck, each 5.4 us long. Each tone code
+and sign is now a deck of its own on one thread, and the bench runs the four
+tone decks and the sweep deck in parallel. The tone window was cut from
+4.0 us to 3.2 us (1.4 to 4.6 us), after the same 1.4 us of settling, so that its
+first and last 80 % (2.56 us each) stay within the 2.4 to 3.2 us over which the
+readings agreed within 4 % at tt. At ff_hot the 4.0 us window had read 92.0 ohm
+at codes 0,0 while its first and last 80 % read 83.3 and 89.9 ohm, so
+crystal_rneg_under_hp_ohm is now the smallest of the three readings at each
+code, and all three are printed. The agreement check between the sub-windows
+and the refusal of a tone that pulls the mode by more than 5 degrees are kept.
+
+The bench then read (signoff sim, samples 0, schematic, beside other runs on
+the machine):
+
+=======  ========  ===============  ==================  =====================  =====================
+Corner   Bench     Slowest tone     Peak memory a job   Centre codes, ohm      Codes 0,0, ohm
+                   deck                                 (full, first, last)    (full, first, last)
+=======  ========  ===============  ==================  =====================  =====================
+tt       6.2 min   6.0 min          1.80 GB             230.3, 230.4, 229.9    221.6, 223.0, 218.8
+ss_cold  7.1 min   6.6 min          1.80 GB             296.8, 296.6, 296.7    116.7, 117.1, 117.7
+ff_hot   4.9 min   4.7 min          1.77 GB             645.1, 644.0, 644.9    83.3, 86.2, 79.5
+=======  ========  ===============  ==================  =====================  =====================
+
+In those runs the four tone decks ran at once, so the bench held about 7.2 GB.
+Because the sign-off runs the three corners beside each other and beside the
+whole bench, the bench now runs two decks at a time, which bounds a corner near
+3.6 GB and about 14 minutes, and its time-out is 30 minutes.
+The tones pulled the high-pass mode by 0.05 to 1.25 degrees.
+
+At ff_hot the row now reads 79.5 ohm at codes 0,0 and is missed. The readings
+there do not hold the 4 % found at tt. The two tone decks of codes 0,0 at
+ff_hot were run again to 7.4 us (scratch copies of the bench's decks,
+schematic), and their first 4.6 us gave the bench's 83.3, 86.2 and 79.5 ohm
+again. Windows of 3.2 us read 79.5 ohm from 2.04 us, 93.3 ohm from 2.6 us,
+94.0 ohm from 3.4 us and 90.8 ohm from 4.2 us, and the window of 1.4 to 5.4 us
+read 92.0 ohm, as in the earlier signoff sim run. The regulator node rose from 0.229 V at
+1.4 us to 0.239 V at 4.6 us and then held within 0.3 mV, so the spread is not
+the settling alone. Its cause has not been found, and the row at ff_hot stays
+open.
 
 Stability bench
 ---------------
