@@ -85,3 +85,11 @@ startup-record: setup build
 	@mkdir -p build/startup_record
 	signoff validate records/startup.toml
 	timeout 10800 signoff sim records/startup.toml startup_record --corner tt --samples 0 --out build/startup_record/run
+
+# Trace the clock gate alone on swept CLK edges and on a whole-bench record's CLK_OUT and UPDATE, outside the sign-off
+# CLOCK_RECORD is the clock_gate.txt that a whole-bench run writes in its run folder.
+.PHONY: clock-gate-trace
+clock-gate-trace: setup
+	@mkdir -p build/clock_gate
+	signoff validate records/clock_gate.toml
+	CLOCK_RECORD=$(abspath $(CLOCK_RECORD)) timeout 1800 signoff sim records/clock_gate.toml clock_gate_trace --corner ff_hot --samples 0 --out build/clock_gate/run
