@@ -39,7 +39,6 @@ WORD_CYCLE = 50.3
 # UPDATE is requested mid-cycle and launched on the next CLK_OUT edge
 REQUEST_CYCLE = 60.4
 REQUEST_CYCLES = 2
-LINE_SETTLE_CYCLES = 2
 RESET_RELEASE_S = 20e-9
 EDGE_S = 0.2e-9
 SOURCE_OHMS = 1000
@@ -325,19 +324,21 @@ def main():
     current = clock.mean_over(time_s, supply, start, stop)
     drive = model.r1 * clock.mean_over(time_s, motional ** 2, start, stop)
     word_at = WORD_CYCLE * PERIOD
-    applied = clock.update_applied(time_s, line, update, vdd, word_at, stop, LINE_SETTLE_CYCLES * PERIOD)
+    applied = clock.update_loaded(time_s, line, update, clk, vdd, PERIOD, word_at, stop)
     rises = clock.crossings(time_s, update, vdd / 2, rising=True)
     update_at = rises[rises > word_at][0]
-    before = line[(time_s >= word_at) & (time_s <= update_at)]
-    after = line[(time_s >= update_at + LINE_SETTLE_CYCLES * PERIOD) & (time_s <= stop)]
-    print(f"whole: UPDATE rose at cycle {update_at / PERIOD:.2f}; fine line 80 stayed between {before.min():.3f} and "
-          f"{before.max():.3f} V from the word change until then, and between {after.min():.3f} and {after.max():.3f} V "
-          f"from two cycles after it", flush=True)
+    due = clock.due_edges(time_s, clk, update, vdd, PERIOD)
+    due_at = due[due > update_at][0]
+    before = line[(time_s >= word_at) & (time_s <= due_at)]
+    after = line[(time_s >= due_at + 0.25 * PERIOD) & (time_s <= stop)]
+    print(f"whole: UPDATE rose at cycle {update_at / PERIOD:.2f} and the clock edge due for it came at cycle "
+          f"{due_at / PERIOD:.2f}; fine line 80 stayed between {before.min():.3f} and {before.max():.3f} V from the "
+          f"word change until that edge, and between {after.min():.3f} and {after.max():.3f} V from a quarter cycle "
+          f"after it", flush=True)
 
-    # Count register clocks that UPDATE did not call for
-    # At trtol 2 the clock gate's latch was seen to flip in one time step with no input moving.
-    stray = clock.pulses_without_enable(time_s, gated, update, vdd, PERIOD)
-    print(f"whole: {len(stray)} register clock pulses without UPDATE"
+    # Count register clocks that no due edge called for, runts included
+    stray = clock.stray_pulses(time_s, gated, clk, update, vdd, PERIOD)
+    print(f"whole: {len(stray)} register clock pulses that UPDATE did not call for"
           + (f", at cycles {', '.join(f'{edge / PERIOD:.2f}' for edge in stray)}" if stray else ""), flush=True)
 
     mismatches, edges = register_mismatches(time_s, gated, registers, vdd, word_at)
@@ -346,7 +347,7 @@ def main():
     print(f"supply_current_ua = {current * 1e6:.2f}")
     print(f"drive_level_uw = {drive * 1e6:.2f}")
     print(f"update_applied = {applied}")
-    print(f"clock_pulses_without_update = {len(stray)}")
+    print(f"stray_clock_pulses = {len(stray)}")
     print(f"register_edges = {edges}")
     print(f"register_mismatches = {mismatches}")
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")

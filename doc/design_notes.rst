@@ -383,6 +383,75 @@ module instead of the record. A shortened scratch copy had replaced the driven
 runs with fixed values and so never reached that call. The call now takes the
 record's own axis, and the next ss_cold run completed.
 
+Co-simulated decoder
+--------------------
+
+With the tuning logic as kit transistors the whole bench took 49.1, 46.6 and
+53.4 minutes at tt, ss_cold and ff_hot at 3.25 GB each in the last sign-off
+run, because ngspice evaluates every device of the static decoder at every
+Newton iteration. The logic is now split after synthesis. The clock-gating
+cell and the 16 word registers (17 cells, 476 transistors) stay kit transistor
+netlists in logic/xtal_registers.spice, so that a runt on the gated clock meets
+real clock pins. The 371 cells of the decoder after the registers run in
+Icarus through one XSPICE d_cosim instance, compiled by make build from the
+same synthesised netlist with the kit's Verilog cell models. The register
+outputs enter it through adc_bridge at vdd/2, and the 254 lines leave it
+through dac_bridge at 0 and vdd with 0.2 ns edges. logic/split_gates.py does
+the split and writes both SPICE files and the decoder's Verilog. It stops if a
+register is loaded from anything but a word bit on the gated clock, or if a
+decoder cell reads anything but a register output.
+
+The Liberty copy whose areas were the cells' transistor counts no longer pays
+for anything, because the decoder no longer costs transient time, so ABC maps
+on the kit's own Liberty file. The decoder went from 387 to 371 cells. An
+Icarus run of the RTL against the split gate decoder over all 65,536 word
+pairs, each loaded by UPDATE, found no difference (tests/test_cosim.py).
+
+Four traps of ngspice 45 shaped the netlist:
+
+* Only one Icarus simulation can run in an ngspice process. A second d_cosim
+  instance stops with "This VVP simulation has already run and can not be
+  reused", so one instance carries all 254 lines.
+* An XSPICE instance line of 200 nodes or more in one vector fails with a
+  realloc error or a segmentation fault (scratch decks of adc_bridge and
+  dac_bridge with 199 and 200 lines). The d_cosim line with 16 inputs and 254
+  outputs runs, so each dac_bridge takes the lines of one port of at most 32.
+* The bridge lists each Verilog port's bits from the most significant one, in
+  its inputs and outputs alike.
+* d_cosim holds every output at 0 until Icarus reports a change, and a line
+  that the reset sets never changes. The wrapper therefore sends each line as
+  its difference from its reset level, and the lines that reset sets go
+  through an inverting dac_bridge.
+
+A scratch copy of the whole bench with a 20-cycle window at tt took 5.1
+minutes in its transient at a peak of 2.14 GB, and both gated edges left the
+registers at 32, 513 (signoff sim, schematic, beside other runs). tests/test_cosim.py
+runs the transistor registers and the co-simulated decoder at tt through a
+reset and four words loaded by UPDATE, and all 254 lines equal the reference
+decoding at each of the five points (ngspice, schematic, about 40 s).
+
+The whole bench then took 26.0 minutes at ff_hot, 22.4 of them in the whole
+deck, at a peak of 2.14 GB, against 53.4 minutes and 3.25 GB with the logic as
+transistors (signoff sim from a clean clone after make build, schematic, beside
+the loopgain bench's tone runs for its first minutes). It counted 200 of 200
+cycles, drew 839.75 uA with a drive level of 22.57 uW, loaded the word on
+UPDATE with every register agreeing after the gated edge, and saw no gated
+pulse without UPDATE. The supply current is within 1 uA of the 839 uA that the
+transistor logic drew at ff_hot in the last sign-off run. In that run UPDATE
+fell 0.5 ns before CLK_OUT began the rise that should have ended it, with the
+launching flip-flop's clock low, so the clock gate gave one pulse where the
+two-cycle request calls for two. The first pulse loaded the word. CLK_OUT and
+UPDATE are written at every time point to clock_gate.txt so that the gate can
+be traced alone.
+
+The co-simulated decoder draws no supply current in the whole run. The kit's
+Liberty file gives its 371 cells 0.59 nW of leakage at tt (about 0.33 nA at
+1.8 V), against 0.19 nW for the clock gate and registers that stay in the
+deck. The charge that switches the decoder and the array switch gates at an
+update also comes from the bridges and not from vdd, which matters only in
+the cycle after UPDATE. The register outputs carry no load from the decoder's
+input pins, which moves their edges but not the clock gate's.
+
 Tuning bench
 ------------
 
@@ -785,6 +854,28 @@ gated edge was due, after UPDATE, so update_applied still read 1. The CI run of
 the committed bench counted no such pulse at tt and ss_cold and one at ff_hot,
 again on the falling edge that followed UPDATE's rise (cycle 61.19, UPDATE at
 60.71), and loaded the word on UPDATE at every corner.
+
+The clock gate was then traced alone (make clock-gate-trace, benches/clock_gate_trace.py),
+with the 16 register clock pins as its load, at ff_hot. On a clean clock whose
+fall time was swept from 0.2 to 4 ns it gave no stray pulse and held GCLK
+below 3 mV while the clock was low. On the CLK_OUT and UPDATE recorded at every
+time point in the whole bench's ff_hot run with the co-simulated decoder
+(CLK_OUT rising in 0.47 ns and falling in 0.38 ns, 10 to 90 %), it gave no stray
+pulse with the whole bench's solver settings or with trtol 1, reltol 1e-4,
+bypass off and 2,000 points a cycle. In that whole run UPDATE fell from 1.90 to
+0.09 V in one accepted step of 0.23 ns, 0.86 ns before CLK_OUT crossed
+mid-supply, with CLK_OUT at 0 V, and then rang by 0.1 V from point to point,
+so the gate saw UPDATE low at the second edge that the two-cycle request called
+for and gave one pulse instead of two. The kit flop that launches UPDATE, traced
+alone with the same recorded CLK_OUT and its request, switched at both rising
+edges under both settings. The early moves of UPDATE and of the gate's latch
+are therefore numerical, a flip of a latch's state node in the large deck, and
+not the circuit, whose gate gives no stray pulse on the edges that the squarer
+delivers. The logic is unchanged. The whole bench now judges update_applied at
+the clock edge due after UPDATE (the line must hold until it and change within
+a quarter cycle after it), and prints stray_clock_pulses, every gated pulse
+that no due edge called for, runts above a quarter of the supply included, a
+row of at most 0 at every corner.
 
 Amplitude regulator fast loop
 -----------------------------

@@ -115,7 +115,7 @@ def due_edges(time_s, clock, enable, vdd, period_s):
     return np.array([edge for edge in edges if np.interp(edge - 0.25 * period_s, time_s, enable) > vdd / 2])
 
 
-def update_loaded(time_s, line, update, clock, vdd, period_s, word_s, stop_s, old=0, new=1):
+def update_applied(time_s, line, update, clock, vdd, period_s, word_s, stop_s, old=0, new=1):
     """1 when an array line takes its new level at the gated edge due after UPDATE.
 
     UPDATE's first rising mid-supply crossing after the word changed at
@@ -181,67 +181,3 @@ def stray_pulses(time_s, gated, clock, enable, vdd, period_s):
         return [float(pulse) for pulse in pulses]
     nearest = np.min(np.abs(pulses[:, None] - due[None, :]), axis=1)
     return [float(pulse) for pulse, gap in zip(pulses, nearest) if gap > 0.125 * period_s]
-
-
-def update_applied(time_s, line, update, vdd, word_s, stop_s, settle_s, old=0, new=1):
-    """1 when an array line takes its new level on UPDATE and not before.
-
-    UPDATE's first rising mid-supply crossing after the word changed at
-    word_s marks the update. The line must stay on the old side of the
-    quarter-supply band from word_s until then, and on the new side from
-    settle_s after it until stop_s. A record without that UPDATE edge can't
-    be judged and raises.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    line = np.asarray(line, dtype=float)
-    update = np.asarray(update, dtype=float)
-    if not time_s.shape == line.shape == update.shape:
-        raise ValueError("line and UPDATE records do not match the time axis")
-    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(update))):
-        raise ValueError("line or UPDATE record is not finite")
-    if {old, new} != {0, 1}:
-        raise ValueError(f"old and new levels {old!r} and {new!r} must be 0 and 1, one each")
-    if time_s[0] > word_s or time_s[-1] < stop_s:
-        raise ValueError("the record does not cover the word change and the window")
-    edges = crossings(time_s, update, vdd / 2, rising=True)
-    edges = edges[edges > word_s]
-    if edges.size == 0:
-        raise ValueError("UPDATE never rose after the word changed")
-    update_s = float(edges[0])
-    if update_s + settle_s >= stop_s:
-        raise ValueError(f"UPDATE at {update_s:.4g} s leaves no settled part before {stop_s:.4g} s")
-
-    # Read the line on each side of the update
-    before = line[(time_s >= word_s) & (time_s <= update_s)]
-    after = line[(time_s >= update_s + settle_s) & (time_s <= stop_s)]
-    if before.size == 0 or after.size == 0:
-        raise ValueError("no samples on one side of the update")
-    low, high = 0.25 * vdd, 0.75 * vdd
-
-    def held(values, level):
-        return values.max() < low if level == 0 else values.min() > high
-
-    return int(held(before, old) and held(after, new))
-
-
-def pulses_without_enable(time_s, gated, enable, vdd, period_s):
-    """Rising edges of a gated clock that its enable did not call for.
-
-    The clock gate latches its enable while the clock is low, so a pulse that
-    the enable called for rises about one period after the enable did. Each
-    rising mid-supply edge of `gated` counts when `enable` was below
-    mid-supply half a period before it.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    gated = np.asarray(gated, dtype=float)
-    enable = np.asarray(enable, dtype=float)
-    if not time_s.shape == gated.shape == enable.shape:
-        raise ValueError("gated clock and enable records do not match the time axis")
-    if not (np.all(np.isfinite(gated)) and np.all(np.isfinite(enable))):
-        raise ValueError("gated clock or enable record is not finite")
-    if period_s <= 0 or vdd <= 0:
-        raise ValueError("period and supply must be positive")
-    edges = crossings(time_s, gated, vdd / 2, rising=True)
-    looked = edges - 0.5 * period_s
-    edges, looked = edges[looked >= time_s[0]], looked[looked >= time_s[0]]
-    return [float(edge) for edge, moment in zip(edges, looked) if np.interp(moment, time_s, enable) < vdd / 2]

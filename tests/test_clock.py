@@ -137,98 +137,6 @@ def test_one_late_edge_costs_the_two_cycles_around_it():
     assert count == 48
 
 
-def update_case(line_step_s, update_s=40 * PERIOD, rising=True):
-    time = np.linspace(0, 80 * PERIOD, 80 * 60 + 1)
-    update = np.where((time >= update_s) & (time < update_s + 2 * PERIOD), VDD, 0.0)
-    level = time >= line_step_s
-    line = np.where(level if rising else ~level, VDD, 0.0)
-    return time, line, update
-
-
-def test_line_loaded_on_update_applies():
-    time, line, update = update_case(40.3 * PERIOD)
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 1
-
-
-def test_line_loaded_with_the_word_does_not_apply():
-    # The word changes at cycle 30 and the line follows it ten cycles ahead of UPDATE
-    time, line, update = update_case(30.1 * PERIOD)
-    print("line loaded with the word, ten cycles before UPDATE")
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
-
-
-def test_line_that_never_moves_does_not_apply():
-    time, line, update = update_case(100 * PERIOD)
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
-
-
-def test_falling_line_needs_its_own_levels():
-    time, line, update = update_case(40.3 * PERIOD, rising=False)
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD, old=1, new=0) == 1
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
-
-
-def test_glitch_before_update_does_not_apply():
-    time, line, update = update_case(40.3 * PERIOD)
-    line = np.where((time > 35 * PERIOD) & (time < 35.2 * PERIOD), 0.6 * VDD, line)
-    assert clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD) == 0
-
-
-def test_missing_update_edge_fails():
-    time, line, update = update_case(40.3 * PERIOD)
-    with pytest.raises(ValueError):
-        clock.update_applied(time, line, np.zeros_like(update), VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
-
-
-def test_garbled_update_record_fails():
-    time, line, update = update_case(40.3 * PERIOD)
-    with pytest.raises(ValueError):
-        clock.update_applied(time, line, update[:-1], VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
-    line[10] = np.nan
-    with pytest.raises(ValueError):
-        clock.update_applied(time, line, update, VDD, 30 * PERIOD, 78 * PERIOD, 2 * PERIOD)
-
-
-def gated_case(extra_at=None):
-    time, clk = square(cycles=40)
-    update = np.where((time >= 20.05 * PERIOD) & (time < 22.05 * PERIOD), VDD, 0.0)
-    # The latch is open while the clock is low, so the enable shows at the next rising edge
-    latched = np.interp(time - 0.5 * PERIOD, time, update, left=0.0)
-    gated = np.where(latched > VDD / 2, clk, 0.0)
-    if extra_at is not None:
-        gated = np.where((time >= extra_at) & (time < extra_at + 0.1 * PERIOD), VDD, gated)
-    return time, gated, update
-
-
-def test_called_pulses_do_not_count():
-    time, gated, update = gated_case()
-    assert clock.crossings(time, gated, VDD / 2).size == 2
-    assert clock.pulses_without_enable(time, gated, update, VDD, PERIOD) == []
-
-
-def test_latch_flip_pulse_counts_once():
-    time, gated, update = gated_case(extra_at=7.38 * PERIOD)
-    found = clock.pulses_without_enable(time, gated, update, VDD, PERIOD)
-    print(f"pulses without UPDATE at {[f'{edge / PERIOD:.2f}' for edge in found]} cycles")
-    assert len(found) == 1 and found[0] == pytest.approx(7.38 * PERIOD, abs=0.01 * PERIOD)
-
-
-def test_pulses_always_enabled_count_none_and_never_enabled_count_all():
-    time, clk = square(cycles=20)
-    assert clock.pulses_without_enable(time, clk, np.full_like(time, VDD), VDD, PERIOD) == []
-    # The square rises at every period from the first to the record's last point
-    assert len(clock.pulses_without_enable(time, clk, np.zeros_like(time), VDD, PERIOD)) == 20
-
-
-def test_garbled_gated_record_fails():
-    time, gated, update = gated_case()
-    with pytest.raises(ValueError):
-        clock.pulses_without_enable(time, gated[:-1], update, VDD, PERIOD)
-    gated[5] = np.inf
-    with pytest.raises(ValueError):
-        clock.pulses_without_enable(time, gated, update, VDD, PERIOD)
-
-
 def loaded_case(line_step_s, stray_at=None):
     time, clk = square(cycles=80, points=200)
     # UPDATE is launched just after the rising edge of cycle 40 and held for two cycles
@@ -250,25 +158,25 @@ def test_edges_due_follow_the_latched_enable():
 
 def test_line_loaded_at_the_due_edge_applies():
     time, clk, update, _, line = loaded_case(41.05 * PERIOD)
-    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 1
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 1
 
 
 def test_line_loaded_half_a_cycle_early_does_not_apply():
     # A stray pulse on the falling edge after UPDATE rose loads the word before its due edge
     time, clk, update, _, line = loaded_case(40.55 * PERIOD)
     print("line loaded on the falling edge after UPDATE")
-    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
 
 
 def test_line_loaded_a_cycle_late_does_not_apply():
     time, clk, update, _, line = loaded_case(42.05 * PERIOD)
-    assert clock.update_loaded(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
 
 
 def test_no_due_edge_fails():
     time, clk, update, _, line = loaded_case(41.05 * PERIOD)
     with pytest.raises(ValueError):
-        clock.update_loaded(time, line, update, np.zeros_like(clk), VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
+        clock.update_applied(time, line, update, np.zeros_like(clk), VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
 
 
 def test_called_pulses_are_not_stray():
@@ -282,3 +190,39 @@ def test_runt_on_the_falling_edge_is_stray():
     found = clock.stray_pulses(time, gated, clk, update, VDD, PERIOD)
     print(f"stray pulses at {[f'{edge / PERIOD:.2f}' for edge in found]} cycles")
     assert len(found) == 1 and found[0] == pytest.approx(40.5 * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_falling_line_needs_its_own_levels():
+    time, clk, update, _, line = loaded_case(41.05 * PERIOD)
+    line = VDD - line
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD, old=1, new=0) == 1
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+
+
+def test_glitch_before_the_due_edge_does_not_apply():
+    time, clk, update, _, line = loaded_case(41.05 * PERIOD)
+    line = np.where((time > 35 * PERIOD) & (time < 35.2 * PERIOD), 0.6 * VDD, line)
+    assert clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD) == 0
+
+
+def test_missing_update_edge_fails():
+    time, clk, update, _, line = loaded_case(41.05 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, np.zeros_like(update), clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
+
+
+def test_garbled_records_fail():
+    time, clk, update, gated, line = loaded_case(41.05 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, update[:-1], clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
+    with pytest.raises(ValueError):
+        clock.stray_pulses(time, gated[:-1], clk, update, VDD, PERIOD)
+    line[10] = np.nan
+    with pytest.raises(ValueError):
+        clock.update_applied(time, line, update, clk, VDD, PERIOD, 30 * PERIOD, 78 * PERIOD)
+
+
+def test_every_pulse_is_stray_without_enable():
+    time, clk, update, _, _ = loaded_case(41.05 * PERIOD)
+    print("a free-running gated clock with UPDATE low")
+    assert len(clock.stray_pulses(time, clk, clk, np.zeros_like(update), VDD, PERIOD)) == 80
