@@ -343,3 +343,108 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        logic is mapped for the fewest transistors. The squarer's edges set the
        time points, so the budget is still missed.
      - CI time of the whole bench, recorded in the README (pending)
+
+Corner and trust landings
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - One full tail sized for 13.9 pF gives the high-pass mode a loop gain of
+       1.9 at codes 0,0 at tt, so the mode starts first and runs hard-limited
+       in the whole of the drains' headroom. Every attempt that added drive or
+       headroom left the crystal 35 to 72 ohm under the mode.
+     - Serious
+     - A start-up ceiling on the tail that steps with the coarse code and is
+       released once READY is high, a cascoded pair, a 1.5 pF coupling MIM with
+       a longer R_hp, and then the fixed MIM's trim.
+     - negative_resistance, nominal_mode_ratio, trim_reach (pending)
+   * - R42
+     - A running high-pass mode at 8 to 11 MHz holds READY high at tt and
+       ss_cold, and its third harmonic passes any filter that passes 26 MHz.
+     - Serious
+     - READY is also qualified by the oscillation's period, from an edge stage
+       of the detector's own ahead of its filter.
+     - detector_errors with the mode cases
+   * - R43
+     - crystal_under_high_pass at ff_hot passed on its full window (92.0 ohm)
+       while its sub-windows read 83.3 and 89.9 ohm.
+     - Serious
+     - The figure is the smallest of the three readings. The code whose running
+       mode lies nearest 26/3 MHz is read once the core of R41 stands.
+     - crystal_under_high_pass (pending at ff_hot, 79.5 ohm)
+   * - R44
+     - update_applied passed a line that changed anywhere after UPDATE's own
+       edge, so a stray register clock after UPDATE could not fail it.
+     - Moderate
+     - The line must hold until the clock edge due after UPDATE and change
+       within a quarter cycle after it. Every gated pulse that no due edge
+       called for is counted in a row at most 0.
+     - update_applied, stray_clock_pulses, make clock-gate-trace (design
+       notes)
+   * - R45
+     - The amplitude loop's margin comes from a model whose 2.5 pF case rang
+       with a damping near 0.04 in a closed loop shorter than one period of the
+       25 pF loop's crossing.
+     - Moderate
+     - A closed-loop run of at least five crossing periods at ff_hot, and the
+       regulator bench bracketing the model at two or three filter values.
+     - amplitude_loop (open, taken with the core of R41)
+   * - R46
+     - The trim-reach reason said the fixed MIM is sized at tt, while it was
+       never trimmed and the tt centre sits 4.47 ppm low.
+     - Minor
+     - The reason states it. The loop-gain ratio's reason no longer reads as a
+       fault of the sign-off, because the locked row names its three records.
+     - signoff/pending
+   * - R47
+     - The static decoder's transistors set the whole bench's time (49, 44 and
+       52 minutes in the CI run).
+     - Serious
+     - The decoder after the registers runs in Icarus through d_cosim, and a
+       test shows its lines equal the RTL's after reset and after a load.
+     - whole bench times, recorded in the README
+   * - R48
+     - Tail levels fixed by the coarse code can't keep the mode off and leave
+       the regulator its range at ss_cold.
+     - Serious
+     - The decoded lines set only a start-up ceiling, released once READY is
+       high.
+     - open, taken with the core of R41
+   * - R49
+     - The mode still starts over most of the highest level, where the crystal
+       was never read.
+     - Serious
+     - The loopgain bench runs each code with its own ceiling and reads the
+       crystal at 48,0, 56,0, 63,0 and the code nearest 26/3 MHz.
+     - open, taken with the core of R41
+   * - R50
+     - The period qualifier's edges and test case did not match the mode that
+       runs (3.8 to 11.2 MHz, clipped, 1.0 to 1.4 V differential).
+     - Serious
+     - An always-on edge stage on both pins ahead of the filter, a timer
+       centred for the fast corner, an expiry held for at least 2 us, and the
+       recorded clipped mode in the detector bench.
+     - detector_errors with the mode cases
+   * - R51
+     - With the registers co-simulated, a runt gated clock could not split a
+       word.
+     - Moderate
+     - The clock gate, the UPDATE launch flop and the 16 registers stay kit
+       transistor netlists, and the whole bench checks the register outputs
+       against the word after every gated edge.
+     - update_applied, stray_clock_pulses, register_mismatches
+   * - R52
+     - The CI budget summed to about 310 core-minutes against 240.
+     - Moderate
+     - The loopgain bench runs its tone transients as parallel single-thread
+       jobs on a shorter window, and the budget is summed against the cores
+       in the design notes.
+     - CI time, design notes

@@ -94,6 +94,16 @@ def mean_over(time_s, signal, start_s, stop_s):
     return float(area / (stop_s - start_s))
 
 
+def records(time_s, *signals):
+    """Records as float arrays, checked to share the time axis and to be finite."""
+    arrays = [np.asarray(values, dtype=float) for values in (time_s, *signals)]
+    if any(values.shape != arrays[0].shape for values in arrays[1:]):
+        raise ValueError("records do not match the time axis")
+    if not all(np.all(np.isfinite(values)) for values in arrays[1:]):
+        raise ValueError("a record is not finite")
+    return arrays
+
+
 def due_edges(time_s, clock, enable, vdd, period_s):
     """Rising clock edges at which a clock gate passes a pulse for `enable`.
 
@@ -101,13 +111,7 @@ def due_edges(time_s, clock, enable, vdd, period_s):
     the enable was above mid-supply a quarter period before it, in the low
     phase that ends at the edge.
     """
-    time_s = np.asarray(time_s, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    enable = np.asarray(enable, dtype=float)
-    if not time_s.shape == clock.shape == enable.shape:
-        raise ValueError("clock and enable records do not match the time axis")
-    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(enable))):
-        raise ValueError("clock or enable record is not finite")
+    time_s, clock, enable = records(time_s, clock, enable)
     if period_s <= 0 or vdd <= 0:
         raise ValueError("period and supply must be positive")
     edges = crossings(time_s, clock, vdd / 2, rising=True)
@@ -125,13 +129,7 @@ def update_applied(time_s, line, update, clock, vdd, period_s, word_s, stop_s, o
     it, and stay there until stop_s. A record without the UPDATE edge or the
     due clock edge can't be judged and raises.
     """
-    time_s = np.asarray(time_s, dtype=float)
-    line = np.asarray(line, dtype=float)
-    update = np.asarray(update, dtype=float)
-    if not time_s.shape == line.shape == update.shape:
-        raise ValueError("line and UPDATE records do not match the time axis")
-    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(update))):
-        raise ValueError("line or UPDATE record is not finite")
+    time_s, line, update = records(time_s, line, update)
     if {old, new} != {0, 1}:
         raise ValueError(f"old and new levels {old!r} and {new!r} must be 0 and 1, one each")
     if time_s[0] > word_s or time_s[-1] < stop_s:
@@ -170,10 +168,7 @@ def stray_pulses(time_s, gated, clock, enable, vdd, period_s):
     called for when it rises within an eighth of a period of an edge due for
     `enable`.
     """
-    time_s = np.asarray(time_s, dtype=float)
-    gated = np.asarray(gated, dtype=float)
-    if gated.shape != time_s.shape or not np.all(np.isfinite(gated)):
-        raise ValueError("gated clock record does not match the time axis or is not finite")
+    time_s, gated = records(time_s, gated)
     due = due_edges(time_s, clock, enable, vdd, period_s)
     pulses = crossings(time_s, gated, 0.25 * vdd, rising=True)
     pulses = pulses[pulses - 0.25 * period_s >= time_s[0]]
