@@ -248,7 +248,10 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Preset the slow nodes
 * An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
 * and the launching flip-flop start low.
+* The period qualifier starts as a running oscillation leaves it, timers reset and hold node full. From
+* the pins' rest point its timers can expire in the first cycle, which holds READY low for 2.5 to 3.8 us.
 .ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
++ v(xdut.xanalog.xdetector.ta)=0 v(xdut.xanalog.xdetector.tb)=0 v(xdut.xanalog.xdetector.wait)={vdd}
 .options {WHOLE_OPTIONS}
 .control
 set num_threads=1
@@ -324,7 +327,7 @@ def main():
     current = clock.mean_over(time_s, supply, start, stop)
     drive = model.r1 * clock.mean_over(time_s, motional ** 2, start, stop)
     word_at = WORD_CYCLE * PERIOD
-    applied = clock.update_loaded(time_s, line, update, clk, vdd, PERIOD, word_at, stop)
+    applied = clock.update_applied(time_s, line, update, clk, vdd, PERIOD, word_at, stop)
     rises = clock.crossings(time_s, update, vdd / 2, rising=True)
     update_at = rises[rises > word_at][0]
     due = clock.due_edges(time_s, clk, update, vdd, PERIOD)
