@@ -248,9 +248,13 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Preset the slow nodes
 * An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
 * and the launching flip-flop start low.
-* The period qualifier starts as a running oscillation leaves it, timers reset and hold node full. From
-* the pins' rest point its timers can expire in the first cycle, which holds READY low for 2.5 to 3.8 us.
+* The detector's supply check, PD delay and period qualifier start as a running oscillation leaves them.
+* The operating point can leave the supply check's latch near mid-supply, and the PD delay it then
+* starts keeps the edge stage off for the first cycles, so a timer expires and holds READY low for
+* 2.5 to 3.8 us.
 .ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
++ v(xdut.xanalog.xdetector.sdet)=0 v(xdut.xanalog.xdetector.sgood)={vdd} v(xdut.xanalog.xdetector.sbad)=0
++ v(xdut.xanalog.xdetector.pd_n)={vdd} v(xdut.xanalog.xdetector.pd_rc)={vdd} v(xdut.xanalog.xdetector.pd_late)=0
 + v(xdut.xanalog.xdetector.ta)=0 v(xdut.xanalog.xdetector.tb)=0 v(xdut.xanalog.xdetector.wait)={vdd}
 .options {WHOLE_OPTIONS}
 .control
