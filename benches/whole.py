@@ -217,10 +217,13 @@ def control_inputs():
 
 
 # Run the whole circuit from a seeded motional current
-def whole_run(vdd, amplitude, regulator, detector, load, model):
+def whole_run(vdd, amplitude, regulator, detector, load, model, level):
     total = SETTLE_CYCLES + WINDOW_CYCLES + TAIL_CYCLES
     stop = total * PERIOD
     seed = SEED_SHARE * 2 * amplitude * (model.c0 + load) / model.c1
+    # A motional current started from zero charges the pins by its own amplitude, so the pins start
+    # that far the other way and the swing is centred from the first cycle
+    offset = SEED_SHARE * amplitude
     vpeak, peak = detector
     coarse = " ".join(f"coarse{j}" for j in range(6))
     fine = " ".join(f"fine{j}" for j in range(10))
@@ -249,13 +252,14 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * An operating point that needs gmin stepping can leave CLK_OUT and every word line near 1.1 V, so CLK_OUT
 * and the launching flip-flop start low.
 * The detector's supply check, PD delay and period qualifier start as a running oscillation leaves them.
-* The operating point can leave the supply check's latch near mid-supply, and the PD delay it then
-* starts keeps the edge stage off for the first cycles, so a timer expires and holds READY low for
-* 2.5 to 3.8 us.
+* A latch left near mid-supply by the operating point, or a first swing that does not cross the pins'
+* mid level, leaves the edge stage without edges for a cycle, and an expired timer then holds READY low
+* for 2.5 to 3.8 us.
 .ic v(xdut.xanalog.xcore.reg)={regulator} v(xdut.xanalog.vpeak)={vpeak} v(xdut.xanalog.xdetector.peak)={peak} v(clk_out)=0 v(drv_update)=0
 + v(xdut.xanalog.xdetector.sdet)=0 v(xdut.xanalog.xdetector.sgood)={vdd} v(xdut.xanalog.xdetector.sbad)=0
 + v(xdut.xanalog.xdetector.pd_n)={vdd} v(xdut.xanalog.xdetector.pd_rc)={vdd} v(xdut.xanalog.xdetector.pd_late)=0
 + v(xdut.xanalog.xdetector.ta)=0 v(xdut.xanalog.xdetector.tb)=0 v(xdut.xanalog.xdetector.wait)={vdd}
++ v(xp)={level + offset:.6g} v(xn)={level - offset:.6g}
 .options {WHOLE_OPTIONS}
 .control
 set num_threads=1
@@ -309,7 +313,7 @@ def main():
     detector = blocks.detector_levels(vdd, level, SEED_SHARE * amplitude, crystal.NOMINAL_HZ, "whole_seed_detector")
     print(f"whole: detector preset to vpeak {detector[0]:.4f} V and hold node {detector[1]:.4f} V", flush=True)
     (time_s, (vdiff, clk, ready, supply, motional, line, update, gated, *registers)), run_minutes, peak_mb = \
-        whole_run(vdd, amplitude, regulator, detector, load, model)
+        whole_run(vdd, amplitude, regulator, detector, load, model, level)
     print(f"whole: transient took {run_minutes:.1f} min with a peak of {peak_mb:.0f} MB", flush=True)
 
     # Judge the window after the settling cycles
