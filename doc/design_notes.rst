@@ -452,6 +452,28 @@ update also comes from the bridges and not from vdd, which matters only in
 the cycle after UPDATE. The register outputs carry no load from the decoder's
 input pins, which moves their edges but not the clock gate's.
 
+With the period qualifier in the detector, the first whole-bench runs with the
+co-simulated decoder counted 200 cycles at tt but only 131 at ss_cold and 155
+at ff_hot, because READY started low and rose only 74.3 and 50.6 cycles into
+the run (signoff sim of the whole bench, schematic). Short runs at ss_cold and
+ff_hot with the detector's nodes saved showed two causes. The operating point
+left the supply check's latch and the PD delay near 0.7 V, so the PD delay held
+the edge stage off for the first 1.3 cycles at ss_cold. Once they were preset,
+the edge stage still saw no edge for a cycle, because the seeded motional
+current starts from zero and charges the pins by its own amplitude, so the
+differential swing ran from -1.0 to 0.03 V at ss_cold and crossed zero only
+after several cycles. The old detector is AC-coupled and did not notice, but the
+edge stage's gates sit on the pins. In both cases a half-period timer expired
+and started the qualifier's hold of 3.8 us. The bench now presets the supply
+check, the PD delay, both timers and the hold node to the levels that a running
+oscillation leaves them at, as it already did for vpeak and the peak hold node,
+and starts the pins offset by the seeded swing's own amplitude the other way.
+Short runs of 40 cycles then counted 40 of 40 at ss_cold and ff_hot, with the
+timers below 0.39 and 0.61 V and the hold node at the supply throughout
+(scratch copies of the whole bench, schematic). In silicon the crystal's swing
+grows over thousands of cycles from a centred start, and a PD release only
+delays READY, which the detector bench's release case covers.
+
 Tuning bench
 ------------
 

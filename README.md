@@ -77,7 +77,8 @@ Each command installs the Python packages it needs on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
-| `make whole` | the whole-circuit bench at tt (49 minutes on one thread in the CI run above, 45 of them in the 8.0 us transient) |
+| `make whole` | the whole-circuit bench at tt, with the decoder co-simulated in Icarus (about 30 minutes on one thread) |
+| `make clock-gate-trace CLOCK_RECORD=...` | the kit clock gate and the UPDATE launch flop traced alone at ff_hot on swept clock edges and on the clock_gate.txt that a whole-bench run writes (records/clock_gate.toml, outside CI) |
 | `make crossings` | each block's own bench once at the crossings of the sign-off corners (crossings/komet_xtal_crossings.toml, outside CI) |
 | `make startup-record` | a start-up from 5 % of the final amplitude at the reset codes at tt, with the motional arm scaled by 100 (records/startup.toml, outside CI, about 25 minutes) |
 | `make regulator-loop` | the amplitude regulator's closed loop at ff_hot with the real arrays at the reset codes, outside CI (about 5 minutes) |
@@ -90,10 +91,10 @@ Each command installs the Python packages it needs on a fresh machine.
 |---|---|
 | circuits/ | one block a file, and the two top-level netlists |
 | benches/ | ngspice decks, command benches and the crystal model |
-| logic/ | the tuning logic in SystemVerilog and its synthesis script |
+| logic/ | the tuning logic in SystemVerilog, its synthesis script, and the split into kit-transistor registers and a co-simulated decoder |
 | komet/ | Python package: crystal equations, array sizing, decoding and the benches' measurements |
 | signoff/ | configuration, the locked limits and the pending list |
 | crossings/ | configuration of the corner crossings that CI does not run |
-| records/ | configuration of the start-up record that CI does not run |
+| records/ | configurations of the start-up record and the clock gate trace, which CI does not run |
 | tests/ | tests of the project's own measurement code, with cases and planted faults |
 | doc/ | design review, design notes, sizing tables |
