@@ -474,6 +474,22 @@ timers below 0.39 and 0.61 V and the hold node at the supply throughout
 grows over thousands of cycles from a centred start, and a PD release only
 delays READY, which the detector bench's release case covers.
 
+CI time budget
+--------------
+
+The sign-off run on a clean clone of the commit that co-simulates the decoder
+took 81 minutes on 8 cores. The spans between the first and last file of each
+bench's run folders in that run (wall time beside the other benches, so an
+upper bound of each run's own time) were about 217 core-minutes for the 33
+tuning runs (up to 8.1 minutes each), 128 for the three whole runs (41 to 44
+minutes each), 56 minutes of wall time for the three loopgain runs at two
+single-thread tone jobs each (about 112 core-minutes), 18 for pulling, 14 for
+the regulator, 12 for the 90 squarer runs and about 15 for the rest. That sums
+to about 520 core-minutes, at least 65 minutes on 8 cores, against the 240
+core-minutes that the 30-minute aim allows, so the aim is missed. The tuning
+runs, not the whole bench, are now the largest share, and the whole bench
+starts only after about 40 minutes of the other benches.
+
 Tuning bench
 ------------
 
@@ -662,8 +678,11 @@ again. Windows of 3.2 us read 79.5 ohm from 2.04 us, 93.3 ohm from 2.6 us,
 94.0 ohm from 3.4 us and 90.8 ohm from 4.2 us, and the window of 1.4 to 5.4 us
 read 92.0 ohm, as in the earlier signoff sim run. The regulator node rose from 0.229 V at
 1.4 us to 0.239 V at 4.6 us and then held within 0.3 mV, so the spread is not
-the settling alone. Its cause has not been found, and the row at ff_hot stays
-open.
+the settling alone. Its cause has not been found. Those runs used the detector
+before its edge stage. In the sign-off run after the edge stage landed (.ci/run
+on a clean clone, schematic) the bench read 103.07 ohm at codes 0,0 at ff_hot as
+the smallest of the three windows, so the row is met there, with the spread of
+readings against the window's place still unexplained.
 
 Stability bench
 ---------------

@@ -379,7 +379,7 @@ Corner and trust landings
      - Serious
      - The figure is the smallest of the three readings. The code whose running
        mode lies nearest 26/3 MHz is read once the core of R41 stands.
-     - crystal_under_high_pass (pending at ff_hot, 79.5 ohm)
+     - crystal_under_high_pass
    * - R44
      - update_applied passed a line that changed anywhere after UPDATE's own
        edge, so a stray register clock after UPDATE could not fail it.

@@ -21,35 +21,35 @@ KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on S
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that records the corner crossings and the start-up (verdict SIGNOFF OPEN, 85 minutes on 8 cores, 153 tests passed). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, and the changed fine line held its old level until UPDATE and took its new one after. It drew 646 uA at tt (598 uA at ss_cold, 839 uA at ff_hot) with a drive level of 20 to 34 uW. The detector bench ramps the supply from zero and releases PD with the pins at rest, and READY stayed low through each and rose after each, with no error at any corner.
+The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that co-simulates the decoder and adds the detector's period qualifier (verdict SIGNOFF FAIL, only because the pending row of crystal_under_high_pass had nothing failing under it; that row is removed in the next commit, and no later sign-off run covers it; 81 minutes on 8 cores, and the tests did not run in it because make stops at the failed sign-off). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
 
-The whole bench's time and memory in that run, each corner on one thread beside the others:
+The whole bench's time and memory in that run, each corner on one thread beside the others, with the decoder co-simulated in Icarus:
 
 | Corner | Bench | Transient | Peak memory |
 |---|---|---|---|
-| tt | 49.1 min | 45.2 min | 3.25 GB |
-| ss_cold | 46.6 min | 43.0 min | 3.25 GB |
-| ff_hot | 53.4 min | 49.3 min | 3.25 GB |
+| tt | 43.3 min | 35.5 min | 2.16 GB |
+| ss_cold | 41.1 min | 33.7 min | 2.16 GB |
+| ff_hot | 43.9 min | 36.3 min | 2.16 GB |
 
-Every corner is above the 45-minute budget, and the miss is listed in `signoff/pending`. Both arrays are now written flat, which cut the whole deck's set-up from minutes to seconds, but the transient itself is set by the squarer's edges and by the logic and array devices that ngspice evaluates at every iteration (design notes, whole-circuit run time).
+Every corner is above the 35-minute budget, and the miss is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine step, smallest at any coarse code | at least 0.005 | 0.0105 | ppm | ff_hot | 0.0105 | 0.01097 | met on the schematic |
-| Fine step, largest at any coarse code | at most 0.06 | 0.03657 | ppm | ss_cold | 0.03216 | 0.03657 | met on the schematic |
+| Fine step, smallest at any coarse code | at least 0.005 | 0.0105 | ppm | ff_hot | 0.0105 | 0.01098 | met on the schematic |
+| Fine step, largest at any coarse code | at most 0.06 | 0.03654 | ppm | ss_cold | 0.03216 | 0.03654 | met on the schematic |
 | Fine step, smallest, under mismatch | at least 0.005 | 0.00937 | ppm | ff_hot sample 10 | 0.00937 | 0.0111 | met on the schematic |
-| Fine step, largest, under mismatch | at most 0.06 | 0.04327 | ppm | ss_cold sample 2 | 0.03193 | 0.04327 | met on the schematic |
-| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.028 | ppm | tt | 10.028 | 10.749 | met on the schematic |
-| Coarse range either side of the centre code | at least 20 | 20.528 | ppm | ss_cold | 20.528 | 23.99 | met on the schematic |
+| Fine step, largest, under mismatch | at most 0.06 | 0.04326 | ppm | ss_cold sample 2 | 0.03192 | 0.04326 | met on the schematic |
+| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.028 | ppm | tt | 10.028 | 10.751 | met on the schematic |
+| Coarse range either side of the centre code | at least 20 | 20.531 | ppm | ss_cold | 20.531 | 23.988 | met on the schematic |
 | Largest coarse step over the fine range at that code | at most 0.5 | 0.0676 |  | ff_hot | 0.0546 | 0.0676 | met on the schematic |
 | Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.51 | ohm | ff_hot | 164.51 | 186.46 | missed on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9658 |  | ss_cold | 2.9658 | 3.5293 | missed on the schematic |
-| Frequency pulling when the squarer powers down | at most 0.05 | 0.01882 | ppm | tt | 0.00507 | 0.01882 | met on the schematic |
-| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01882 | ppm | tt | 0.00507 | 0.01882 | missed on the schematic (stretch) |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9657 |  | ss_cold | 2.9657 | 3.5287 | missed on the schematic |
+| Frequency pulling when the squarer powers down | at most 0.05 | 0.01882 | ppm | tt | 0.00518 | 0.01882 | met on the schematic |
+| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01882 | ppm | tt | 0.00518 | 0.01882 | missed on the schematic (stretch) |
 | Squarer duty cycle under mismatch | at least 47, at most 53 | 51.611 | % | ss_cold sample 1 | 48.764 | 51.611 | met on the schematic |
-| Supply current, whole circuit running | at most 1000 | 646.07 | uA | tt | 646.07 | 646.07 | met on the schematic |
+| Supply current, whole circuit running | at most 1000 | 643.87 | uA | tt | 643.87 | 643.87 | met on the schematic |
 | Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 200 |  | tt | 200 | 200 | met on the schematic |
-| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4668 | ppm | tt | 4.4668 | 4.4668 | met on the schematic |
+| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4689 | ppm | tt | 4.4689 | 4.4689 | met on the schematic |
 | Bias current after a supply ramp from zero, over its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model frequency offset against the transistors over the code map | at most 0.3 |  | ppm |  |  |  | not measured |
 | Phase noise at 10 kHz offset, estimated by the model from .noise | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -59,12 +59,14 @@ Every corner is above the 45-minute budget, and the miss is listed in `signoff/p
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Wrong READY states in the detector bench, 2 us after a rise and 20 us after a fall is due | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.522 | ppm | ss_cold | 7.522 | 16.49 | missed on the schematic |
-| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 91.02 | deg | tt | 91.02 | 111.92 | met on the schematic |
-| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 92.03 | ohm | ff_hot | 92.03 | 225.82 | met on the schematic |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.5005 | ppm | ss_cold | 7.5005 | 16.486 | missed on the schematic |
+| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 90.75 | deg | tt | 90.75 | 111.85 | met on the schematic |
+| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 103.07 | ohm | ff_hot | 103.07 | 219.22 | met on the schematic |
 | Smallest phase margin of the detector's inverter amplifier, the squarer's first stages and the core's common-mode loop | at least 45 | 76.76 | deg | tt | 76.76 | 83.37 | met on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.5577 |  | ss_cold | 3.5577 | 3.7816 | missed on the schematic |
-| Changed fine line of the whole circuit holds its old level from the word change until UPDATE and its new one after | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.5574 |  | ss_cold | 3.5574 | 3.7808 | missed on the schematic |
+| Changed fine line of the whole circuit holds its old level from the word change until the clock edge due after UPDATE, and takes its new one within a quarter cycle of that edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## Tools
 
