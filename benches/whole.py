@@ -336,10 +336,7 @@ def main():
     drive = model.r1 * clock.mean_over(time_s, motional ** 2, start, stop)
     word_at = WORD_CYCLE * PERIOD
     applied = clock.update_applied(time_s, line, update, clk, vdd, PERIOD, word_at, stop)
-    rises = clock.crossings(time_s, update, vdd / 2, rising=True)
-    update_at = rises[rises > word_at][0]
-    due = clock.due_edges(time_s, clk, update, vdd, PERIOD)
-    due_at = due[due > update_at][0]
+    update_at, due_at = clock.update_edges(time_s, update, clk, vdd, PERIOD, word_at)
     before = line[(time_s >= word_at) & (time_s <= due_at)]
     after = line[(time_s >= due_at + 0.25 * PERIOD) & (time_s <= stop)]
     print(f"whole: UPDATE rose at cycle {update_at / PERIOD:.2f} and the clock edge due for it came at cycle "

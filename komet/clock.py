@@ -119,6 +119,19 @@ def due_edges(time_s, clock, enable, vdd, period_s):
     return np.array([edge for edge in edges if np.interp(edge - 0.25 * period_s, time_s, enable) > vdd / 2])
 
 
+def update_edges(time_s, update, clock, vdd, period_s, word_s):
+    """UPDATE's first rise after word_s and the first clock edge due for it."""
+    rises = crossings(time_s, update, vdd / 2, rising=True)
+    rises = rises[rises > word_s]
+    if rises.size == 0:
+        raise ValueError("UPDATE never rose after the word changed")
+    due = due_edges(time_s, clock, update, vdd, period_s)
+    due = due[due > rises[0]]
+    if due.size == 0:
+        raise ValueError("no clock edge was due after UPDATE rose")
+    return float(rises[0]), float(due[0])
+
+
 def update_applied(time_s, line, update, clock, vdd, period_s, word_s, stop_s, old=0, new=1):
     """1 when an array line takes its new level at the gated edge due after UPDATE.
 
@@ -134,15 +147,7 @@ def update_applied(time_s, line, update, clock, vdd, period_s, word_s, stop_s, o
         raise ValueError(f"old and new levels {old!r} and {new!r} must be 0 and 1, one each")
     if time_s[0] > word_s or time_s[-1] < stop_s:
         raise ValueError("the record does not cover the word change and the window")
-    rises = crossings(time_s, update, vdd / 2, rising=True)
-    rises = rises[rises > word_s]
-    if rises.size == 0:
-        raise ValueError("UPDATE never rose after the word changed")
-    due = due_edges(time_s, clock, update, vdd, period_s)
-    due = due[due > rises[0]]
-    if due.size == 0:
-        raise ValueError("no clock edge was due after UPDATE rose")
-    edge_s = float(due[0])
+    _, edge_s = update_edges(time_s, update, clock, vdd, period_s, word_s)
     settled_s = edge_s + 0.25 * period_s
     if settled_s >= stop_s:
         raise ValueError(f"the due edge at {edge_s:.4g} s leaves no settled part before {stop_s:.4g} s")
