@@ -11,7 +11,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.vvp
+build: logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.vvp build/gds/fine_array.gds
 
 # Synthesise the tuning logic and split it into the registers and the decoder
 # Yosys scripts expand no environment variables, so the Liberty file is linked under build/logic.
@@ -29,6 +29,10 @@ logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.v &: 
 build/logic/xtal_decoder.vvp: build/logic/xtal_decoder.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s xtal_decoder_cosim -o $@ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $<
+
+# Draw the fine array from its schematic's sizes
+build/gds/fine_array.gds: layout/fine_array.py circuits/fine_array.spice
+	$(PYTHON) layout/fine_array.py $@
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do \
