@@ -18,12 +18,15 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 
 # Unit cell pitch and the column channel
-# MIM to unrelated metal3 is 1.34 um (capm.11), which sets the row pitch.
+# A grounded metal3 grid keeps 1.34 um from every MIM (capm.11) and screens each plate from its neighbours.
 PITCH_X = 7.5
-PITCH_Y = 3.5
+PITCH_Y = 5.0
+SCREEN_ROW = (4.30, 4.70)
+SCREEN_COLUMN = (4.60, 5.00)
+SCREEN_EDGE = 1.6
 MIM_CENTRE = (1.2, 2.0)
 TRACKS = 12
-TRACK_X0 = 2.72
+TRACK_X0 = 2.77
 TRACK_PITCH = 0.40
 TRACK_WIDTH = 0.26
 ACTIVE = 32
@@ -156,25 +159,29 @@ def draw_unit(draw, x, y, side, width, dummy):
     draw.square("mcon", x + 0.765, y + 1.835, 0.17)
 
     # Drain up to the bottom plate, beside the MIM
-    draw.box("li", x + 0.90, y + 0.93, x + 2.55, y + 1.17)
-    draw.square("mcon", x + 2.38, y + 1.05, 0.17)
-    draw.box("met1", x + 2.18, y + 0.86, x + 2.58, y + 1.24)
-    draw.square("via1", x + 2.38, y + 1.05, 0.15)
-    draw.box("met2", x + 2.18, y + 0.86, x + 2.58, y + 1.24)
-    draw.square("via2", x + 2.38, y + 1.05, 0.20)
+    draw.box("li", x + 0.90, y + 0.93, x + 2.60, y + 1.17)
+    draw.square("mcon", x + 2.43, y + 1.05, 0.17)
+    draw.box("met1", x + 2.23, y + 0.86, x + 2.63, y + 1.24)
+    draw.square("via1", x + 2.43, y + 1.05, 0.15)
+    draw.box("met2", x + 2.23, y + 0.86, x + 2.63, y + 1.24)
+    draw.square("via2", x + 2.43, y + 1.05, 0.20)
 
     # MIM: bottom plate on metal3, top plate contacted by via3
+    # The plate keeps the kit's least margin where the pin's strip crosses it, and a tab takes via2.
     left, bottom = grid(cx - side / 2), grid(cy - side / 2)
+    top = bottom + side + 0.14
     draw.box("capm", left, bottom, left + side, bottom + side)
-    draw.box("met3", left - 0.14, y + 0.885, x + 2.58, bottom + side + 0.14)
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            draw.square("via3", cx + dx, cy + dy, 0.20)
-    if dummy:
-        draw.box("met4", cx - 0.365, cy - 0.365, cx + 0.365, cy + 0.365)
-        draw.square("via3", x + 2.38, cy, 0.20)
-        draw.box("met4", cx, cy - 0.19, x + 2.58, cy + 0.19)
-        draw.box("met1", x + 2.18, y + 0.06, x + 2.58, y + 0.86)
+    draw.box("met3", left - 0.14, bottom - 0.14, left + side + 0.14, top)
+    draw.box("met3", left + side, y + 0.885, x + 2.63, top if dummy else bottom + 0.5)
+    if not dummy:
+        draw.square("via3", cx, cy, 0.20)
+        return
+
+    # Dummy: both plates and the switch tied to ground, clear of the pin's strip
+    draw.square("via3", cx + 0.63, cy, 0.20)
+    draw.box("met4", cx + 0.465, cy - 0.19, x + 2.63, cy + 0.19)
+    draw.square("via3", x + 2.43, cy, 0.20)
+    draw.box("met1", x + 2.23, y + 0.06, x + 2.63, y + 0.86)
 
 
 def draw_gate_stub(draw, x, y, column, track):
@@ -261,6 +268,24 @@ def build(path):
             draw.box("met2", xt - TRACK_WIDTH / 2, y_array, xt + TRACK_WIDTH / 2, array_top)
     draw.label("met1", "vss", 0.2, y_array + 0.22)
 
+    # Metal3 screen between the units, tied to the rails at both sides
+    for grid_row in range(cells):
+        y = y_array + grid_row * PITCH_Y
+        draw.box("met3", -SCREEN_EDGE, y + SCREEN_ROW[0], width_total + SCREEN_EDGE, y + SCREEN_ROW[1])
+        draw.box("met1", -SCREEN_EDGE, y + 0.06, width_total + SCREEN_EDGE, y + 0.38)
+        for x_stack in (-SCREEN_EDGE + 0.2, width_total + SCREEN_EDGE - 0.2):
+            draw.square("via1", x_stack, y + 0.22, 0.15)
+    for grid_column in range(cells):
+        x = grid_column * PITCH_X
+        draw.box("met3", x + SCREEN_COLUMN[0], y_array + SCREEN_ROW[0] - PITCH_Y,
+                 x + SCREEN_COLUMN[1], array_top - PITCH_Y + SCREEN_ROW[1])
+    for x_edge in (-SCREEN_EDGE, width_total + SCREEN_EDGE - 0.4):
+        draw.box("met3", x_edge, y_array + SCREEN_ROW[0] - PITCH_Y, x_edge + 0.4, array_top - PITCH_Y + SCREEN_ROW[1])
+        draw.box("met2", x_edge, y_array, x_edge + 0.4, array_top)
+        for grid_row in range(cells):
+            y = y_array + grid_row * PITCH_Y
+            draw.square("via2", x_edge + 0.2, y + SCREEN_ROW[0] + 0.2, 0.20)
+
     # Line tracks, from the bus to the farthest unit
     for (column, name), track in tracks.items():
         grid_column = column + RING
@@ -287,18 +312,16 @@ def build(path):
             draw.square("via1", xt, yb, 0.15)
         draw.label("met1", name, min(xs), yb)
 
-    # Top-plate mesh over the active units
+    # Top-plate strips over the active columns, joined by rails above and below the array
     x_first = RING * PITCH_X + MIM_CENTRE[0]
     x_last = (RING + ACTIVE - 1) * PITCH_X + MIM_CENTRE[0]
-    y_first = y_array + RING * PITCH_Y + MIM_CENTRE[1]
-    y_last = y_array + (RING + ACTIVE - 1) * PITCH_Y + MIM_CENTRE[1]
-    for row in range(ACTIVE):
-        yc = y_first + row * PITCH_Y
-        draw.box("met4", x_first - PITCH_X / 2, yc - 0.365, x_last + PITCH_X / 2, yc + 0.365)
+    rails = (y_array - 0.8, array_top + 0.4)
     for column in range(ACTIVE):
         xc = x_first + column * PITCH_X
-        draw.box("met4", xc - 0.365, y_first - PITCH_Y / 2, xc + 0.365, y_last + PITCH_Y / 2)
-    draw.label("met4", "pin", x_first, y_first)
+        draw.box("met4", xc - 0.165, rails[0], xc + 0.165, rails[1] + 0.4)
+    for rail in rails:
+        draw.box("met4", x_first - 0.165, rail, x_last + 0.165, rail + 0.4)
+    draw.label("met4", "pin", x_first, rails[0] + 0.2)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
