@@ -994,3 +994,106 @@ still reads the ringing case as more stable than the closed loop shows. The 2.5
 pF case is kept in tests/cases/ with a test that the model reads it below 45
 degrees. With the 25 pF filter the closed loop relaxed without ringing at
 ff_hot over its 150 cycles, too few to give a damping figure.
+
+Fine array layout
+-----------------
+
+``layout/fine_array.py`` draws one pin's fine array from the sizes in
+``circuits/fine_array.spice``: 32 by 32 units in a ring of 132 dummy units,
+255 by 225 um. Each unit is a MIM with its own switch under its bottom plate.
+The switch's gate runs on metal1 to the unit's own column channel, whose twelve
+metal2 tracks carry ten lines between two grounded tracks. Metal1 bus lines
+above and below the array join a line's two columns. The top plates are joined
+by one metal4 strip over each active column, over the MIM only, and by rails
+above and below the array. The dummies have both plates and the switch on vss,
+and LVS drops them.
+
+Every column pair (c, 31 - c) holds a small and a large segment (k and 31 - k),
+the pairs taken in bit-reversed order across the array. Each line of 2 to 16
+units is placed in point-symmetric pairs about the array's centre, so its
+centroid is the centre and a linear gradient cancels. Within a segment the rows
+are dealt so that the 16-unit line and the rest of the segment have nearly the
+same mean square distance from the centre (84.3 and 86.3 rows squared), which
+holds the carry from 15 to 16 against a quadratic gradient. A line of one unit
+(sub-group 0, and the 32nd unit on a full line) can't sit on the centre. Those
+two units of a segment take a mirrored pair of positions in the middle rows, up
+to 15.5 columns off the centre. A gradient of 0.3 % across the array moves such
+a step by 0.16 %, half the unit's mismatch sigma.
+
+The first extraction (Magic, capacitance only) found 0.52 fF from each plate
+to the pin, from a metal4 mesh that crossed the bottom plates' margins, and
+about 1 fF from each plate to ground. The metal4 strips now cross only the
+kit's least margin of 0.14 um, which left 0.25 fF. With rows at 3.5 um the
+plates of neighbouring rows were coupled by 0.10 to 0.11 fF (133 fF in all),
+and the array was no longer the sum of its lines: the tuning bench's line sum
+missed the direct code pairs by 0.69 % at tt against its 0.2 % check. A
+metal2 screen between the rows changed the extracted coupling by 6 %. A
+grounded metal3 grid around every unit, 1.34 um from each MIM as capm.11 asks,
+took it to 16 fF in all, and the line sum then missed by 0.079 % (tuning bench
+at tt, extracted fine array, schematic elsewhere). The grid sets the row pitch
+to 5.0 um and adds about 0.3 fF from each plate to ground.
+
+Each unit's plate now carries about 0.95 fF to ground, 0.17 fF to the lines,
+0.03 fF to other plates and 0.25 fF to the pin, besides its switch (median of
+the extraction). The units are sized with 1.15 fF of plate wiring and 0.25 fF
+from plate to pin (``FINE_WIRING_F`` and ``FINE_TOP_F`` in komet/arrays.py),
+which takes the MIMs from 1.375 - 1.815 um to 1.470 - 1.890 um. The fixed MIM,
+sized by the same rule for the centre codes, falls from 6.013 to 5.101 pF a
+pin. The extracted array also holds 0.41 pF of each pin's wiring, its strips
+and rails, so the top's estimated pin wire load falls from 1.0 to 0.59 pF (a
+16.965 um MIM), and the benches that model the pin network use the same value.
+
+Each line's capacitance step at tt, extracted against schematic (fine_array
+bench, both at tt):
+
+======================  ==========  ==========  ==============
+Lines                   Extracted   Schematic   Ratio
+======================  ==========  ==========  ==============
+sub-group 0, 1 unit     4.316 fF    4.786 fF    0.901 to 0.923
+sub-group 1, 2 units    8.588 fF    9.571 fF    0.897 to 0.921
+sub-group 2, 4 units    17.25 fF    19.14 fF    0.901 to 0.922
+sub-group 3, 8 units    34.51 fF    38.29 fF    0.901 to 0.922
+sub-group 4, 16 units   69.01 fF    76.57 fF    0.901 to 0.922
+32nd unit (full lines)  4.306 fF    4.786 fF    0.900 to 0.922
+======================  ==========  ==========  ==============
+
+The capacitances are those of segment 0, and the ratio spans all 32 segments.
+Every line differs by 8 to 10 %, all by the plate wiring, which the schematic
+leaves out by design. It raises C_off more in the small units, so the ratio
+rises from segment 0 to segment 31. The sizing model expects 0.883 and 0.920
+for segments 0 and 31, so its constant wiring term is 2 % heavy on the
+smallest units. Within a segment the lines agree to 0.5 %: the 2-unit lines,
+which sit in the outermost rows, are the low ones.
+
+The array's own configuration, ``signoff/fine_array.toml``, runs DRC (Magic and
+KLayout, no violation), LVS (2048 devices and 193 ports match) and the
+fine_array bench on the extraction at the three corners. The bench reads the
+pin's capacitance at 26 MHz with each line on alone, sums the lines into every
+fine code and runs the four smallest and four largest steps again directly.
+Off plates rest near 0 V, where the switch's capacitance moved by about
+0.06 fF from one operating point to the next, so a summed step missed a
+direct one by up to 1 % at ss_cold. A first version that ran all 1024 codes
+directly did not finish in 15 minutes. Its figures (signoff sim, extracted):
+
+========  =============  =============
+Corner    Smallest step  Largest step
+========  =============  =============
+tt        4.272 fF       7.107 fF
+ss_cold   5.502 fF       8.867 fF
+ff_hot    3.237 fF       5.552 fF
+========  =============  =============
+
+The tt and ss_cold figures come from the summed steps, before the extremes
+were run directly.
+
+The mismatch samples still vary each unit of the extracted netlist. In the
+tuning bench at tt with two samples (signoff sim, extracted fine array), every
+one of the 191 fine lines changed against the nominal run, the 63 lines of one
+unit by a sigma of 0.35 %, and the lines of 2, 4, 8 and 16 units by 0.21,
+0.14, 0.15 and 0.09 %, close to one over the square root of their units. The
+extraction keeps each unit a MIM instance of its own, so each draws its own
+mismatch.
+
+The planted layout fault (``tests/faults/bus_via_one_column.patch``) drops the
+via from each bus line to the track of its second column, which leaves those
+units' gates floating. The fine array's LVS catches it.

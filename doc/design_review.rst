@@ -308,8 +308,9 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        node, so the carry from 15 to 16 units grows to about 0.08 ppm and a
        1-unit line keeps 62 % of its step.
      - Serious
-     - Every unit keeps its own switch beside it.
-     - fine step rows on the extracted array (pending)
+     - Every unit keeps its own switch beside it, in the drawn array too.
+     - fine step rows on the extracted array, and the fine array's own
+       configuration
    * - R37
      - A larger full tail adds about 22 uS of differential output conductance,
        which lowers every mode ratio by 0.2 to 0.3 at tt.

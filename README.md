@@ -70,7 +70,7 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 
 ## Tools
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -79,6 +79,8 @@ Each command installs the Python packages it needs on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
+| `make build` | synthesises the logic and draws the fine array into `build/gds/fine_array.gds` |
+| `$PYTHON_EXE doc/plot_layout.py` | redraws `doc/fine_array_layout.png` from that GDS |
 | `make whole` | the whole-circuit bench at tt, with the decoder co-simulated in Icarus (about 30 minutes on one thread) |
 | `make clock-gate-trace CLOCK_RECORD=...` | the kit clock gate and the UPDATE launch flop traced alone at ff_hot on swept clock edges and on the clock_gate.txt that a whole-bench run writes (records/clock_gate.toml, outside CI) |
 | `make crossings` | each block's own bench once at the crossings of the sign-off corners (crossings/komet_xtal_crossings.toml, outside CI) |
@@ -94,9 +96,10 @@ Each command installs the Python packages it needs on a fresh machine.
 | circuits/ | one block a file, and the two top-level netlists |
 | benches/ | ngspice decks, command benches and the crystal model |
 | logic/ | the tuning logic in SystemVerilog, its synthesis script, and the split into kit-transistor registers and a co-simulated decoder |
+| layout/ | the gdstk script that draws the fine array |
 | komet/ | Python package: crystal equations, array sizing, decoding and the benches' measurements |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | the chip's configuration, the fine array's own, the locked limits and the pending list |
 | crossings/ | configuration of the corner crossings that CI does not run |
 | records/ | configurations of the start-up record and the clock gate trace, which CI does not run |
 | tests/ | tests of the project's own measurement code, with cases and planted faults |
-| doc/ | design review, design notes, sizing tables |
+| doc/ | design review, design notes, sizing tables and the fine array's layout plot |
