@@ -218,8 +218,9 @@ def build(path):
     columns_of = {}
     for (column, name) in tracks:
         columns_of.setdefault(name, []).append(column)
+    # Inner column pairs take the bus rows nearest the array, so no track crosses another pair's bus line
     bus_rows = {True: [], False: []}
-    for name, columns in sorted(columns_of.items(), key=lambda item: (min(item[1]), item[0])):
+    for name, columns in sorted(columns_of.items(), key=lambda item: (-min(item[1]), item[0])):
         if len(columns) == 2:
             bus_rows[bus_below[columns[0]]].append(name)
     bus_height = max(len(rows) for rows in bus_rows.values()) * BUS_PITCH + 2 * BUS_GAP
