@@ -1074,21 +1074,20 @@ fine code and runs the four smallest and four largest steps again directly.
 Off plates rest near 0 V, where the switch's capacitance moved by about
 0.06 fF from one operating point to the next, so a summed step missed a
 direct one by up to 1 % at ss_cold. A first version that ran all 1024 codes
-directly did not finish in 15 minutes. Its figures (signoff sim, extracted):
+directly did not finish in 15 minutes. The figures of the CI run on a clean
+clone (fine_array configuration, extracted, SIGNOFF PASS) are:
 
 ========  =============  =============
 Corner    Smallest step  Largest step
 ========  =============  =============
-tt        4.272 fF       7.107 fF
-ss_cold   5.502 fF       8.867 fF
+tt        4.272 fF       7.034 fF
+ss_cold   5.502 fF       8.789 fF
 ff_hot    3.237 fF       5.552 fF
 ========  =============  =============
 
-The tt and ss_cold figures come from the summed steps, before the extremes
-were run directly.
-
 The mismatch samples still vary each unit of the extracted netlist. In the
-tuning bench at tt with two samples (signoff sim, extracted fine array), every
+tuning bench at tt with two samples (signoff sim, Magic's extraction before
+the fold, which leaves the devices alone), every
 one of the 191 fine lines changed against the nominal run, the 63 lines of one
 unit by a sigma of 0.35 %, and the lines of 2, 4, 8 and 16 units by 0.21,
 0.14, 0.15 and 0.09 %, close to one over the square root of their units. The
