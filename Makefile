@@ -11,7 +11,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.vvp build/gds/fine_array.gds build/extracted/fine_array_folded.spice
+build: logic/xtal_registers.spice logic/xtal_logic.spice build/logic/xtal_decoder.vvp build/gds/fine_array.gds
 
 # Synthesise the tuning logic and split it into the registers and the decoder
 # Yosys scripts expand no environment variables, so the Liberty file is linked under build/logic.
@@ -33,11 +33,6 @@ build/logic/xtal_decoder.vvp: build/logic/xtal_decoder.v
 # Draw the fine array from its schematic's sizes
 build/gds/fine_array.gds: layout/fine_array.py circuits/fine_array.spice
 	$(PYTHON) layout/fine_array.py $@
-
-# Extract the drawn fine array and fold its couplings to the driven lines into ground
-build/extracted/fine_array_folded.spice: build/gds/fine_array.gds layout/fold_driven.py signoff/fine_array.toml
-	signoff extract signoff/fine_array.toml fine_array --to build/extracted
-	$(PYTHON) layout/fold_driven.py build/extracted/fine_array.spice $@
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do \

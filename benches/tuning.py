@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import arrays, blocks, code, crystal, describing, spice, tuning  # noqa: E402
+from komet import blocks, code, crystal, describing, spice, tuning  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -24,7 +24,7 @@ CHECKS = [(0, 0), (32, 512), (63, 1023), (17, 300)]
 MISS_LIMIT = 0.002
 LINES = tuning.COARSE_LINES + tuning.FINE_LINES
 
-# Load each pin with the bench's pad (1.0 pF) and the top's wire
+# Load each pin with the bench's pad and the top's wire, 1.0 pF each
 PIN_MIM = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
 
 
@@ -113,7 +113,7 @@ vpad pad 0 dc {level} ac 1
 {wrap(["xcoarse pin 0"] + tuning.COARSE_LINES + ["coarse_array"])}
 {wrap(["xfine pin 0"] + tuning.FINE_LINES + ["fine_array"])}
 xpad pad 0 {PIN_MIM}
-xwire pad 0 {arrays.WIRE_MIM}
+xwire pad 0 {PIN_MIM}
 {sources}
 .control
 set num_threads=1

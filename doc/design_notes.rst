@@ -1034,18 +1034,18 @@ took it to 16 fF in all, and the line sum then missed by 0.079 % (tuning bench
 at tt, extracted fine array, schematic elsewhere). The grid sets the row pitch
 to 5.0 um and adds about 0.3 fF from each plate to ground.
 
-Each unit's plate now carries about 0.95 fF to ground, 0.17 fF to the lines,
+Each unit's plate carries about 0.95 fF to ground, 0.17 fF to the lines,
 0.03 fF to other plates and 0.25 fF to the pin, besides its switch (median of
-the extraction). The units are sized with 1.15 fF of plate wiring and 0.25 fF
-from plate to pin (``FINE_WIRING_F`` and ``FINE_TOP_F`` in komet/arrays.py),
-which takes the MIMs from 1.375 - 1.815 um to 1.470 - 1.890 um. The fixed MIM,
-sized by the same rule for the centre codes, falls from 6.013 to 5.101 pF a
-pin. The extracted array also holds 0.41 pF of each pin's wiring, its strips
-and rails, so the top's estimated pin wire load falls from 1.0 to 0.59 pF (a
-16.965 um MIM), and the benches that model the pin network use the same value.
+the extraction). In a trial the units were sized with 1.15 fF of plate wiring
+and 0.25 fF from plate to pin, which took the MIMs from 1.375 - 1.815 um to
+1.470 - 1.890 um and the fixed MIM from 6.013 to 5.101 pF a pin, and the top's
+estimated pin wire load fell from 1.0 to 0.59 pF because the extracted array
+holds 0.41 pF of each pin's wiring. That trial was taken back after its CI run
+(below), so the drawn array has the schematic's sizes and the chip's
+configuration still simulates the schematic fine array.
 
-Each line's capacitance step at tt, extracted against schematic (fine_array
-bench, both at tt):
+Each line's capacitance step at tt, extracted against schematic, with the
+trial's sizes (fine_array bench, both at tt):
 
 ======================  ==========  ==========  ==============
 Lines                   Extracted   Schematic   Ratio
@@ -1060,11 +1060,11 @@ sub-group 4, 16 units   69.01 fF    76.57 fF    0.901 to 0.922
 
 The capacitances are those of segment 0, and the ratio spans all 32 segments.
 Every line differs by 8 to 10 %, all by the plate wiring, which the schematic
-leaves out by design. It raises C_off more in the small units, so the ratio
-rises from segment 0 to segment 31. The sizing model expects 0.883 and 0.920
-for segments 0 and 31, so its constant wiring term is 2 % heavy on the
-smallest units. Within a segment the lines agree to 0.5 %: the 2-unit lines,
-which sit in the outermost rows, are the low ones.
+leaves out. It raises C_off more in the small units, so the ratio rises from
+segment 0 to segment 31. The trial's sizing model expected 0.883 and 0.920 for
+segments 0 and 31, so its constant wiring term was 2 % heavy on the smallest
+units. Within a segment the lines agree to 0.5 %: the 2-unit lines, which sit
+in the outermost rows, are the low ones.
 
 The array's own configuration, ``signoff/fine_array.toml``, runs DRC (Magic and
 KLayout, no violation), LVS (2048 devices and 193 ports match) and the
@@ -1074,8 +1074,8 @@ fine code and runs the four smallest and four largest steps again directly.
 Off plates rest near 0 V, where the switch's capacitance moved by about
 0.06 fF from one operating point to the next, so a summed step missed a
 direct one by up to 1 % at ss_cold. A first version that ran all 1024 codes
-directly did not finish in 15 minutes. The figures of the CI run on a clean
-clone (fine_array configuration, extracted, SIGNOFF PASS) are:
+directly did not finish in 15 minutes. In the CI run of the trial (clean
+clone, SIGNOFF PASS for the fine array's configuration) it read:
 
 ========  =============  =============
 Corner    Smallest step  Largest step
@@ -1085,9 +1085,15 @@ ss_cold   5.502 fF       8.789 fF
 ff_hot    3.237 fF       5.552 fF
 ========  =============  =============
 
+On the drawn array with the schematic's sizes, as committed, a signoff run of
+the fine array's configuration (SIGNOFF PASS, not a CI run) read 3.737 and
+6.422 fF at tt, 4.866 and 8.077 fF at ss_cold and 2.803 and 5.049 fF at
+ff_hot. Against the schematic these steps are about 12 % smaller, by the same
+plate wiring.
+
 The mismatch samples still vary each unit of the extracted netlist. In the
-tuning bench at tt with two samples (signoff sim, Magic's extraction before
-the fold, which leaves the devices alone), every
+tuning bench at tt with two samples (signoff sim, the trial's sizes on
+Magic's extraction), every
 one of the 191 fine lines changed against the nominal run, the 63 lines of one
 unit by a sigma of 0.35 %, and the lines of 2, 4, 8 and 16 units by 0.21,
 0.14, 0.15 and 0.09 %, close to one over the square root of their units. The
@@ -1105,11 +1111,20 @@ and a whole bench at ff_hot on that extraction had spent 59 minutes in its
 transient, against 36 minutes on the schematic in the last sign-off run, when
 it was stopped. Every full and sub line is held by a source or a logic driver
 in every bench, so a coupling to a line acts on the other node as a capacitor
-to ground, save during the line's own edge. ``layout/fold_driven.py`` folds
-those couplings into ground and keeps all of Magic's capacitance (4,415
-capacitors), and the chip's configuration simulates that netlist while the
-fine array's own configuration keeps Magic's. The same 1 us transient took
-15.9 s on it, and the tuning bench at tt read the same figures to the fourth
-digit as on Magic's extraction of the layout before its bus rows were
-reordered (fine range 10.077 against 10.075 ppm, centre 4.454 against
-4.464 ppm).
+to ground, save during the line's own edge. A script of the trial folded
+those couplings into ground and kept all of Magic's capacitance (4,415
+capacitors). The same 1 us transient took 15.9 s on it, and the tuning bench
+at tt read the same figures to the fourth digit as on Magic's extraction
+(fine range 10.077 against 10.075 ppm, centre 4.454 against 4.464 ppm).
+
+The trial's CI run (.ci/run on a clean clone, 109 minutes on 8 cores) put the
+chip's benches on that folded extraction. It met every row that the schematic
+meets except three at ff_hot: crystal_under_high_pass read 83.04 ohm (row 90,
+103.07 on the schematic), and in the whole bench the changed fine line missed
+its due clock edge (update_applied 0) with one stray register clock pulse. The
+whole bench counted 200 cycles at every corner but took 62.0, 58.5 and 63.0
+minutes at tt, ss_cold and ff_hot (transient 54.8, 51.9 and 56.2 minutes, peak
+2.37 GB), and the machine's memory ran down to 2 GB free while the three
+whole decks ran beside the loop-gain bench's tone runs. The chip's
+configuration therefore went back to the schematic fine array, the sizes with
+it, and the causes of the three misses are open.

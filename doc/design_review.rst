@@ -309,8 +309,8 @@ part in it. Each case was shown with a run or a calculation. No limit was eased.
        1-unit line keeps 62 % of its step.
      - Serious
      - Every unit keeps its own switch beside it, in the drawn array too.
-     - fine step rows on the extracted array, and the fine array's own
-       configuration
+     - the fine array's own configuration, on its extraction; the chip's fine
+       step rows still on the schematic array (pending)
    * - R37
      - A larger full tail adds about 22 uS of differential output conductance,
        which lowers every mode ratio by 0.2 to 0.3 at tt.

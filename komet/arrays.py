@@ -55,14 +55,6 @@ PLATE_F = 0.026e-15
 
 FIXED_INSTANCES = 4
 
-# Fine unit's plate wiring, from the drawn array's extraction (Magic, capacitance only)
-# It holds the bottom plate's fringe to the substrate, its gate stub, its neighbours and the top plate's fringe.
-FINE_WIRING_F = 1.15e-15
-FINE_TOP_F = 0.25e-15
-
-# Pin route between the blocks, the top's estimate less the fine array's extracted 0.41 pF
-WIRE_MIM = "sky130_fd_pr__cap_mim_m3_1 w=16.965 l=16.965"
-
 
 def omega(frequency_hz=crystal.NOMINAL_HZ):
     return 2.0 * math.pi * frequency_hz
@@ -148,9 +140,9 @@ def switch_width(capacitance_f):
     return round(width / GRID_UM) * GRID_UM
 
 
-def off_capacitance(capacitance_f, width_um, wiring_f=0.0):
+def off_capacitance(capacitance_f, width_um):
     """MIM in series with the off switch's plate capacitance."""
-    plate = PLATE_F_PER_UM * width_um + PLATE_F + wiring_f
+    plate = PLATE_F_PER_UM * width_um + PLATE_F
     return capacitance_f * plate / (capacitance_f + plate)
 
 
@@ -158,33 +150,31 @@ def off_capacitance(capacitance_f, width_um, wiring_f=0.0):
 class Switched:
     side_um: float
     width_um: float
-    wiring_f: float = 0.0
-    top_f: float = 0.0
 
     @property
     def on_f(self):
-        return mim_capacitance(self.side_um) + self.top_f
+        return mim_capacitance(self.side_um)
 
     @property
     def off_f(self):
-        return off_capacitance(self.on_f, self.width_um, self.wiring_f)
+        return off_capacitance(self.on_f, self.width_um)
 
     @property
     def step_f(self):
         return self.on_f - self.off_f
 
 
-def size_switched(step_f, wiring_f=0.0, top_f=0.0):
-    """MIM and switch whose C_on - C_off is step_f, with the plate's wiring to ground and to the pin."""
+def size_switched(step_f):
+    """MIM and switch whose C_on - C_off is step_f."""
     if step_f <= 0:
         raise ValueError(f"step {step_f!r} F is not positive")
     capacitance = step_f
     for _ in range(50):
-        width = (capacitance - top_f) * SWITCH_UM_PER_F
-        plate = PLATE_F_PER_UM * width + PLATE_F + wiring_f
+        width = capacitance * SWITCH_UM_PER_F
+        plate = PLATE_F_PER_UM * width + PLATE_F
         capacitance = step_f + capacitance * plate / (capacitance + plate)
-    side = mim_side(capacitance - top_f)
-    return Switched(side, switch_width(mim_capacitance(side)), wiring_f, top_f)
+    side = mim_side(capacitance)
+    return Switched(side, switch_width(mim_capacitance(side)))
 
 
 @dataclass(frozen=True)
@@ -217,7 +207,7 @@ def size(model=None):
     """Size both arrays and the fixed MIM for the tt code map."""
     model = model or crystal.load_model()
     coarse = [size_switched(step) for step in coarse_steps(model)]
-    fine = [size_switched(step, FINE_WIRING_F, FINE_TOP_F) for step in fine_unit_steps(model)]
+    fine = [size_switched(step) for step in fine_unit_steps(model)]
     partial = Design(coarse, fine, 0.0, 0.0)
 
     # Fill the centre codes' pin capacitance with the fixed MIM

@@ -65,25 +65,13 @@ def test_switched_step_excludes_off_capacitance():
     assert unit.off_f == pytest.approx(0.41e-15, abs=0.02e-15)
 
 
-def test_switched_step_with_plate_wiring():
-    print("sizing a switched unit for 4.24 fF with 1.15 fF of plate wiring and 0.25 fF to the pin")
-    bare = arrays.size_switched(4.24e-15)
-    unit = arrays.size_switched(4.24e-15, 1.15e-15, 0.25e-15)
-    assert unit.step_f == pytest.approx(4.24e-15, rel=0.01)
-    assert unit.on_f == pytest.approx(arrays.mim_capacitance(unit.side_um) + 0.25e-15, rel=1e-9)
-
-    # More wiring under the plate raises C_off, so the MIM must grow
-    assert unit.off_f == pytest.approx(1.27e-15, abs=0.05e-15)
-    assert unit.side_um > bare.side_um
-
-
 def test_design_reproduces_code_map(model, design):
     print("checking the sized arrays at the code-map corners")
     expected = {(0, 0): 43.4, (0, 512): 24.0, (32, 512): -0.38, (63, 512): -24.0, (63, 1023): -30.3}
     for codes, offset in expected.items():
         pin = arrays.pin_capacitance(design, *codes)
         assert arrays.offset_from_pin(pin, model) == pytest.approx(offset, abs=0.15), codes
-    assert design.fixed_f + arrays.stabilise_capacitance() == pytest.approx(6.10e-12, abs=0.05e-12)
+    assert design.fixed_f + arrays.stabilise_capacitance() == pytest.approx(7.01e-12, abs=0.05e-12)
 
 
 def test_generated_netlists(design, tmp_path):

@@ -68,6 +68,10 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
+The fine array is drawn by `layout/fine_array.py` and signed off on its own in `signoff/fine_array.toml`: Magic's and KLayout's DRC find nothing, LVS matches 2048 devices and 193 ports, and on its extraction (capacitance only) the fine step from code n to n + 1 lies between 2.80 fF (ff_hot) and 8.08 fF (ss_cold), from a `signoff run` of that configuration on the committed drawing (SIGNOFF PASS), not from a CI run. The chip's benches above still simulate the schematic fine array, which stands in `signoff/pending` with its reason.
+
+![Fine array layout](doc/fine_array_layout.png)
+
 ## Tools
 
 The project needs ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
