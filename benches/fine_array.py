@@ -13,8 +13,6 @@ from komet import code, spice, tuning  # noqa: E402
 FREQUENCY = 26.0e6
 CODES = 1024
 LINES = tuning.FINE_LINES
-
-
 CHECKS = [(15, 16), (511, 512), (991, 992)]
 CANDIDATES = 4
 # Off plates rest near 0 V, where the switch's capacitance can move by about 0.06 fF from one
@@ -28,8 +26,8 @@ def fine_lines(fine):
 
 
 def measure(marker):
-    return ["op", f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let yi = imag(-i(vpin))",
-            f'echo "line {marker}"', "print yi", "destroy all"]
+    return ["op", f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let yr = real(-i(vpin))", "let yi = imag(-i(vpin))",
+            f'echo "line {marker}"', "print yr", "print yi", "destroy all"]
 
 
 def direct(vdd, codes):
@@ -70,24 +68,10 @@ destroy all
 """
 
 
-def read_lines(text, names):
-    """Pin capacitance in F after each 'line NAME' marker, each printed once and finite."""
-    found, current = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == "line":
-            current = fields[1]
-            if current in found:
-                raise ValueError(f"line {current} is printed twice")
-        elif len(fields) == 3 and fields[0] == "yi" and current is not None:
-            value = float(fields[2]) / (2.0 * math.pi * FREQUENCY)
-            if not math.isfinite(value):
-                raise ValueError(f"line {current} is not finite")
-            found[current], current = value, None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{len(missing)} runs printed no capacitance, the first {missing[0]}")
-    return found
+def capacitances(text, names):
+    """Pin capacitance in F of each run, from the admittance that it printed."""
+    found = tuning.read_admittances(text, names)
+    return {name: admittance.imag / (2.0 * math.pi * FREQUENCY) for name, admittance in found.items()}
 
 
 def main():
@@ -96,7 +80,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "local")
     print(f"fine_array: {corner}, {len(LINES)} lines one .ac each", flush=True)
     checked = [fine for pair in CHECKS for fine in pair]
-    measured = read_lines(spice.run(deck(vdd, checked), "fine_array"),
+    measured = capacitances(spice.run(deck(vdd, checked), "fine_array"),
                           ["off"] + LINES + [f"code{fine}" for fine in checked])
 
     # Sum the lines into every code
@@ -119,8 +103,8 @@ def main():
     extremes = sorted(set(order[:CANDIDATES] + order[-CANDIDATES:]))
     codes = sorted({fine for n in extremes for fine in (n, n + 1)})
     print(f"fine_array: running steps from {extremes} directly", flush=True)
-    again = read_lines(spice.run(deck(vdd, codes, by_line=False), "fine_array_extremes"),
-                       ["off"] + [f"code{fine}" for fine in codes])
+    again = capacitances(spice.run(deck(vdd, codes, by_line=False), "fine_array_extremes"),
+                         [f"code{fine}" for fine in codes])
     for n in extremes:
         steps[n] = (again[f"code{n + 1}"] - again[f"code{n}"]) * 1e15
     smallest = min(extremes, key=lambda n: steps[n])

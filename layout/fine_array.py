@@ -235,6 +235,7 @@ def build(path):
         return array_top + BUS_GAP + n * BUS_PITCH + BUS_WIDTH / 2
 
     # Unit cells, active and dummy
+    unit_at = {place: unit for unit, place in places.items()}
     rows_of_line = {}
     for grid_column in range(cells):
         for grid_row in range(cells):
@@ -243,7 +244,7 @@ def build(path):
             column, row = grid_column - RING, grid_row - RING
             active = 0 <= column < ACTIVE and 0 <= row < ACTIVE
             if active:
-                unit = next(key for key, place in places.items() if place == (column, row))
+                unit = unit_at[column, row]
                 side, width, gate = units[unit]
                 draw_unit(draw, x, y, side, width, dummy=False)
                 track = 0 if gate == "vss" else tracks[column, gate]
