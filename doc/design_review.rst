@@ -449,3 +449,10 @@ Corner and trust landings
        jobs on a shorter window, and the budget is summed against the cores
        in the design notes.
      - CI time, design notes
+   * - R53
+     - The user documents named neither the 1.0 pF a pin of pad, ESD and board
+       trace nor the CLK_OUT load that the duty cycle holds for.
+     - Moderate
+     - The README states both loads and asks for a buffer before a heavier
+       CLK_OUT load.
+     - tuning, pulling, whole and squarer benches' loads

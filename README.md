@@ -2,6 +2,8 @@
 
 KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on SKY130 for a PMIC. It keeps the system reference running in idle and shares it with the radio. A cross-coupled NMOS core drives the crystal across XP and XN at its parallel resonance, switched MIM arrays on each pin set the load, a self-biased inverter squarer makes CLK_OUT and a Schmitt amplitude detector holds READY high while the swing is large enough. A 6-bit coarse word trims the crystal tolerance at the factory and a 10-bit fine word carries the AFC corrections, with steps well under 0.1 ppm.
 
+The duty cycle holds with CLK_OUT loaded by at most four kit flip-flop clock pins and 0.27 pF of clock tree. Buffer CLK_OUT before a heavier load.
+
 ```
                           VDD (1.7 to 1.9 V)
                               |
@@ -21,7 +23,7 @@ KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on S
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that co-simulates the decoder and adds the detector's period qualifier (verdict SIGNOFF FAIL, only because the pending row of crystal_under_high_pass had nothing failing under it; that row is removed in the next commit, and no later sign-off run covers it; 81 minutes on 8 cores, and the tests did not run in it because make stops at the failed sign-off). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
+The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that co-simulates the decoder and adds the detector's period qualifier (verdict SIGNOFF FAIL, only because the pending row of crystal_under_high_pass had nothing failing under it; that row is removed in the next commit, and no later sign-off run covers it; 81 minutes on 8 cores, and the tests did not run in it because make stops at the failed sign-off). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
 
 The whole bench's time and memory in that run, each corner on one thread beside the others, with the decoder co-simulated in Icarus:
 
