@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import code, crystal, loopgain, spice  # noqa: E402
+from komet import arrays, code, crystal, loopgain, spice  # noqa: E402
 
 ROOT = spice.ROOT
 CODES = {"centre": (32, 512), "low": (0, 0), "high": (63, 1023)}
@@ -179,8 +179,8 @@ xloadready ready 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Pads, pin wiring and the crystal
 xpadp xp 0 {pad}
 xpadn xn 0 {pad}
-xwirep xp 0 {pad}
-xwiren xn 0 {pad}
+xwirep xp 0 {arrays.WIRE_MIM}
+xwiren xn 0 {arrays.WIRE_MIM}
 xcrystal xp xn crystal_26m
 
 * Break the loop at both gates

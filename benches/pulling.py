@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import blocks, crystal, describing, pulling, spice  # noqa: E402
+from komet import arrays, blocks, crystal, describing, pulling, spice  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -73,7 +73,7 @@ vpin pin 0 dc {level} ac 1
 xcoarse pin 0 {coarse} coarse_array
 xfine pin 0 {fine} fine_array
 xpad pin 0 {PIN_MIM}
-xwire pin 0 {PIN_MIM}
+xwire pin 0 {arrays.WIRE_MIM}
 .control
 set num_threads=1
 set numdgt=12

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import blocks, code, crystal, describing, regulation, spice  # noqa: E402
+from komet import arrays, blocks, code, crystal, describing, regulation, spice  # noqa: E402
 
 FREQUENCY = crystal.NOMINAL_HZ
 PERIOD = 1.0 / FREQUENCY
@@ -158,7 +158,7 @@ vplate plate 0 dc 1.0 ac 1
 xcoarse xp 0 {csel} coarse_array
 xfine xp 0 {fine} fine_array
 xpad xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xwire xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xwire xp 0 {arrays.WIRE_MIM}
 xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w={PLATE_SIDE} l={PLATE_SIDE}
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import code, spice, stability  # noqa: E402
+from komet import arrays, code, spice, stability  # noqa: E402
 
 ROOT = spice.ROOT
 RESET_CODES = (32, 512)
@@ -225,8 +225,8 @@ xwirev vpeak 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Pads, pin wiring and the crystal
 xpadp xp 0 {PIN_MIM}
 xpadn xn 0 {PIN_MIM}
-xwirep xp 0 {PIN_MIM}
-xwiren xn 0 {PIN_MIM}
+xwirep xp 0 {arrays.WIRE_MIM}
+xwiren xn 0 {arrays.WIRE_MIM}
 xcrystal xp xn crystal_26m
 
 * Hold the regulator at rest

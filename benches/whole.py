@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komet import blocks, clock, code, crystal, describing, spice  # noqa: E402
+from komet import arrays, blocks, clock, code, crystal, describing, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 1.0 / crystal.NOMINAL_HZ
@@ -73,8 +73,8 @@ xfinep xp 0 {fine} fine_array
 xfinen xn 0 {fine} fine_array
 xpadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xwirep xp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xwiren xn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xwirep xp 0 {arrays.WIRE_MIM}
+xwiren xn 0 {arrays.WIRE_MIM}
 .control
 set num_threads=1
 ac lin 1 {crystal.NOMINAL_HZ} {crystal.NOMINAL_HZ}

@@ -67,8 +67,9 @@ xdetector vdd vss xp xn pd ready vpeak amp_detector
 
 * Estimated wire loads
 * The pin routes run past both arrays, so each carries about 1.0 pF besides the pad.
-xwirep xp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xwiren xn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* The fine array's rails and strips hold 0.41 pF of it, so 0.59 pF stays here.
+xwirep xp vss sky130_fd_pr__cap_mim_m3_1 w=16.965 l=16.965
+xwiren xn vss sky130_fd_pr__cap_mim_m3_1 w=16.965 l=16.965
 xwireb ibias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xwirev vpeak vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xwirec clk_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

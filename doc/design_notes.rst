@@ -1034,18 +1034,55 @@ took it to 16 fF in all, and the line sum then missed by 0.079 % (tuning bench
 at tt, extracted fine array, schematic elsewhere). The grid sets the row pitch
 to 5.0 um and adds about 0.3 fF from each plate to ground.
 
-Each unit's plate carries about 0.95 fF to ground, 0.17 fF to the lines,
+Each unit's plate carries about 0.95 fF to ground, 0.17 fF to its line,
 0.03 fF to other plates and 0.25 fF to the pin, besides its switch (median of
-the extraction). In a trial the units were sized with 1.15 fF of plate wiring
-and 0.25 fF from plate to pin, which took the MIMs from 1.375 - 1.815 um to
-1.470 - 1.890 um and the fixed MIM from 6.013 to 5.101 pF a pin, and the top's
-estimated pin wire load fell from 1.0 to 0.59 pF because the extracted array
-holds 0.41 pF of each pin's wiring. That trial was taken back after its CI run
-(below), so the drawn array has the schematic's sizes and the chip's
-configuration still simulates the schematic fine array.
+the extraction). The units are sized with 1.15 fF from the plate to ground and
+the lines and 0.25 fF from the plate to the pin, which gives MIMs of 1.490 to
+1.940 um and a fixed MIM of 5.002 pF a pin. The array's top-plate strips and
+rails hold 0.41 pF of each pin's route, so the top's estimated pin wire is
+0.59 pF. ``circuits/fine_array_estimated.spice`` is the view that the chip's
+configuration simulates: the devices of ``circuits/fine_array.spice`` with these
+loads as ideal capacitors on every plate and 0.41 pF from the pin to ground.
+LVS compares the drawing with the devices alone.
 
-Each line's capacitance step at tt, extracted against schematic, with the
-trial's sizes (fine_array bench, both at tt):
+``signoff/komet_xtal_drawn.toml`` runs the tuning bench on the drawn array's
+extraction, every other block on its schematic, and judges the tuning rows of
+the specification there. Its mismatch samples are not run, because each
+tuning run on the extraction takes about 8 to 10 minutes.
+
+The first drawn array kept the sizes of a schematic without the plate wiring.
+On its extraction the tuning bench read fine ranges of 8.487, 9.643 and
+8.518 ppm at tt, ss_cold and ff_hot, coarse ranges of 19.864 and 19.805 ppm at
+tt and ss_cold, and the centre 6.39 ppm low at tt (signoff sim of the drawn
+configuration, top's pin wire 0.59 pF). With every line off a pin held
+8.880 pF against 7.675 pF on the schematic at tt, and every line's step was
+about 12 % smaller, because each off unit's MIM sits in series with its plate
+wiring. No chip bench saw this, because all of them simulated a fine array
+with no wiring. The units, the fixed MIM and the top's pin wire are now sized
+for the wiring, and the schematic view carries it.
+
+Sized for the plan's fine target of 11.5 ppm either side of mid code, the
+drawing read 10.077, 10.957 and 10.145 ppm, but the estimated view read
+9.977 ppm at ff_hot. At the cap-low corner the MIMs shrink by about 11 % and
+the plate wiring does not, so the wiring takes a larger share of each step.
+The target is now 11.9 ppm. The tuning rows then read as below (signoff sim of
+both configurations at each corner, samples 0).
+
+==========================  ============================  ============================
+Row                         Extracted, tt / ss_cold / ff  Estimated, tt / ss_cold / ff
+==========================  ============================  ============================
+Fine range (ppm)            10.417 / 11.294 / 10.507      10.395 / 11.278 / 10.344
+Coarse range (ppm)          20.945 / 20.654 / 23.803      20.979 / 20.682 / 23.833
+Fine step, smallest (ppm)   0.01103 / 0.01154 / 0.01084   0.01094 / 0.01126 / 0.01072
+Fine step, largest (ppm)    0.03415 / 0.04136 / 0.03368   0.03327 / 0.04136 / 0.03527
+Largest coarse step ratio   0.0580 / 0.0520 / 0.0653      0.0585 / 0.0524 / 0.0659
+Centre offset at tt (ppm)   4.475                         4.420
+Trim reach (ppm)            16.470 / 7.901 / 15.109       16.559 / 7.997 / 15.066
+==========================  ============================  ============================
+
+Each line's capacitance step at tt, extracted against a schematic without
+wiring, with the units sized for the 11.5 ppm target (fine_array bench, both
+at tt):
 
 ======================  ==========  ==========  ==============
 Lines                   Extracted   Schematic   Ratio
@@ -1059,10 +1096,9 @@ sub-group 4, 16 units   69.01 fF    76.57 fF    0.901 to 0.922
 ======================  ==========  ==========  ==============
 
 The capacitances are those of segment 0, and the ratio spans all 32 segments.
-Every line differs by 8 to 10 %, all by the plate wiring, which the schematic
-leaves out. It raises C_off more in the small units, so the ratio rises from
-segment 0 to segment 31. The trial's sizing model expected 0.883 and 0.920 for
-segments 0 and 31, so its constant wiring term was 2 % heavy on the smallest
+The wiring raises C_off more in the small units, so the ratio rises from
+segment 0 to segment 31. The sizing model expects 0.883 and 0.920 for
+segments 0 and 31, so its constant wiring term is 2 % heavy on the smallest
 units. Within a segment the lines agree to 0.5 %: the 2-unit lines, which sit
 in the outermost rows, are the low ones.
 
@@ -1074,57 +1110,31 @@ fine code and runs the four smallest and four largest steps again directly.
 Off plates rest near 0 V, where the switch's capacitance moved by about
 0.06 fF from one operating point to the next, so a summed step missed a
 direct one by up to 1 % at ss_cold. A first version that ran all 1024 codes
-directly did not finish in 15 minutes. In the CI run of the trial (clean
-clone, SIGNOFF PASS for the fine array's configuration) it read:
-
-========  =============  =============
-Corner    Smallest step  Largest step
-========  =============  =============
-tt        4.272 fF       7.034 fF
-ss_cold   5.502 fF       8.789 fF
-ff_hot    3.237 fF       5.552 fF
-========  =============  =============
-
-On the drawn array with the schematic's sizes, as committed, a signoff run of
-the fine array's configuration (SIGNOFF PASS, not a CI run) read 3.737 and
-6.422 fF at tt, 4.866 and 8.077 fF at ss_cold and 2.803 and 5.049 fF at
-ff_hot. Against the schematic these steps are about 12 % smaller, by the same
-plate wiring.
+directly did not finish in 15 minutes.
 
 The mismatch samples still vary each unit of the extracted netlist. In the
-tuning bench at tt with two samples (signoff sim, the trial's sizes on
-Magic's extraction), every
-one of the 191 fine lines changed against the nominal run, the 63 lines of one
-unit by a sigma of 0.35 %, and the lines of 2, 4, 8 and 16 units by 0.21,
-0.14, 0.15 and 0.09 %, close to one over the square root of their units. The
-extraction keeps each unit a MIM instance of its own, so each draws its own
-mismatch.
+tuning bench at tt with two samples (signoff sim, the 11.5 ppm sizes on
+Magic's extraction), every one of the 191 fine lines changed against the
+nominal run, the 63 lines of one unit by a sigma of 0.35 %, and the lines of
+2, 4, 8 and 16 units by 0.21, 0.14, 0.15 and 0.09 %, close to one over the
+square root of their units. The extraction keeps each unit a MIM instance of
+its own, so each draws its own mismatch.
 
 The planted layout fault (``tests/faults/bus_via_one_column.patch``) drops the
 via from each bus line to the track of its second column, which leaves those
 units' gates floating. The fine array's LVS catches it.
 
-The extraction costs the transients more than the schematic. A 1 us transient
-of one fine array alone, driven at 26 MHz with its lines held by sources, took
-12.9 s on the schematic and 27.5 s on Magic's extraction (13,482 capacitors),
-and a whole bench at ff_hot on that extraction had spent 59 minutes in its
-transient, against 36 minutes on the schematic in the last sign-off run, when
-it was stopped. Every full and sub line is held by a source or a logic driver
-in every bench, so a coupling to a line acts on the other node as a capacitor
-to ground, save during the line's own edge. A script of the trial folded
-those couplings into ground and kept all of Magic's capacitance (4,415
-capacitors). The same 1 us transient took 15.9 s on it, and the tuning bench
-at tt read the same figures to the fourth digit as on Magic's extraction
-(fine range 10.077 against 10.075 ppm, centre 4.454 against 4.464 ppm).
-
-The trial's CI run (.ci/run on a clean clone, 109 minutes on 8 cores) put the
-chip's benches on that folded extraction. It met every row that the schematic
-meets except three at ff_hot: crystal_under_high_pass read 83.04 ohm (row 90,
-103.07 on the schematic), and in the whole bench the changed fine line missed
-its due clock edge (update_applied 0) with one stray register clock pulse. The
-whole bench counted 200 cycles at every corner but took 62.0, 58.5 and 63.0
-minutes at tt, ss_cold and ff_hot (transient 54.8, 51.9 and 56.2 minutes, peak
-2.37 GB), and the machine's memory ran down to 2 GB free while the three
-whole decks ran beside the loop-gain bench's tone runs. The chip's
-configuration therefore went back to the schematic fine array, the sizes with
-it, and the causes of the three misses are open.
+The chip's benches simulate the estimated view, not the extraction, because
+the extraction costs the transients too much. A 1 us transient of one fine
+array alone, driven at 26 MHz with its lines held by sources, took 12.9 s on
+the schematic and 27.5 s on Magic's extraction (13,482 capacitors). With the
+couplings to the held lines folded into ground (4,415 capacitors) it took
+15.9 s, and the tuning bench at tt read the same figures to the fourth digit.
+A CI run that put every chip bench on that folded extraction, with the
+11.5 ppm sizes, took 58.5 to 63.0 minutes a corner for the whole bench
+(transient 51.9 to 56.2 minutes, peak 2.37 GB), and the machine's memory ran
+down to 2 GB free while the three whole decks ran beside the loop-gain bench's
+tone runs. In that run crystal_under_high_pass read 83.04 ohm at ff_hot
+(row 90), and in the whole bench the changed fine line missed its due clock
+edge (update_applied 0) with one stray register clock pulse at ff_hot. Their
+causes were not traced on the extraction.

@@ -456,3 +456,10 @@ Corner and trust landings
      - The README states both loads and asks for a buffer before a heavier
        CLK_OUT load.
      - tuning, pulling, whole and squarer benches' loads
+   * - R54
+     - Every chip bench simulated a fine array without its plate wiring, so
+       the drawn array missed the fine and coarse ranges.
+     - Serious
+     - Units, fixed MIM and pin wire sized for the extracted wiring, which the
+       schematic view carries.
+     - tuning rows of komet_xtal_drawn
