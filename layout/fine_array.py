@@ -19,12 +19,16 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 
 # Unit cell pitch and the column channel
 # A grounded metal3 grid keeps 1.34 um from every MIM (capm.11) and screens each plate from its neighbours.
+# Rows of 5.1 um leave room for MIMs of up to 2.02 um.
 PITCH_X = 7.5
-PITCH_Y = 5.0
-SCREEN_ROW = (4.30, 4.70)
+PITCH_Y = 5.1
+SCREEN_ROW = (4.40, 4.80)
 SCREEN_COLUMN = (4.60, 5.00)
 SCREEN_EDGE = 1.6
-MIM_CENTRE = (1.2, 2.0)
+MIM_CENTRE = (1.2, 2.05)
+
+# Gate contact height, 0.19 um clear of switches up to 0.91 um wide (licon.14)
+GATE_Y = 1.885
 TRACKS = 12
 TRACK_X0 = 2.77
 TRACK_PITCH = 0.40
@@ -140,7 +144,7 @@ def draw_unit(draw, x, y, side, width, dummy):
     d1 = d0 + width
     draw.box("diff", x + 0.40, d0, x + 1.13, d1)
     draw.box("nsdm", x + 0.275, d0 - 0.125, x + 1.255, d1 + 0.125)
-    draw.box("poly", x + 0.69, d0 - 0.13, x + 0.84, y + 1.75)
+    draw.box("poly", x + 0.69, d0 - 0.13, x + 0.84, y + GATE_Y - 0.085)
     contacts = max(1, int((width - 0.08 + 0.17) // 0.34))
     first = grid((d0 + d1) / 2 - (contacts - 1) * 0.17)
     for n in range(contacts):
@@ -152,11 +156,11 @@ def draw_unit(draw, x, y, side, width, dummy):
     draw.box("li", x + 0.90, first - 0.165, x + 1.07, top + 0.08)
 
     # Gate contact and its stub towards the channel
-    draw.box("poly", x + 0.63, y + 1.67, x + 0.90, y + 2.00)
-    draw.square("licon", x + 0.765, y + 1.835, 0.17)
-    draw.box("npc", x + 0.58, y + 1.65, x + 0.95, y + 2.02)
-    draw.box("li", x + 0.60, y + 1.75, x + 0.93, y + 1.92)
-    draw.square("mcon", x + 0.765, y + 1.835, 0.17)
+    draw.box("poly", x + 0.63, y + GATE_Y - 0.165, x + 0.90, y + GATE_Y + 0.165)
+    draw.square("licon", x + 0.765, y + GATE_Y, 0.17)
+    draw.box("npc", x + 0.58, y + GATE_Y - 0.185, x + 0.95, y + GATE_Y + 0.185)
+    draw.box("li", x + 0.60, y + GATE_Y - 0.085, x + 0.93, y + GATE_Y + 0.085)
+    draw.square("mcon", x + 0.765, y + GATE_Y, 0.17)
 
     # Drain up to the bottom plate, beside the MIM
     draw.box("li", x + 0.90, y + 0.93, x + 2.60, y + 1.17)
@@ -186,8 +190,8 @@ def draw_unit(draw, x, y, side, width, dummy):
 
 def draw_gate_stub(draw, x, y, column, track):
     end = track_x(column, track)
-    draw.box("met1", x + 0.62, y + 1.695, end + 0.16, y + 1.975)
-    draw.square("via1", end, y + 1.835, 0.15)
+    draw.box("met1", x + 0.62, y + GATE_Y - 0.14, end + 0.16, y + GATE_Y + 0.14)
+    draw.square("via1", end, y + GATE_Y, 0.15)
 
 
 def build(path):
@@ -292,7 +296,7 @@ def build(path):
     for (column, name), track in tracks.items():
         grid_column = column + RING
         xt = track_x(grid_column, track)
-        ys = [y + 1.835 for y in rows_of_line[column, name]]
+        ys = [y + GATE_Y for y in rows_of_line[column, name]]
         if name in columns_of and len(columns_of[name]) == 2:
             end = bus_y(name)
         else:
