@@ -1000,7 +1000,7 @@ Fine array layout
 
 ``layout/fine_array.py`` draws one pin's fine array from the sizes in
 ``circuits/fine_array.spice``: 32 by 32 units in a ring of 132 dummy units,
-255 by 225 um. Each unit is a MIM with its own switch under its bottom plate.
+255 by 229 um. Each unit is a MIM with its own switch under its bottom plate.
 The switch's gate runs on metal1 to the unit's own column channel, whose twelve
 metal2 tracks carry ten lines between two grounded tracks. Metal1 bus lines
 above and below the array join a line's two columns, the inner column pairs'
@@ -1031,8 +1031,11 @@ missed the direct code pairs by 0.69 % at tt against its 0.2 % check. A
 metal2 screen between the rows changed the extracted coupling by 6 %. A
 grounded metal3 grid around every unit, 1.34 um from each MIM as capm.11 asks,
 took it to 16 fF in all, and the line sum then missed by 0.079 % (tuning bench
-at tt, extracted fine array, schematic elsewhere). The grid sets the row pitch
-to 5.0 um and adds about 0.3 fF from each plate to ground.
+at tt, extracted fine array, schematic elsewhere). The grid set the row pitch
+to 5.0 um and adds about 0.3 fF from each plate to ground. Units sized for the
+plate wiring reach 1.94 um and 0.875 um switches, which broke capm.11 and
+licon.14 at that pitch, so the rows are now 5.1 um and the gate contact sits
+0.05 um higher.
 
 Each unit's plate carries about 0.95 fF to ground, 0.17 fF to its line,
 0.03 fF to other plates and 0.25 fF to the pin, besides its switch (median of
@@ -1066,19 +1069,50 @@ drawing read 10.077, 10.957 and 10.145 ppm, but the estimated view read
 9.977 ppm at ff_hot. At the cap-low corner the MIMs shrink by about 11 % and
 the plate wiring does not, so the wiring takes a larger share of each step.
 The target is now 11.9 ppm. The tuning rows then read as below (signoff sim of
-both configurations at each corner, samples 0).
+both configurations at each corner, samples 0, 5.1 um rows).
 
 ==========================  ============================  ============================
 Row                         Extracted, tt / ss_cold / ff  Estimated, tt / ss_cold / ff
 ==========================  ============================  ============================
-Fine range (ppm)            10.417 / 11.294 / 10.507      10.395 / 11.278 / 10.344
-Coarse range (ppm)          20.945 / 20.654 / 23.803      20.979 / 20.682 / 23.833
-Fine step, smallest (ppm)   0.01103 / 0.01154 / 0.01084   0.01094 / 0.01126 / 0.01072
-Fine step, largest (ppm)    0.03415 / 0.04136 / 0.03368   0.03327 / 0.04136 / 0.03527
+Fine range (ppm)            10.413 / 11.290 / 10.503      10.395 / 11.278 / 10.344
+Coarse range (ppm)          20.931 / 20.644 / 23.789      20.979 / 20.682 / 23.833
+Fine step, smallest (ppm)   0.01103 / 0.01153 / 0.01084   0.01094 / 0.01126 / 0.01072
+Fine step, largest (ppm)    0.03412 / 0.04133 / 0.03363   0.03327 / 0.04136 / 0.03527
 Largest coarse step ratio   0.0580 / 0.0520 / 0.0653      0.0585 / 0.0524 / 0.0659
-Centre offset at tt (ppm)   4.475                         4.420
-Trim reach (ppm)            16.470 / 7.901 / 15.109       16.559 / 7.997 / 15.066
+Centre offset at tt (ppm)   4.499                         4.420
+Trim reach (ppm)            16.432 / 7.869 / 15.130       16.559 / 7.997 / 15.066
 ==========================  ============================  ============================
+
+With the 11.9 ppm sizing the loopgain bench read crystal_under_high_pass at
+86.02 ohm at ff_hot at codes 0,0 (row 90), against 103.07 ohm for the fine
+array without wiring (signoff sim, schematic, both). The arrays alone do not
+account for it. Driven on one pin at 11.2 MHz with 0.69 V, as the high-pass
+mode swings them, the pin networks at codes 0,0 of both sizings lost 8.73 and
+9.13 uS at 26 MHz to a 10 mV tone (scratch decks at ff_hot, tone in both
+signs). What moves is the whole chip's conductance at 26 MHz while the mode
+runs, which the bench reads from its tone, and it does not follow the sizing
+smoothly. The loopgain bench read at ff_hot at codes 0,0 (signoff sim, the
+fine array's schematic view with the wiring that each sizing assumes):
+
+===========  ==============  =================  ==========  =========  =============
+Fine target  Wiring model    Codes 0,0 (model)  Mode        Chip       Reading (ohm)
+===========  ==============  =================  ==========  =========  =============
+11.5 ppm     no wiring       +43.40 ppm         11.233 MHz  -0.081 mS  103.07
+11.5 ppm     1.15 / 0.25 fF  +43.52 ppm         11.158 MHz  -0.075 mS  99.68
+11.5 ppm     fitted to side  +43.53 ppm         11.159 MHz  -0.074 mS  96.63
+11.56 ppm    fitted to side  +43.64 ppm         11.166 MHz  -0.059 mS  73.22
+11.7 ppm     fitted to side  +43.89 ppm         11.181 MHz  -0.066 mS  84.58
+11.9 ppm     1.15 / 0.25 fF  +44.24 ppm         11.203 MHz  -0.066 mS  86.02
+===========  ==============  =================  ==========  =========  =============
+
+The fitted model took each plate's wiring as 0.362 + 0.465 fF/um times its side
+to ground and lines and 0.027 + 0.136 fF/um times its side to the pin, from the
+extraction. On the estimated view the fine range at ff_hot read 9.977 and
+9.987 ppm for the two 11.5 ppm sizings and 10.036 ppm at 11.56 ppm, so no
+sizing of the set holds both rows there. The 11.9 ppm sizing holds every
+tuning row on both views with 3 % to spare and is kept, and
+crystal_under_high_pass stays listed in ``signoff/pending`` until the
+high-pass mode's hold on the pair at ff_hot is understood.
 
 Each line's capacitance step at tt, extracted against a schematic without
 wiring, with the units sized for the 11.5 ppm target (fine_array bench, both
@@ -1134,7 +1168,9 @@ A CI run that put every chip bench on that folded extraction, with the
 11.5 ppm sizes, took 58.5 to 63.0 minutes a corner for the whole bench
 (transient 51.9 to 56.2 minutes, peak 2.37 GB), and the machine's memory ran
 down to 2 GB free while the three whole decks ran beside the loop-gain bench's
-tone runs. In that run crystal_under_high_pass read 83.04 ohm at ff_hot
-(row 90), and in the whole bench the changed fine line missed its due clock
-edge (update_applied 0) with one stray register clock pulse at ff_hot. Their
-causes were not traced on the extraction.
+tone runs. In that run the whole bench also missed update_applied with one
+stray register clock pulse at ff_hot. On the estimated view with the 11.9 ppm
+sizing the whole bench at ff_hot met both, and register_mismatches, with 200
+cycles (signoff sim, 49.7 minutes of transient beside nine other runs), so
+those misses do not follow from the plate wiring. Their cause on the
+extraction was not traced.
