@@ -328,7 +328,7 @@ def fine_text(design, estimated=False):
         "* Segments graded for equal ppm steps at coarse 32. A segment's 32 units are",
         "* sub-groups of 1, 2, 4, 8 and 16 units, then the 32nd unit on the full line.",
         "* Each unit is a MIM and its own switch. 0.1 um of switch per fF of MIM keeps R_on C",
-        "* near 2e-3 rad at 26 MHz. The plate's wiring in the drawn array puts C_off near 23% of",
+        "* near 2e-3 rad at 26 MHz. The plate's wiring in the drawn array puts C_off at 18 to 23% of",
         "* the MIM, so each MIM is sized for its step with that wiring. The switch's drain junction",
         "* is the off plate's only DC path, to avoid a pull device per unit.",
     ]
