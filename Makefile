@@ -34,10 +34,23 @@ build/logic/xtal_decoder.vvp: build/logic/xtal_decoder.v
 build/gds/fine_array.gds: layout/fine_array.py circuits/fine_array.spice
 	$(PYTHON) layout/fine_array.py $@
 
+# Run the drawn tuning configuration beside the chip's, on the cores that the chip's whole bench leaves idle
+# The others run first, because a planted fault copies the build while it runs.
+CHIP := signoff/komet_xtal.toml
+BESIDE := signoff/komet_xtal_drawn.toml
+BEFORE := $(filter-out $(CHIP) $(BESIDE),$(CONFIGS))
+
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
+	@set -e; for config in $(BEFORE); do \
 	  echo "signoff: $$config"; signoff run $$config; \
-	done; echo "signoff: pending list"; cat signoff/pending
+	done
+	@mkdir -p build/logs; status=0; \
+	echo "signoff: $(BESIDE), beside $(CHIP)"; \
+	signoff run $(BESIDE) > build/logs/beside.log 2>&1 & beside=$$!; \
+	echo "signoff: $(CHIP)"; signoff run $(CHIP) || status=1; \
+	wait $$beside || status=1; \
+	echo "signoff: $(BESIDE)"; cat build/logs/beside.log; \
+	echo "signoff: pending list"; cat signoff/pending; exit $$status
 
 test: setup
 	$(PYTHON) tests/run.py

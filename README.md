@@ -23,35 +23,35 @@ The duty cycle holds with CLK_OUT loaded by at most four kit flip-flop clock pin
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that co-simulates the decoder and adds the detector's period qualifier (verdict SIGNOFF FAIL, only because the pending row of crystal_under_high_pass had nothing failing under it; that row is removed in the next commit, and no later sign-off run covers it; 81 minutes on 8 cores, and the tests did not run in it because make stops at the failed sign-off). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads) at tt, ss_cold and ff_hot; none comes from an extracted layout or from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
+The first table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that lists crystal_under_high_pass with its sizing attempts. That run ended SIGNOFF FAIL because the tuning bench at ff_hot and the loopgain bench at ff_hot ran past their time-outs of 10 and 30 minutes, which are now 25 and 60 minutes; no later CI run covers the change. The figures of those two benches at ff_hot come from `signoff sim` runs of the same design at ff_hot, and the tt and ss_cold figures of the loopgain rows from the CI run. Every figure of the first table comes from the schematic (transistor netlists with junction areas and estimated wire loads, the fine array with the plate wiring of its drawing as estimated loads) at tt, ss_cold and ff_hot; none comes from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
 
 The whole bench's time and memory in that run, each corner on one thread beside the others, with the decoder co-simulated in Icarus:
 
 | Corner | Bench | Transient | Peak memory |
 |---|---|---|---|
-| tt | 43.3 min | 35.5 min | 2.16 GB |
-| ss_cold | 41.1 min | 33.7 min | 2.16 GB |
-| ff_hot | 43.9 min | 36.3 min | 2.16 GB |
+| tt | 58.6 min | 50.7 min | 2.16 GB |
+| ss_cold | 56.1 min | 48.9 min | 2.16 GB |
+| ff_hot | 60.8 min | 52.9 min | 2.16 GB |
 
 Every corner is above the 35-minute budget, and the miss is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine step, smallest at any coarse code | at least 0.005 | 0.0105 | ppm | ff_hot | 0.0105 | 0.01098 | met on the schematic |
-| Fine step, largest at any coarse code | at most 0.06 | 0.03654 | ppm | ss_cold | 0.03216 | 0.03654 | met on the schematic |
-| Fine step, smallest, under mismatch | at least 0.005 | 0.00937 | ppm | ff_hot sample 10 | 0.00937 | 0.0111 | met on the schematic |
-| Fine step, largest, under mismatch | at most 0.06 | 0.04326 | ppm | ss_cold sample 2 | 0.03192 | 0.04326 | met on the schematic |
-| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.028 | ppm | tt | 10.028 | 10.751 | met on the schematic |
-| Coarse range either side of the centre code | at least 20 | 20.531 | ppm | ss_cold | 20.531 | 23.988 | met on the schematic |
-| Largest coarse step over the fine range at that code | at most 0.5 | 0.0676 |  | ff_hot | 0.0546 | 0.0676 | met on the schematic |
-| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.51 | ohm | ff_hot | 164.51 | 186.46 | missed on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9657 |  | ss_cold | 2.9657 | 3.5287 | missed on the schematic |
-| Frequency pulling when the squarer powers down | at most 0.05 | 0.01882 | ppm | tt | 0.00518 | 0.01882 | met on the schematic |
-| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01882 | ppm | tt | 0.00518 | 0.01882 | missed on the schematic (stretch) |
+| Fine step, smallest at any coarse code | at least 0.005 | 0.01072 | ppm | ff_hot | 0.01072 | 0.01126 | met on the schematic |
+| Fine step, largest at any coarse code | at most 0.06 | 0.04136 | ppm | ss_cold | 0.03327 | 0.04136 | met on the schematic |
+| Fine step, smallest, under mismatch | at least 0.005 | 0.00959 | ppm | ff_hot sample 9 | 0.00959 | 0.01164 | met on the schematic |
+| Fine step, largest, under mismatch | at most 0.06 | 0.04543 | ppm | ss_cold sample 2 | 0.03191 | 0.04543 | met on the schematic |
+| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.344 | ppm | ff_hot | 10.344 | 11.278 | met on the schematic |
+| Coarse range either side of the centre code | at least 20 | 20.682 | ppm | ss_cold | 20.682 | 23.833 | met on the schematic |
+| Largest coarse step over the fine range at that code | at most 0.5 | 0.0659 |  | ff_hot | 0.0524 | 0.0659 | met on the schematic |
+| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.5 | ohm | ff_hot | 164.5 | 186.45 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9608 |  | ss_cold | 2.9608 | 3.5222 | missed on the schematic |
+| Frequency pulling when the squarer powers down | at most 0.05 | 0.01902 | ppm | tt | 0.00527 | 0.01902 | met on the schematic |
+| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01902 | ppm | tt | 0.00527 | 0.01902 | missed on the schematic (stretch) |
 | Squarer duty cycle under mismatch | at least 47, at most 53 | 51.611 | % | ss_cold sample 1 | 48.764 | 51.611 | met on the schematic |
-| Supply current, whole circuit running | at most 1000 | 643.87 | uA | tt | 643.87 | 643.87 | met on the schematic |
+| Supply current, whole circuit running | at most 1000 | 643.91 | uA | tt | 643.91 | 643.91 | met on the schematic |
 | Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 200 |  | tt | 200 | 200 | met on the schematic |
-| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4689 | ppm | tt | 4.4689 | 4.4689 | met on the schematic |
+| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4197 | ppm | tt | 4.4197 | 4.4197 | met on the schematic |
 | Bias current after a supply ramp from zero, over its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model frequency offset against the transistors over the code map | at most 0.3 |  | ppm |  |  |  | not measured |
 | Phase noise at 10 kHz offset, estimated by the model from .noise | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -61,16 +61,28 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Wrong READY states in the detector bench, 2 us after a rise and 20 us after a fall is due | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.5005 | ppm | ss_cold | 7.5005 | 16.486 | missed on the schematic |
-| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 90.75 | deg | tt | 90.75 | 111.85 | met on the schematic |
-| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 103.07 | ohm | ff_hot | 103.07 | 219.22 | met on the schematic |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.9967 | ppm | ss_cold | 7.9967 | 16.559 | missed on the schematic |
+| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 90.6 | deg | tt | 90.6 | 111.64 | met on the schematic |
+| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 86.02 | ohm | ff_hot | 86.02 | 227.44 | missed on the schematic |
 | Smallest phase margin of the detector's inverter amplifier, the squarer's first stages and the core's common-mode loop | at least 45 | 76.76 | deg | tt | 76.76 | 83.37 | met on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.5574 |  | ss_cold | 3.5574 | 3.7808 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.5604 |  | ss_cold | 3.5604 | 3.7803 | missed on the schematic |
 | Changed fine line of the whole circuit holds its old level from the word change until the clock edge due after UPDATE, and takes its new one within a quarter cycle of that edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The fine array is drawn by `layout/fine_array.py` and signed off on its own in `signoff/fine_array.toml`: Magic's and KLayout's DRC find nothing, LVS matches 2048 devices and 193 ports, and on its extraction (capacitance only) the fine step from code n to n + 1 lies between 2.80 fF (ff_hot) and 8.08 fF (ss_cold), from a `signoff run` of that configuration on the committed drawing (SIGNOFF PASS), not from a CI run. The chip's benches above still simulate the schematic fine array, which stands in `signoff/pending` with its reason.
+The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` through `make signoff` on the same design, not from a CI run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fine step, smallest at any coarse code, drawn fine array | at least 0.005 | 0.01084 | ppm | ff_hot | 0.01084 | 0.01153 | met, fine array extracted |
+| Fine step, largest at any coarse code, drawn fine array | at most 0.06 | 0.04133 | ppm | ss_cold | 0.03363 | 0.04133 | met, fine array extracted |
+| Fine range either side of mid code, at the centre coarse code, drawn fine array | at least 10 | 10.413 | ppm | tt | 10.413 | 11.29 | met, fine array extracted |
+| Coarse range either side of the centre code, drawn fine array | at least 20 | 20.644 | ppm | ss_cold | 20.644 | 23.789 | met, fine array extracted |
+| Largest coarse step over the fine range at that code, drawn fine array | at most 0.5 | 0.0653 |  | ff_hot | 0.052 | 0.0653 | met, fine array extracted |
+| Frequency offset from 26 MHz at the centre codes, drawn fine array | at most 5 | 4.4989 | ppm | tt | 4.4989 | 4.4989 | met, fine array extracted |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, drawn fine array | at least 10 | 7.8687 | ppm | ss_cold | 7.8687 | 16.432 | missed, fine array extracted |
+
+The fine array is drawn by `layout/fine_array.py` and signed off on its own in `signoff/fine_array.toml`: Magic's and KLayout's DRC find nothing, LVS matches 2048 devices and 193 ports, and on its extraction the fine step from code n to n + 1 lies between 3.33 fF (ff_hot) and 9.14 fF (ss_cold) in that CI run (SIGNOFF PASS). The chip's benches simulate `circuits/fine_array_estimated.spice`, the same devices with the plate wiring that the extraction finds as estimated loads, and the fine step rows under mismatch are not run on the extraction; both stand in `signoff/pending` with their reasons.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
@@ -85,7 +97,7 @@ Each command installs the Python packages it needs on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
-| `make build` | synthesises the logic and draws the fine array into `build/gds/fine_array.gds` |
+| `make build` | synthesises the logic and draws the fine array into `build/gds/fine_array.gds` (`python3 -m komet.arrays --write` regenerates the array netlists from the sizing code) |
 | `$PYTHON_EXE doc/plot_layout.py` | redraws `doc/fine_array_layout.png` from that GDS |
 | `make whole` | the whole-circuit bench at tt, with the decoder co-simulated in Icarus (about 30 minutes on one thread) |
 | `make clock-gate-trace CLOCK_RECORD=...` | the kit clock gate and the UPDATE launch flop traced alone at ff_hot on swept clock edges and on the clock_gate.txt that a whole-bench run writes (records/clock_gate.toml, outside CI) |
@@ -99,12 +111,12 @@ Each command installs the Python packages it needs on a fresh machine.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, and the two top-level netlists |
+| circuits/ | one block a file, the fine array's view with its estimated plate wiring, and the two top-level netlists |
 | benches/ | ngspice decks, command benches and the crystal model |
 | logic/ | the tuning logic in SystemVerilog, its synthesis script, and the split into kit-transistor registers and a co-simulated decoder |
 | layout/ | the gdstk script that draws the fine array |
 | komet/ | Python package: crystal equations, array sizing, decoding and the benches' measurements |
-| signoff/ | the chip's configuration, the fine array's own, the locked limits and the pending list |
+| signoff/ | the chip's configuration, the tuning rows on the drawn fine array, the fine array's own configuration, the locked limits and the pending list |
 | crossings/ | configuration of the corner crossings that CI does not run |
 | records/ | configurations of the start-up record and the clock gate trace, which CI does not run |
 | tests/ | tests of the project's own measurement code, with cases and planted faults |
