@@ -1174,3 +1174,10 @@ sizing the whole bench at ff_hot met both, and register_mismatches, with 200
 cycles (signoff sim, 49.7 minutes of transient beside nine other runs), so
 those misses do not follow from the plate wiring. Their cause on the
 extraction was not traced.
+
+The estimated view's 3,073 capacitors a pin made the chip's transients slower.
+In the CI run of the 11.9 ppm sizing the whole bench's transient took 48.9 to
+52.9 minutes a corner against 33.7 to 36.3 minutes before, and the tuning and
+loopgain benches at ff_hot ran past their time-outs of 10 and 30 minutes. The
+time-outs are now 25 and 60 minutes, and the drawn tuning configuration runs
+beside the chip's on the cores that its whole bench leaves idle.
