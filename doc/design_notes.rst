@@ -1110,9 +1110,58 @@ to ground and lines and 0.027 + 0.136 fF/um times its side to the pin, from the
 extraction. On the estimated view the fine range at ff_hot read 9.977 and
 9.987 ppm for the two 11.5 ppm sizings and 10.036 ppm at 11.56 ppm, so no
 sizing of the set holds both rows there. The 11.9 ppm sizing holds every
-tuning row on both views with 3 % to spare and is kept, and
-crystal_under_high_pass stays listed in ``signoff/pending`` until the
-high-pass mode's hold on the pair at ff_hot is understood.
+tuning row on both views with 3 % to spare and is kept.
+
+The scatter in that table is the loopgain bench's own error, not the
+sizing's. The tone decks of codes 0,0 at ff_hot were run again outside the
+bench (the bench's decks with the sign-off's .spiceinit, schematic), once with
+a 0 V source in series with every block on the pins, and with the bench's
+time step of 1/40 of the tone's period, a half and a quarter of it:
+
+==================================  =========  ===========  =============
+Tone decks, codes 0,0, ff_hot       Step       Mode         R_neg (ohm),
+                                                            smallest window
+==================================  =========  ===========  =============
+11.9 ppm sizing, bench's deck       1/40       11.203 MHz   86.02
+Same, a 0 V source at each block    1/40       11.203 MHz   88.54 (full)
+Sizing before the wiring            1/40       11.233 MHz   103.07
+Same, a 0 V source at each block    1/40       11.233 MHz   71.17 (full)
+11.9 ppm sizing                     1/80       11.205 MHz   88.88
+Sizing before the wiring            1/80       11.234 MHz   86.20
+11.9 ppm sizing                     1/160      11.206 MHz   89.89
+==================================  =========  ===========  =============
+
+Adding sources that carry no voltage moved a reading by up to 31 %, and the
+two sizings swapped places. With the step halved they agree within about
+3 %, and a quarter step moves the wired sizing's reading by 1 % more, so the
+reading has converged near 89.9 ohm, and the sizing before the wiring reads
+2 to 3 % lower, not higher. The sources showed where the error lies: the
+pads, the pin wire and C0 are plain capacitors, yet at the bench's step each
+read a conductance at the tone, 1.15 degrees of phase in one run and
+0.19 degrees in the other, the same angle for all three. The tone's voltage
+is read with that phase error, and the pins' susceptance at 26 MHz (about
+0.87 mS at codes 0,0) is thirteen times the conductance under test (about
+68 uS), so one degree moves R_neg by about 20 %. These runs did not isolate
+how the step makes the error; a likely path is that the running mode's sharp
+edges set the time points of each run, and the two runs whose half
+difference holds the tone fall on different points.
+
+The mode also mixes the tone strongly: its second harmonic returns the tone
+at 26 MHz - 2 f_mode (3.6 MHz) with 1.1 to 1.2 times the tone's own swing on
+the pins, which the bench's fit takes out as a sideband. Tones at 25 and
+27 MHz read the chip's conductance as -76 and -60 uS against -66 uS at 26 MHz
+(wired sizing, bench's step), so the conductance under the mode falls with
+frequency.
+
+crystal_under_high_pass therefore misses at ff_hot at codes 0,0 on the wired
+sizing, by about 0.1 ohm on the converged reading, and by more on the sizing
+before it; the plate wiring did not cause the miss. A halved step would
+double the tone decks' time, and at ff_hot the bench ran past 30 minutes in
+an earlier CI run, against its 60-minute time-out now, so the bench keeps its
+step and the row is listed with both figures. The tt and ss_cold readings
+were not run again at the finer steps. The architecture's cure, a start-up
+tail that steps with the coarse code so that the mode does not run at codes
+0,0, is not built.
 
 Each line's capacitance step at tt, extracted against a schematic without
 wiring, with the units sized for the 11.5 ppm target (fine_array bench, both
