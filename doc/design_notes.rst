@@ -1156,9 +1156,9 @@ frequency.
 crystal_under_high_pass therefore misses at ff_hot at codes 0,0 on the wired
 sizing, by about 0.1 ohm on the converged reading, and by more on the sizing
 before it; the plate wiring did not cause the miss. A halved step would
-double the tone decks' time, and at ff_hot the bench ran past 30 minutes in
-an earlier CI run, against its 60-minute time-out now, so the bench keeps its
-step and the row is listed with both figures. The tt and ss_cold readings
+double the tone decks' time (23.7 minutes for the bench at ff_hot in the last
+CI run, against a 60-minute time-out), so the bench keeps its step until a CI
+run covers the halved one, and the row is listed with both figures. The tt and ss_cold readings
 were not run again at the finer steps. The architecture's cure, a start-up
 tail that steps with the coarse code so that the mode does not run at codes
 0,0, is not built.
@@ -1224,9 +1224,12 @@ cycles (signoff sim, 49.7 minutes of transient beside nine other runs), so
 those misses do not follow from the plate wiring. Their cause on the
 extraction was not traced.
 
-The estimated view's 3,073 capacitors a pin made the chip's transients slower.
-In the CI run of the 11.9 ppm sizing the whole bench's transient took 48.9 to
-52.9 minutes a corner against 33.7 to 36.3 minutes before, and the tuning and
-loopgain benches at ff_hot ran past their time-outs of 10 and 30 minutes. The
-time-outs are now 25 and 60 minutes, and the drawn tuning configuration runs
-beside the chip's on the cores that its whole bench leaves idle.
+In the first CI run of the 11.9 ppm sizing the whole bench's transient took
+48.9 to 52.9 minutes a corner against 33.7 to 36.3 minutes before, and the
+tuning and loopgain benches at ff_hot ran past their time-outs of 10 and
+30 minutes. In the CI run of the commit that traced crystal_under_high_pass,
+with the same circuits, the transient took 34.8 to 36.3 minutes and the
+loopgain bench 23.7 minutes at ff_hot, so the slower run's times do not
+measure the cost of the estimated view's 3,073 capacitors a pin. The time-outs are now 25 and 60 minutes, and
+the drawn tuning configuration runs beside the chip's on the cores that its
+whole bench leaves idle.

@@ -23,15 +23,15 @@ The duty cycle holds with CLK_OUT loaded by at most four kit flip-flop clock pin
 
 ## Results
 
-The first table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that lists crystal_under_high_pass with its sizing attempts. That run ended SIGNOFF FAIL because the tuning bench at ff_hot and the loopgain bench at ff_hot ran past their time-outs of 10 and 30 minutes, which are now 25 and 60 minutes; no later CI run covers the change. The figures of those two benches at ff_hot come from `signoff sim` runs of the same design at ff_hot, and the tt and ss_cold figures of the loopgain rows from the CI run. Every figure of the first table comes from the schematic (transistor netlists with junction areas and estimated wire loads, the fine array with the plate wiring of its drawing as estimated loads) at tt, ss_cold and ff_hot; none comes from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
+The first table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that traces crystal_under_high_pass to the loopgain bench's time step. That run ended SIGNOFF OPEN, every failed row standing in `signoff/pending`, and the whole `.ci/run` took 80 minutes. Every figure of the first table comes from the schematic (transistor netlists with junction areas and estimated wire loads, the fine array with the plate wiring of its drawing as estimated loads) at tt, ss_cold and ff_hot; none comes from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
 
 The whole bench's time and memory in that run, each corner on one thread beside the others, with the decoder co-simulated in Icarus:
 
 | Corner | Bench | Transient | Peak memory |
 |---|---|---|---|
-| tt | 58.6 min | 50.7 min | 2.16 GB |
-| ss_cold | 56.1 min | 48.9 min | 2.16 GB |
-| ff_hot | 60.8 min | 52.9 min | 2.16 GB |
+| tt | 41.8 min | 35.7 min | 2.16 GB |
+| ss_cold | 40.0 min | 34.8 min | 2.16 GB |
+| ff_hot | 43.0 min | 36.3 min | 2.16 GB |
 
 Every corner is above the 35-minute budget, and the miss is listed in `signoff/pending`.
 
@@ -70,7 +70,9 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` through `make signoff` on the same design, not from a CI run.
+The loopgain bench's reading of crystal_under_high_pass at ff_hot at codes 0,0 carries the error of its time step. Its own tone decks, run outside the bench with the step halved and quartered, read 88.88 and 89.89 ohm (schematic with the estimated plate wiring), so the row is missed by about 0.1 ohm on the converged reading as well (design notes, fine array layout).
+
+The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` in the same CI run, which ended SIGNOFF OPEN with trim_reach on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
