@@ -1124,7 +1124,7 @@ Tone decks, codes 0,0, ff_hot       Step       Mode         R_neg (ohm),
 ==================================  =========  ===========  =============
 11.9 ppm sizing, bench's deck       1/40       11.203 MHz   86.02
 Same, a 0 V source at each block    1/40       11.203 MHz   88.54 (full)
-Sizing before the wiring            1/40       11.233 MHz   103.07
+Sizing before wiring, bench's deck  1/40       11.233 MHz   103.07
 Same, a 0 V source at each block    1/40       11.233 MHz   71.17 (full)
 11.9 ppm sizing                     1/80       11.205 MHz   88.88
 Sizing before the wiring            1/80       11.234 MHz   86.20
@@ -1146,9 +1146,9 @@ how the step makes the error; a likely path is that the running mode's sharp
 edges set the time points of each run, and the two runs whose half
 difference holds the tone fall on different points.
 
-The mode also mixes the tone strongly: its second harmonic returns the tone
-at 26 MHz - 2 f_mode (3.6 MHz) with 1.1 to 1.2 times the tone's own swing on
-the pins, which the bench's fit takes out as a sideband. Tones at 25 and
+The mode also mixes the tone strongly: its second harmonic moves the tone to
+26 MHz - 2 f_mode (3.6 MHz), where the pins carry 1.1 to 1.2 times the tone's
+own swing, which the bench's fit takes out as a sideband. Tones at 25 and
 27 MHz read the chip's conductance as -76 and -60 uS against -66 uS at 26 MHz
 (wired sizing, bench's step), so the conductance under the mode falls with
 frequency.
@@ -1158,10 +1158,10 @@ sizing, by about 0.1 ohm on the converged reading, and by more on the sizing
 before it; the plate wiring did not cause the miss. A halved step would
 double the tone decks' time (23.7 minutes for the bench at ff_hot in the last
 CI run, against a 60-minute time-out), so the bench keeps its step until a CI
-run covers the halved one, and the row is listed with both figures. The tt and ss_cold readings
-were not run again at the finer steps. The architecture's cure, a start-up
-tail that steps with the coarse code so that the mode does not run at codes
-0,0, is not built.
+run covers the halved one, and the row is listed with both figures. The tt
+and ss_cold readings were not run again at the finer steps. The
+architecture's cure, a start-up tail that steps with the coarse code so that
+the mode does not run at codes 0,0, is not built.
 
 Each line's capacitance step at tt, extracted against a schematic without
 wiring, with the units sized for the 11.5 ppm target (fine_array bench, both
@@ -1230,6 +1230,6 @@ tuning and loopgain benches at ff_hot ran past their time-outs of 10 and
 30 minutes. In the CI run of the commit that traced crystal_under_high_pass,
 with the same circuits, the transient took 34.8 to 36.3 minutes and the
 loopgain bench 23.7 minutes at ff_hot, so the slower run's times do not
-measure the cost of the estimated view's 3,073 capacitors a pin. The time-outs are now 25 and 60 minutes, and
-the drawn tuning configuration runs beside the chip's on the cores that its
-whole bench leaves idle.
+measure the cost of the estimated view's 3,073 capacitors a pin. The
+time-outs are now 25 and 60 minutes, and the drawn tuning configuration runs
+beside the chip's on the cores that its whole bench leaves idle.
