@@ -38,6 +38,19 @@ OPEN, SHORT = 1e12, 1.0
 WORKERS = 2
 JOB_TIMEOUT_S = 3000
 SIGNS = ("plus", "minus")
+# The crystal is also read where the running mode's third harmonic lies nearest 26 MHz. Short runs of the
+# mode alone at SCAN_CODES, with the tone runs at codes 0,0 and 32,512, place that code, and two runs with
+# the motional arm seeded to 20 uA rms read the power that the pins deliver to it from 1 us, over whole
+# beats of the mode's third harmonic with the arm.
+SCAN_CODES = (16,)
+SCAN_STOP = 1.6e-6
+SCAN_FROM = 1.0e-6
+START_FINE = 512
+START_SEED_A = 20e-6 * math.sqrt(2)
+START_FROM = 1.0e-6
+START_STOP = 4.6e-6
+# Where no mode runs at any code read, the crystal is read at the heaviest code below the top
+START_FALLBACK = ((62, 1023),)
 
 
 def open_core(text):
@@ -144,7 +157,44 @@ def tone_control(label, sign):
     ]
 
 
-def deck(vdd, text, codes, control, saved):
+def mode_control(coarse):
+    """High-pass mode alone, no tone and no motional arm."""
+    return [
+        f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
+        f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
+        f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+        f"alter @r.xcrystal.r1[resistance] = {OPEN}",
+        f"tran {STEP} {SCAN_STOP} 0 {STEP}",
+        "linearize",
+        "let vdiff = v(xp) - v(xn)",
+        f"wrdata scan_{coarse}.txt vdiff",
+    ]
+
+
+def start_control(coarse):
+    """High-pass mode beside the seeded motional arm."""
+    return [
+        f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
+        f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
+        f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+        f"tran {STEP} {START_STOP} 0 {STEP}",
+        "linearize",
+        "let vdiff = v(xp) - v(xn)",
+        "let iarm = v.xcrystal.vseed#branch",
+        f"wrdata start_{coarse}.txt vdiff iarm v(vpeak) v(xcore.reg)",
+    ]
+
+
+def running_mode(time_s, vdiff, start_s, stop_s):
+    """Swing and frequency of the high-pass mode, frequency None where it does not run."""
+    running = time_s >= start_s
+    swing = float(np.max(np.abs(vdiff[running] - np.mean(vdiff[running]))))
+    if swing < 0.1:
+        return swing, None
+    return swing, loopgain.oscillation_frequency(time_s, vdiff, start_s, stop_s)
+
+
+def deck(vdd, text, codes, control, saved, seed=0.0):
     csel = " ".join(f"csel{j}" for j in range(63))
     fine = " ".join([f"full{k}" for k in range(31)] + [f"sub{k}" for k in range(160)])
     first = code.lines(*codes)
@@ -181,7 +231,7 @@ xpadp xp 0 {pad}
 xpadn xn 0 {pad}
 xwirep xp 0 {arrays.WIRE_MIM}
 xwiren xn 0 {arrays.WIRE_MIM}
-xcrystal xp xn crystal_26m
+xcrystal xp xn crystal_26m vseed={seed:.6g}
 
 * Break the loop at both gates
 * The cross-coupled pair's oscillations are differential. Breaking one gate alone
@@ -240,6 +290,8 @@ def main():
             saved = f"xp xn v{sign}p#branch v{sign}n#branch vpeak xcore.reg"
             jobs[f"loopgain_tone_{label}_{sign}"] = deck(vdd, text, CODES[label], tone_control(label, sign), saved)
     jobs["loopgain_sweep"] = deck(vdd, text, CODES["centre"], sweep_control(vdd), sweep_saved)
+    for coarse in SCAN_CODES:
+        jobs[f"loopgain_scan_{coarse}"] = deck(vdd, text, (coarse, START_FINE), mode_control(coarse), "xp xn")
 
     # Run the jobs in parallel, the long tone runs first
     began = time.time()
@@ -282,8 +334,9 @@ def main():
     _, nominal = loopgain.smallest({label: ratios[label] for label in NOMINAL_CODES})
     print(f"nominal_mode_ratio = {nominal:.4f}", flush=True)
 
-    # Take the incremental resistance at the tone with the high-pass mode running
+    # Take the incremental resistance at the tone with the high-pass mode running, or at rest where it does not start
     resistances = {}
+    mode_hz = {}
     omega = 2 * math.pi * TONE_HZ
     for label in TONE_CODES:
         time_plus, (voltage_plus, current_plus, _, _) = spice.read_wrdata(directory / f"tone_{label}_plus.txt", 4)
@@ -293,19 +346,19 @@ def main():
             raise spice.SimulationError("the runs with the tone in each sign do not share a time grid")
 
         # Time the high-pass mode
-        mode = (voltage_plus + voltage_minus) / 2
-        running = time_plus >= SETTLED
-        swing = float(np.max(np.abs(mode[running] - np.mean(mode[running]))))
-        if swing < 0.1:
-            raise spice.SimulationError(f"the high-pass mode did not start at the {label} codes ({swing:.3f} V)")
-        high_pass_hz = loopgain.oscillation_frequency(time_plus, mode, SETTLED, STOP)
-        pull = loopgain.mode_pull(time_plus, voltage_plus, voltage_minus, SETTLED, STOP)
-        print(f"loopgain: {label} codes, the tone pulls the high-pass mode by {math.degrees(pull):.2f} degrees",
-              flush=True)
+        swing, high_pass_hz = running_mode(time_plus, (voltage_plus + voltage_minus) / 2, SETTLED, STOP)
+        mode_hz[CODES[label][0]] = high_pass_hz
+        if high_pass_hz is None:
+            print(f"loopgain: {label} codes, no high-pass mode ({swing:.3f} V differential), "
+                  "so the tone reads the core at rest", flush=True)
+        else:
+            pull = loopgain.mode_pull(time_plus, voltage_plus, voltage_minus, SETTLED, STOP)
+            print(f"loopgain: {label} codes, the tone pulls the high-pass mode by {math.degrees(pull):.2f} degrees",
+                  flush=True)
 
         # Read the tone over the settled span and over its first and last 80 %, and take the smallest
         readings = loopgain.window_resistances(time_plus, voltage_plus, current_plus, voltage_minus, current_minus,
-                                               TONE_HZ, model.c0, SETTLED, STOP)
+                                               TONE_HZ, model.c0, SETTLED, STOP, high_pass_hz is not None)
         windows = loopgain.tone_windows(SETTLED, STOP)
         for name, (chip, reading) in readings.items():
             start, stop = windows[name]
@@ -318,8 +371,9 @@ def main():
                                         f"and last 80 % of the window ({first:.1f} and {second:.1f} ohm)")
         weakest, resistances[label] = loopgain.window_figure(readings)
         chip = readings["full"][0]
+        mode_text = "no mode" if high_pass_hz is None else f"at {high_pass_hz / 1e6:.3f} MHz"
         print(f"loopgain: {label} codes, R_neg {resistances[label]:.1f} ohm from the {weakest} window", flush=True)
-        print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential at {high_pass_hz / 1e6:.3f} MHz, "
+        print(f"loopgain: {label} codes, high-pass mode {swing:.3f} V differential {mode_text}, "
               f"vpeak {vpeak[-1]:.3f} V, reg {regulator[-1]:.3f} V, chip {chip.real * 1e3:.3f} mS, "
               f"{chip.imag / omega * 1e12:.3f} pF", flush=True)
         print(f"hp_swing_{label}_v = {swing:.4f}")
@@ -327,6 +381,50 @@ def main():
 
     _, resistance = loopgain.smallest(resistances)
     print(f"crystal_rneg_under_hp_ohm = {resistance:.2f}")
+
+    # Place the code whose running mode lies nearest 26/3 MHz
+    for coarse in SCAN_CODES:
+        scan_time, (scan_vdiff,) = spice.read_wrdata(directory / f"scan_{coarse}.txt", 1)
+        swing, mode_hz[coarse] = running_mode(scan_time, scan_vdiff, SCAN_FROM, SCAN_STOP)
+        mode_text = "no mode" if mode_hz[coarse] is None else f"mode at {mode_hz[coarse] / 1e6:.3f} MHz"
+        print(f"loopgain: coarse {coarse}, fine {START_FINE}: {mode_text}, {swing:.3f} V differential", flush=True)
+    nearest = loopgain.nearest_third_code(mode_hz, TONE_HZ)
+    if nearest is None:
+        start_codes = START_FALLBACK
+        print(f"loopgain: the high-pass mode runs at fewer than two codes read, so the crystal is read at "
+              f"{start_codes}", flush=True)
+    else:
+        start_codes = ((nearest, START_FINE), (nearest - 1 if nearest > 0 else 1, START_FINE))
+        print(f"loopgain: coarse {nearest} places the running mode nearest 26/3 MHz", flush=True)
+
+    # Read the seeded crystal there with the mode running
+    seed = START_SEED_A / (2 * math.pi * TONE_HZ * model.c1)
+    starts = {}
+    for codes in start_codes:
+        saved = "xp xn v.xcrystal.vseed#branch vpeak xcore.reg"
+        starts[f"loopgain_start_{codes[0]}"] = deck(vdd, text, codes, start_control(codes[0]), saved, seed)
+    jobs = starts
+    with ThreadPoolExecutor(WORKERS) as pool:
+        list(pool.map(run, starts))
+    arms = {}
+    for codes in start_codes:
+        coarse = codes[0]
+        start_time, (vdiff, iarm, vpeak, regulator) = spice.read_wrdata(directory / f"start_{coarse}.txt", 4)
+        swing, hz = running_mode(start_time, vdiff, START_FROM, START_STOP)
+        begin, end, beats = START_FROM, START_STOP, 0
+        if hz is not None:
+            begin, end, beats = loopgain.arm_beat_window(start_time, vdiff, iarm, START_FROM, START_STOP)
+        arms[coarse] = loopgain.arm_resistance(start_time, vdiff, iarm, begin, end)
+        inside = start_time >= START_FROM
+        level = float(np.sqrt(np.mean(iarm[inside] ** 2)))
+        mode_text = "no mode" if hz is None else (f"pins at {hz / 1e6:.3f} MHz (x3 {3 * hz / 1e6:.2f} MHz), "
+                                                  f"{beats} whole beats of the third harmonic with the arm")
+        print(f"loopgain: codes {codes[0]},{codes[1]} with the seeded crystal, {mode_text}, {swing:.3f} V "
+              f"differential, arm {level * 1e6:.1f} uA rms, reg {regulator[-1]:.3f} V; R_neg {arms[coarse]:.1f} ohm "
+              f"from {begin * 1e6:.2f} to {end * 1e6:.2f} us", flush=True)
+        print(f"crystal_start_rneg_{coarse}_ohm = {arms[coarse]:.2f}")
+    _, weakest_arm = loopgain.smallest(arms)
+    print(f"crystal_start_rneg_ohm = {weakest_arm:.2f}")
     return 0
 
 

@@ -139,7 +139,8 @@ def mode_pull(time_s, mode_plus, mode_minus, start_s, stop_s):
     return float(np.max(np.abs(difference - trend)))
 
 
-def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s):
+def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, start_s, stop_s,
+                    running=True):
     """Incremental admittance at a test tone from two runs with the tone in opposite signs.
 
     Half the difference of the runs holds the tone's response, and the running
@@ -150,7 +151,8 @@ def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_m
     window to part them leaves the reading undecided, and raises. So does a tone
     that pulls the mode's phase apart in the two runs by more than
     PULL_LIMIT_RAD, since the half-difference then holds more of the mode than
-    its first-order change. Y = dI1 / dV1.
+    its first-order change. Y = dI1 / dV1. Where no mode runs (running False)
+    the tone is fitted alone, with an offset and a drift.
     """
     time_s = np.asarray(time_s, dtype=float)
     records = [np.asarray(record, dtype=float) for record in (voltage_plus, current_plus, voltage_minus, current_minus)]
@@ -165,8 +167,21 @@ def tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_m
     if span * frequency_hz < 4 or np.count_nonzero(inside) < 16 * span * frequency_hz:
         raise ValueError("the window holds fewer than 4 tone cycles or 16 samples a cycle")
 
-    # Follow the running mode
     voltage_plus, current_plus, voltage_minus, current_minus = records
+    if not running:
+        time = time_s[inside]
+        centred = (time - time.mean()) / span
+        tone_phase = 2 * math.pi * frequency_hz * time
+        basis = np.column_stack([np.cos(tone_phase), np.sin(tone_phase), np.ones_like(time), centred])
+        fits = [np.linalg.lstsq(basis, ((plus - minus) / 2)[inside], rcond=None)[0]
+                for plus, minus in ((voltage_plus, voltage_minus), (current_plus, current_minus))]
+        delta_v = complex(fits[0][0], -fits[0][1])
+        delta_i = complex(fits[1][0], -fits[1][1])
+        if abs(delta_i) == 0 or abs(delta_v) == 0:
+            raise ValueError("the test tone left no trace at its own frequency")
+        return delta_i / delta_v
+
+    # Follow the running mode
     phase_mode, mode_hz = mode_phase(time_s, (voltage_plus + voltage_minus) / 2, start_s, stop_s)
     orders = sideband_orders(frequency_hz, mode_hz, 3 * frequency_hz)
     nearest = min(abs(abs(frequency_hz + k * mode_hz) - frequency_hz) for k in orders)
@@ -239,7 +254,7 @@ def tone_windows(start_s, stop_s, share=SUB_WINDOW_SHARE):
 
 
 def window_resistances(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz, c0_f,
-                       start_s, stop_s):
+                       start_s, stop_s, running=True):
     """Chip admittance and motional R_neg read over the full window and each sub-window.
 
     The records hold C0, so it is taken out of the chip's admittance and put
@@ -248,7 +263,7 @@ def window_resistances(time_s, voltage_plus, current_plus, voltage_minus, curren
     readings = {}
     for name, (start, stop) in tone_windows(start_s, stop_s).items():
         total = tone_admittance(time_s, voltage_plus, current_plus, voltage_minus, current_minus, frequency_hz,
-                                start, stop)
+                                start, stop, running)
         chip = total - 1j * 2 * math.pi * frequency_hz * c0_f
         readings[name] = (chip, motional_resistance(chip, c0_f, frequency_hz))
     return readings
@@ -263,3 +278,76 @@ def window_figure(readings):
     if set(readings) != {"full", "first", "last"}:
         raise ValueError(f"tone readings hold windows {sorted(readings)}, expected full, first and last")
     return smallest({name: resistance for name, (_, resistance) in readings.items()})
+
+
+def arm_resistance(time_s, voltage, current, start_s, stop_s):
+    """Negative resistance that the motional arm sees, from the power that the pins deliver to it.
+
+    The pins deliver mean(v i) to the arm, which loses R1 mean(i^2) and stores
+    the rest, so R_neg = mean(v i) / mean(i^2), and the crystal gains energy
+    where that exceeds R1. The power is read over the window as it comes, so
+    a running mode's harmonic near the crystal counts in full, locked or not.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_s.ndim != 1 or voltage.shape != time_s.shape or current.shape != time_s.shape:
+        raise ValueError("arm records must match the time axis")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))) or not np.all(np.diff(time_s) > 0):
+        raise ValueError("arm records are not finite or time is not increasing")
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if np.count_nonzero(inside) < 16:
+        raise ValueError("the arm window holds fewer than 16 samples")
+    time, voltage, current = time_s[inside], voltage[inside], current[inside]
+    weights = np.zeros_like(time)
+    weights[1:] += np.diff(time) / 2
+    weights[:-1] += np.diff(time) / 2
+    stored = float(np.sum(weights * current ** 2))
+    if not stored > 0:
+        raise ValueError("the motional arm carries no current in the window")
+    return float(np.sum(weights * voltage * current)) / stored
+
+
+def arm_beat_window(time_s, voltage, current, start_s, stop_s, order=3):
+    """Window of whole beats between a running mode's harmonic and the arm, and the beats it holds.
+
+    A mode's harmonic of `order` that runs near the arm's frequency trades
+    energy with the arm at their beat, so power read over part of a beat says
+    nothing of the trend. The beat's phase, order times the mode's phase (from
+    the pins) less the arm's (from its current), is followed from start_s, and
+    the window ends where it has turned a whole number of times. Where it turns
+    less than once, the harmonic is locked to the arm or beats slower than the
+    window, and the whole window is kept.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    phase_mode, _ = mode_phase(time_s, np.asarray(voltage, dtype=float), start_s, stop_s)
+    phase_arm, _ = mode_phase(time_s, np.asarray(current, dtype=float), start_s, stop_s)
+    time = time_s[(time_s >= start_s) & (time_s <= stop_s)]
+    drift = np.abs((order * phase_mode - phase_arm) - (order * phase_mode[0] - phase_arm[0]))
+    beats = int(drift[-1] // (2 * math.pi))
+    if beats < 1:
+        return start_s, stop_s, 0
+    end = int(np.argmax(drift >= 2 * math.pi * beats))
+    return start_s, float(time[end]), beats
+
+
+def nearest_third_code(mode_hz, crystal_hz):
+    """Coarse code whose running high-pass mode lies nearest a third of the crystal's frequency.
+
+    mode_hz maps coarse codes to the running mode's frequency, None where no
+    mode runs. 1/f^2 of the mode follows the load, so it is fitted against the
+    code (a quadratic through three codes or more, a line through two) and the
+    code where it reaches (3/f_crystal)^2 is taken, within 0 to 63. Returns
+    None where the mode runs at fewer than two codes.
+    """
+    running = sorted((code, hz) for code, hz in mode_hz.items() if hz is not None)
+    if len(running) < 2:
+        return None
+    codes = np.array([code for code, _ in running], dtype=float)
+    inverse = np.array([1.0 / hz ** 2 for _, hz in running])
+    if not (np.all(np.isfinite(inverse)) and np.all(inverse > 0)):
+        raise ValueError("mode frequencies must be positive and finite")
+    fit = np.polyfit(codes, inverse, 2 if len(running) >= 3 else 1)
+    grid = np.arange(64, dtype=float)
+    target = (3.0 / crystal_hz) ** 2
+    return int(grid[np.argmin(np.abs(np.polyval(fit, grid) - target))])

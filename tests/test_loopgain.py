@@ -353,3 +353,76 @@ def test_window_figure_follows_a_weakening_chip():
     print(f"figure {value:.2f} ohm from the {name} window")
     assert name == "last"
     assert value < readings["full"][1] < readings["first"][1]
+
+
+def arm_records(r_neg, harmonic_hz=None, harmonic_v=0.0, span=4.6e-6, samples=184001):
+    """Arm current at 26 MHz, pins that deliver R_neg to it, and an optional mode harmonic."""
+    time = np.linspace(0.0, span, samples)
+    current = 20e-6 * np.cos(2 * math.pi * F0 * time)
+    reactive = 600.0 * 20e-6 * np.sin(2 * math.pi * F0 * time)
+    voltage = r_neg * current + reactive
+    if harmonic_hz:
+        # The mode's fundamental and its third harmonic on the pins
+        voltage = voltage + harmonic_v * np.cos(2 * math.pi * harmonic_hz * time) \
+            + 1.2 * np.sin(2 * math.pi * harmonic_hz / 3 * time)
+    return time, voltage, current
+
+
+def test_arm_resistance_of_known_power():
+    time, voltage, current = arm_records(150.0)
+    reading = loopgain.arm_resistance(time, voltage, current, 1e-6, 4.6e-6)
+    print(f"arm: R_neg {reading:.3f} ohm for 150 delivered, reactive pins beside it")
+    # The window holds no whole number of cycles, which leaves a few tenths of an ohm
+    assert reading == pytest.approx(150.0, rel=5e-3)
+
+
+def test_arm_beat_window_averages_an_unlocked_harmonic():
+    time, voltage, current = arm_records(150.0, harmonic_hz=F0 + 1.3e6, harmonic_v=0.5)
+    begin, end, beats = loopgain.arm_beat_window(time, voltage, current, 1e-6, 4.6e-6)
+    whole = loopgain.arm_resistance(time, voltage, current, begin, end)
+    part = loopgain.arm_resistance(time, voltage, current, 1e-6, 1.3e-6)
+    print(f"arm beside a harmonic 1.3 MHz off: {beats} beats to {end * 1e6:.3f} us read {whole:.1f} ohm, "
+          f"a part beat {part:.1f} ohm")
+    assert beats == 4
+    assert whole == pytest.approx(150.0, rel=0.05)
+    assert abs(part - 150.0) > 50.0
+
+
+def test_arm_beat_window_keeps_a_locked_harmonic():
+    time, voltage, current = arm_records(150.0)
+    locked = voltage + 0.5 * np.cos(2 * math.pi * F0 * time + math.pi) + 1.2 * np.sin(2 * math.pi * F0 / 3 * time)
+    begin, end, beats = loopgain.arm_beat_window(time, locked, current, 1e-6, 4.6e-6)
+    reading = loopgain.arm_resistance(time, locked, current, begin, end)
+    print(f"locked harmonic: {beats} beats, window to {end * 1e6:.2f} us, R_neg {reading:.0f} ohm")
+    assert beats == 0 and end == 4.6e-6
+    assert reading == pytest.approx(150.0 - 0.5 / 20e-6, rel=1e-2)
+
+
+def test_arm_resistance_refuses_bad_records():
+    time, voltage, current = arm_records(150.0, samples=4601)
+    with pytest.raises(ValueError):
+        loopgain.arm_resistance(time, voltage[:-1], current, 1e-6, 4.6e-6)
+    with pytest.raises(ValueError):
+        loopgain.arm_resistance(time, voltage, np.zeros_like(current), 1e-6, 4.6e-6)
+    with pytest.raises(ValueError):
+        loopgain.arm_resistance(time, voltage, current, 4.0e-6, 4.001e-6)
+
+
+def test_nearest_third_code_from_running_modes():
+    modes = {0: 11.18e6, 16: 9.11e6, 32: 8.135e6}
+    nearest = loopgain.nearest_third_code(modes, F0)
+    print(f"mode at 11.18, 9.11 and 8.135 MHz at codes 0, 16 and 32: nearest code {nearest}")
+    assert 20 <= nearest <= 23
+    assert loopgain.nearest_third_code({0: 8.2e6, 32: 6.0e6}, F0) == 0
+    assert loopgain.nearest_third_code({0: None, 16: None, 32: 8.1e6}, F0) is None
+
+
+def test_tone_admittance_without_a_mode():
+    time = np.linspace(0.0, 3.2e-6, 40001)
+    admittance = complex(-1.2e-3, 2.0e-3)
+    tone = 1e-6 * np.exp(2j * math.pi * F0 * time)
+    voltage = (tone / admittance).real
+    current = tone.real
+    found = loopgain.tone_admittance(time, voltage, current, -voltage, -current, F0, 0.0, 3.2e-6, running=False)
+    print(f"no mode: admittance {found.real * 1e3:.4f} {found.imag * 1e3:+.4f}j mS")
+    assert found == pytest.approx(admittance, rel=1e-4)
