@@ -755,6 +755,11 @@ either and read the arm at 281.99 and 201.48 ohm (tt) and 278.58 and 141.73 ohm
 of the centre codes and codes 0,0, and nominal mode ratios of 4.04 and 3.75. The
 regulator bench at ss_cold, with READY high, gave a loop margin of 110.97
 degrees and 0.3469 V a pin.
+At the crossing ff, 1.9 V, -40 C (signoff sim of the crossings' configuration,
+schematic) the loopgain bench found no mode at codes 0,0, 16,512 or 32,512 and
+read the arm at 535.2 ohm at 56,0 (mode at 4.0 MHz) and 196.06 ohm at 55,1023,
+the tone at 356.1 ohm and a nominal mode ratio of 4.08. The other crossings
+were not run with the ceiling.
 
 Stability bench
 ---------------
