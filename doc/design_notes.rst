@@ -687,79 +687,50 @@ readings against the window's place still unexplained.
 High-pass mode at start-up
 --------------------------
 
-What failed: with one full tail for every code, the crystal could not start at
-ff_hot at coarse codes 18 to 22, fine 512. There the running high-pass mode
-(8.7 to 9.0 MHz, clipped at about 2.5 V peak to peak differential) put its third
-harmonic on or just above 26 MHz, locked it to the crystal's current and took
-the crystal's energy. A review's runs with the motional arm seeded to 20 uA rms,
-on the drawn fine array's extraction with 1.0 pF of pad a pin, read -750 ohm at
-coarse 21; they were not repeated here. The loopgain bench read the crystal only at codes 0,0 and the centre, where
-the mode ran at 11.2 and 8.1 MHz, and the whole bench starts from a crystal
-seeded near its final amplitude, so no bench saw it.
+What failed: with one full tail for every code, the crystal can't start at
+ff_hot near coarse 20, fine 512. There the running high-pass mode (clipped, about
+2.5 V peak to peak differential) puts its third harmonic on 26 MHz, locks it to
+the crystal's current and takes the crystal's energy. The loopgain bench read the
+crystal only at codes 0,0 and the centre, where the mode ran at 11.2 and 8.1 MHz,
+and the whole bench starts from a crystal seeded near its final amplitude.
 
-The loopgain bench now reads the crystal where the mode lies nearest 26/3 MHz.
-It times the running mode at codes 0,0, 16,512 and 32,512, fits 1/f^2 of the
-mode against the coarse code, and runs the seeded arm at the code where three
-times the mode meets 26 MHz and at the code below. The reading is the power that
-the pins deliver to the arm over its mean square current. An unlocked harmonic
-a few hundred kHz from the arm trades energy with it at their beat, so a window
-of part of a beat reads anything: over 1 to 3 us a scratch run at coarse 21 read
-185 ohm over the whole window and 363 and 468 ohm over its first and last 80 %,
-while 1 to 4.2 us read -343 ohm. The window therefore ends after a whole number
-of beats, and where fewer than one beat turns, the harmonic is locked and the
-whole window counts. Before the repair the bench read (signoff sim of the
-loopgain bench at ff_hot, schematic with the fine array's estimated plate
-wiring): the mode at 9.162 MHz at 16,512, the nearest code 23, and the mode
-locked at 8.652 MHz at 22 and 23 with the arm at -588.04 and -113.98 ohm.
+The loopgain bench now reads the crystal where the mode lies nearest 26/3 MHz. It
+times the running mode at codes 0,0, 16,512 and 32,512, fits 1/f^2 of the mode
+against the coarse code, and runs the arm seeded to 20 uA rms at the code where
+three times the mode meets 26 MHz and at the code below. The reading is the
+power that the pins deliver to the arm over its mean square current, over whole
+beats of the mode's third harmonic with the arm: over part of a beat a scratch
+run at coarse 21 read 185 ohm from 1 to 3 us and -343 ohm from 1 to 4.2 us. At
+ff_hot (signoff sim of the loopgain bench, schematic with the fine array's
+estimated plate wiring) the mode ran at 9.162 MHz at 16,512, the nearest code
+was 23, and the mode locked at 8.652 MHz at 22 and 23 with the arm at -588.04
+and -113.98 ohm. The row crystal_start is listed until the core is mended.
 
-Cause: the mode's small-signal loop gain with the full tail is above 1 at every
-code up to 63,0, and the mode's frequency falls as the code adds load, so
-somewhere between codes 0,0 and the centre it passes 26/3 MHz at ff_hot. The
-loopgain sweep gave these full-tail gains (scratch runs of its .ac part,
-schematic):
+Cause: the full tail gives the mode a small-signal loop gain above 1 at every
+code up to 63,0 (1.866 at codes 0,0, 1.467 at 32,0 and 1.077 at 63,0 at tt;
+1.815, 1.443 and 1.070 at ff_hot; scratch runs of the loopgain sweep,
+schematic), and the mode's frequency falls as the code adds load, so at ff_hot
+it passes 26/3 MHz between codes 16 and 32.
 
-=======  =========  =====  =====  =====  =====  =====  =====  =====  ==========
-Corner   Codes 0,0  8,0    16,0   24,0   32,0   40,0   48,0   56,0   63,1023
-=======  =========  =====  =====  =====  =====  =====  =====  =====  ==========
-tt       1.866      1.766  1.667  1.567  1.467  1.366  1.266  1.165  0.898
-ff_hot   1.815      1.723  1.631  1.537  1.443  1.348  1.252  1.156  0.913
-=======  =========  =====  =====  =====  =====  =====  =====  =====  ==========
-
-ss_cold read 1.844 at codes 0,0 and 1.230 at 48,0. With 30, 36, 45 and 60 of
-the 90 tail fingers the gain at codes 0,0 went as the fingers to the power 0.85
-at ff_hot and ss_cold.
-
-Fix: a start-up ceiling on the tail (architecture, core, R41 and R48). The
-tail's 90 fingers are split into a base of 33 and groups of 2, 3, 2, 4, 4, 4 and
-38, each behind a switch closed by csel7, 15, 23, 31, 39, 47 or 55, or by
-READY. Each level holds 90 (0.8 / gain)^1.18 fingers for the tt gain of its
-lightest code, so below code 56 the mode's gain is at most 0.8 and the mode
-never starts. From code 56 the full tail runs, the mode starts (at 6.78 MHz at
-56,0 at ff_hot, its third harmonic 5.7 MHz from the crystal) and the crystal
-grows through it. READY releases the ceiling, so every running figure keeps the
-full tail that the regulator trims. The loopgain sweep with the ceiling read
-mode gains of 0.79, 0.79, 0.80, 0.72, 0.80 and 0.61 at 0,0, 8,0, 16,0, 32,512,
-48,0 and 55,1023 at tt (scratch run of its .ac part, schematic).
-
-After the fix the loopgain bench at ff_hot (signoff sim, schematic) finds no
-mode at codes 0,0, 16,512 or 32,512, and reads the arm at the fallback codes:
-708.58 ohm at 56,0 with the mode running and 273.71 ohm at 55,1023, where none
-runs. The tone readings, now of the core at rest, are 789.4 ohm at codes 0,0
-and 485.01 ohm at the centre, and the mode ratios at the start-up tail are 4.48
-at codes 0,0 and 4.21 at the centre. negres at the code extremes read 180.57,
-186.29 and 164.43 ohm at tt, ss_cold and ff_hot (signoff sim, schematic),
-against 180.5, 186.4 and 164.5 before; its code-zero run now sees the lowest
-ceiling. The same bench at tt and ss_cold found no mode at those three codes
-either and read the arm at 281.99 and 201.48 ohm (tt) and 278.58 and 141.73 ohm
-(ss_cold) at 56,0 and 55,1023, the tone at 361.2 and 259.07 ohm as the smaller
-of the centre codes and codes 0,0, and nominal mode ratios of 4.04 and 3.75. The
-regulator bench at ss_cold, with READY high, gave a loop margin of 110.97
-degrees and 0.3469 V a pin.
-At the crossing ff, 1.9 V, -40 C (signoff sim of the crossings' configuration,
-schematic) the loopgain bench found no mode at codes 0,0, 16,512 or 32,512 and
-read the arm at 535.2 ohm at 56,0 (mode at 4.0 MHz) and 196.06 ohm at 55,1023,
-the tone at 356.1 ohm and a nominal mode ratio of 4.08. The other crossings
-were not run with the ceiling.
+Attempt 1, taken back: a start-up ceiling on the tail (architecture, R41 and
+R48). The 90 fingers were split into a base of 33 and groups of 2, 3, 2, 4, 4, 4
+and 38 behind switches in series with their drains, closed by csel7, 15, 23, 31,
+39, 47 or 55, or by READY, each level holding the mode's gain to at most 0.8 at
+its lightest code (gain as fingers^0.85). The loopgain bench then found no mode
+at codes 0,0, 16,512 or 32,512 at any corner and read crystal_start at 201.48,
+141.73 and 273.71 ohm (tt, ss_cold, ff_hot; 196.06 at ff, 1.9 V, -40 C),
+crystal_under_high_pass at 361.2, 259.07 and 485.01 ohm and nominal mode ratios
+of 4.04, 3.75 and 4.21 (signoff sim and a CI run, schematic). negres held at
+180.57, 186.29 and 164.43 ohm. But in the CI run the whole bench's transient took
+59 minutes at each corner against 36 before, the run took 121 minutes against
+its 120 (with a 50-minute loopgain run of the crossings beside its first
+hour), and at ff_hot the whole circuit counted a register clock pulse that
+UPDATE did not call for (cycle 61.19), so stray_clock_pulses and update_applied
+failed there. The slower transient is not traced; a likely path is the switched
+nodes between the tail groups and their series switches, a few femtofarads
+behind tens of ohms, which are much faster than anything else in the circuit.
+A ceiling switched at the groups' gates instead, pulled to ground when off, would
+add no such node.
 
 Stability bench
 ---------------

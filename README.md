@@ -1,6 +1,6 @@
 # KOMET-XTAL
 
-KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on SKY130 for a PMIC. It keeps the system reference running in idle and shares it with the radio. A cross-coupled NMOS core drives the crystal across XP and XN at its parallel resonance (until READY rises its tail is held to a ceiling that steps with the coarse code, so that the core's high-pass mode does not start below coarse code 56), switched MIM arrays on each pin set the load, a self-biased inverter squarer makes CLK_OUT and a Schmitt amplitude detector holds READY high while the swing is large enough. A 6-bit coarse word trims the crystal tolerance at the factory and a 10-bit fine word carries the AFC corrections, with steps well under 0.1 ppm.
+KOMET-XTAL is a 26 MHz differential digitally controlled crystal oscillator on SKY130 for a PMIC. It keeps the system reference running in idle and shares it with the radio. A cross-coupled NMOS core drives the crystal across XP and XN at its parallel resonance, switched MIM arrays on each pin set the load, a self-biased inverter squarer makes CLK_OUT and a Schmitt amplitude detector holds READY high while the swing is large enough. A 6-bit coarse word trims the crystal tolerance at the factory and a 10-bit fine word carries the AFC corrections, with steps well under 0.1 ppm.
 
 The duty cycle holds with CLK_OUT loaded by at most four kit flip-flop clock pins and 0.27 pF of clock tree. Buffer CLK_OUT before a heavier load.
 
@@ -71,6 +71,8 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The loopgain bench's reading of crystal_under_high_pass at ff_hot at codes 0,0 carries the error of its time step. Its own tone decks, run outside the bench with the step halved and quartered, read 88.88 and 89.89 ohm (schematic with the estimated plate wiring), so the row is missed by about 0.1 ohm on the converged reading as well (design notes, fine array layout).
+
+The crystal can't start at ff_hot at the coarse codes whose running high-pass mode lies near 26/3 MHz: the loopgain bench (signoff sim, schematic) finds the mode locked at 8.652 MHz at coarse 22 and 23, fine 512, where the crystal reads -588.04 and -113.98 ohm, and a scratch copy of its deck at coarse 21 read -343 ohm; the codes between 16 and 32 were not all read. The bench's readings at tt and ss_cold come from CI only. This row, crystal_start, stands in `signoff/pending` (design notes, high-pass mode at start-up).
 
 The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` in the same CI run, which ended SIGNOFF OPEN with trim_reach on the pending list.
 
