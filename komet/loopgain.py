@@ -285,8 +285,8 @@ def arm_resistance(time_s, voltage, current, start_s, stop_s):
 
     The pins deliver mean(v i) to the arm, which loses R1 mean(i^2) and stores
     the rest, so R_neg = mean(v i) / mean(i^2), and the crystal gains energy
-    where that exceeds R1. The power is read over the window as it comes, so
-    a running mode's harmonic near the crystal counts in full, locked or not.
+    where that exceeds R1. The window is the caller's; arm_beat_window gives
+    one of whole beats where a mode's harmonic runs near the arm.
     """
     time_s = np.asarray(time_s, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
