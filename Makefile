@@ -81,7 +81,7 @@ regulator-loop: setup
 
 # Run each block's own bench once at the crossings of the sign-off corners, outside the sign-off
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := negres startup tuning squarer detector
+CROSSING_BENCHES := negres startup tuning squarer detector loopgain
 .PHONY: crossings
 crossings: setup build
 	@mkdir -p build/crossings

@@ -49,8 +49,10 @@ START_FINE = 512
 START_SEED_A = 20e-6 * math.sqrt(2)
 START_FROM = 1.0e-6
 START_STOP = 4.6e-6
-# Where no mode runs at any code read, the crystal is read at the heaviest code below the top
-START_FALLBACK = ((62, 1023),)
+# Where the mode runs at fewer than two codes read, the crystal is read at the lightest code of the core's
+# full start-up tail, where the mode runs fastest, and at the heaviest code under its ceiling, where the
+# pair gives the least conductance for the load
+START_FALLBACK = ((56, 0), (55, 1023))
 
 
 def open_core(text):
@@ -124,7 +126,7 @@ def sweep_control(vdd):
         control += alter_codes(code.lines(coarse, fine_code), vdd)
         control += [
             "op",
-            "let tail_ua = 1e6*@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]",
+            "let tail_ua = 1e6*(@m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail6.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail7.msky130_fd_pr__nfet_01v8[id])",
             f'echo "tail_{label}_ua = $&tail_ua"',
             f"ac lin {points} {start} {stop}",
             "let loop = (v(gate_sense_p) - v(gate_sense_n))/(v(gate_drive_p) - v(gate_drive_n))",
@@ -215,7 +217,7 @@ vh1 hp_sel1 0 0
 
 * Blocks on the pins
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1 gate_drive_p gate_sense_p gate_drive_n gate_sense_n
+xcore vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1 ready csel7 csel15 csel23 csel31 csel39 csel47 csel55 gate_drive_p gate_sense_p gate_drive_n gate_sense_n
 + bias tail xtal_core_open
 xcoarsep xp 0 {csel} coarse_array
 xcoarsen xn 0 {csel} coarse_array
@@ -242,7 +244,7 @@ vtestn gate_test_n bias dc 0 ac 0.5 180
 {chr(10).join(gate_fixture("p", "xp", text))}
 {chr(10).join(gate_fixture("n", "xn", text))}
 
-* Hold the tail at full current for the sweeps
+* Hold the regulator at its rail for the sweeps. READY is low at rest, so the tail is each code's start-up ceiling
 rhold vpeak_core 0 {SHORT}
 rsense vpeak vpeak_core {OPEN}
 

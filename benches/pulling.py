@@ -105,7 +105,7 @@ vsquarep xp squarep 0
 vsquaren xn squaren 0
 xbias vdd 0 pd ibias gm_bias
 vhold vhold 0 {held}
-xcore vdd 0 corep coren ibias vhold pd 0 0 xtal_core
+xcore vdd 0 corep coren ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 squarep squaren sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4

@@ -102,7 +102,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 0.6
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
 dc vforce 0.3 1.0 0.002
@@ -126,7 +126,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 dc {vpeak} ac 1
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
 set numdgt=12
@@ -203,7 +203,7 @@ vsq sq_pd 0 0
 vforce vhold 0 {vpeak}
 inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {nudge})
 xbias vdd 0 pd ibias gm_bias
-xcore vddcore 0 xp xn ibias vhold pd 0 0 xtal_core
+xcore vddcore 0 xp xn ibias vhold pd 0 0 vddcore vddcore vddcore vddcore vddcore vddcore vddcore vddcore xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xcrystal xp xn crystal_26m vseed={seed:.6g}
@@ -240,7 +240,7 @@ vxn xn 0 {level}
 vforce vhold 0 {vpeak}
 inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {TAIL_NUDGE_A})
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .options method=trap
 .control
 set num_threads=1
@@ -272,7 +272,7 @@ vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)
 vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)
 vforce vhold 0 {vpeak}
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vhold pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4

@@ -41,7 +41,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 {VPEAK}
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
 op
@@ -68,7 +68,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 {chr(10).join(lines)}
 xbias vdd 0 pd ibias gm_bias
-xcore vdd 0 xp xn ibias vpeak pd 0 0 xtal_core
+xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xcrystal xp xn crystal_26m vseed={seed:.6g}
 xcoarsep xp 0 {csel} coarse_array

@@ -21,7 +21,7 @@ INJECT_FARAD = 1.0
 START_PHASE_LIMIT_DEG = 45.0
 PIN_MIM = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
 CONNECTIONS = {
-    "xcore": "vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1",
+    "xcore": "vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd",
     "xsquarer": "vdd 0 xp xn sq_pd clk_out",
     "xdetector": "vdd 0 xp xn pd ready vpeak",
 }
@@ -242,7 +242,7 @@ op
 let pins = (v(xp) + v(xn))/2
 let regulator = v(xcore.reg)
 let gate = v(xcore.pg)
-let tail = 1e6*@m.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let tail = 1e6*(@m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail6.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail7.msky130_fd_pr__nfet_01v8[id])
 echo "rest_pin_v = $&pins"
 echo "rest_reg_v = $&regulator"
 echo "rest_pg_v = $&gate"

@@ -10,7 +10,7 @@ rpd0 pdsrc0 pd0 1k
 xbias0 vdd0 vss pd0 ibias0 gm_bias
 vbias0 ibias0 coreibias0 0
 vcore0 vdd0 corevdd0 0
-xcore0 corevdd0 vss xp0 xn0 coreibias0 vpeak0 pd0 vss vss xtal_core
+xcore0 corevdd0 vss xp0 xn0 coreibias0 vpeak0 pd0 vss vss vss vss vss vss vss vss vss vss xtal_core
 rpeaktop0 vdd0 vpeak0 250k
 rpeakbot0 vpeak0 vss 100k
 xloadp0 xp0 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -24,7 +24,7 @@ rpd1 pdsrc1 pd1 1k
 xbias1 vdd1 vss pd1 ibias1 gm_bias
 vbias1 ibias1 coreibias1 0
 vcore1 vdd1 corevdd1 0
-xcore1 corevdd1 vss xp1 xn1 coreibias1 vpeak1 pd1 vss vss xtal_core
+xcore1 corevdd1 vss xp1 xn1 coreibias1 vpeak1 pd1 vss vss vss vss vss vss vss vss vss vss xtal_core
 rpeaktop1 vdd1 vpeak1 250k
 rpeakbot1 vpeak1 vss 100k
 xloadp1 xp1 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -38,7 +38,7 @@ rpd2 pdsrc2 pd2 1k
 xbias2 vdd2 vss pd2 ibias2 gm_bias
 vbias2 ibias2 coreibias2 0
 vcore2 vdd2 corevdd2 0
-xcore2 corevdd2 vss xp2 xn2 coreibias2 vpeak2 pd2 vss vss xtal_core
+xcore2 corevdd2 vss xp2 xn2 coreibias2 vpeak2 pd2 vss vss vss vss vss vss vss vss vss vss xtal_core
 rpeaktop2 vdd2 vpeak2 250k
 rpeakbot2 vpeak2 vss 100k
 xloadp2 xp2 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -52,7 +52,7 @@ rpd3 pdsrc3 pd3 1k
 xbias3 vdd3 vss pd3 ibias3 gm_bias
 vbias3 ibias3 coreibias3 0
 vcore3 vdd3 corevdd3 0
-xcore3 corevdd3 vss xp3 xn3 coreibias3 vpeak3 pd3 vss vss xtal_core
+xcore3 corevdd3 vss xp3 xn3 coreibias3 vpeak3 pd3 vss vss vss vss vss vss vss vss vss vss xtal_core
 rpeaktop3 vdd3 vpeak3 250k
 rpeakbot3 vpeak3 vss 100k
 xloadp3 xp3 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70

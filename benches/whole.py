@@ -110,7 +110,7 @@ vxp xp 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 90)
 vxn xn 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 270)
 xbias vdd 0 pd ibias gm_bias
 vhold vhold 0 {held}
-xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 xtal_core
+xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4

@@ -20,8 +20,10 @@
 + sub149 sub150 sub151 sub152 sub153 sub154 sub155 sub156 sub157 sub158 sub159
 
 * Bias and core
+* READY releases the core's start-up ceiling on its tail, which csel7 to csel55 step every 8 coarse codes
 xbias vdd vss pd ibias gm_bias
-xcore vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1 xtal_core
+xcore vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1 ready csel7 csel15 csel23 csel31 csel39 csel47 csel55
++ xtal_core
 
 * Arrays, one copy a pin
 xcoarsep xp vss csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12

@@ -35,7 +35,7 @@ xsw1 leg1 hp_sel0 vb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=
 xsw2 leg2 hp_sel1 vb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 .ends xtal_core_half
 
-.subckt xtal_core vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1
+.subckt xtal_core vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1 ready lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7
 
 * Mirror ibias
 * 1 uA/um at L = 1 in every NMOS mirror device
@@ -51,7 +51,47 @@ xpgate vb pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.
 * Set the tail
 * 90:1 from the 10 uA tail diode gives 900 uA of full tail current, which restores the pair's G lost to the smaller coupling
 xtaildiode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12 ps=24
-xtail source tailgate vss vss sky130_fd_pr__nfet_01v8 w=900 l=1 nf=90 ad=130.5 as=130.5 pd=927 ps=927
+
+* Cap the tail at start-up
+* Until READY rises the tail is a ceiling that steps every 8 coarse codes, so that below code 56 the high-pass
+* mode's loop gain is at most 0.8 at each level's lightest load and the mode never starts; READY releases the
+* full 90:1. The full tail's mode gain falls from 1.87 at codes 0,0 to 1.27 at 48,0 and goes as fingers^0.85
+* (loopgain sweep, tt, the highest corner), so a level of n fingers holds 90 (0.8 / gain)^1.18. From code 56
+* the running mode lies below 7.7 MHz at every corner, far enough from 26/3 MHz, so the full tail serves there
+* and R_neg at 13.9 pF keeps it. The ceiling sets the tail's size only, not the running capacitance
+* G_loss/(2 pi f x), so no frequency jumps at a level. Each level is a group of the tail's 10 um fingers behind
+* a switch closed by its decoded coarse line (lvl1 to lvl7 are csel7, 15, 23, 31, 39, 47 and 55) or by READY;
+* 1 um of switch per finger keeps its drop under 10 mV at ff_hot
+* Codes 0 to 7: 33 fingers, gain 0.80 at codes 0,0
+xtail0 source tailgate vss vss sky130_fd_pr__nfet_01v8 w=330 l=1 nf=33 ad=47.85 as=47.85 pd=339.9 ps=339.9
+* From code 8: 2 more fingers
+xtail1 tailsw1 tailgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlvl1 source lvl1 tailsw1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrel1 source ready tailsw1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* From code 16: 3 more fingers
+xtail2 tailsw2 tailgate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xlvl2 source lvl2 tailsw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrel2 source ready tailsw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* From code 24: 2 more fingers
+xtail3 tailsw3 tailgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlvl3 source lvl3 tailsw3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrel3 source ready tailsw3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* From code 32: 4 more fingers
+xtail4 tailsw4 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xlvl4 source lvl4 tailsw4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrel4 source ready tailsw4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* From code 40: 4 more fingers
+xtail5 tailsw5 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xlvl5 source lvl5 tailsw5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrel5 source ready tailsw5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* From code 48: 4 more fingers
+xtail6 tailsw6 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xlvl6 source lvl6 tailsw6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrel6 source ready tailsw6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* From code 56: the other 38 fingers, the full tail
+xtail7 tailsw7 tailgate vss vss sky130_fd_pr__nfet_01v8 w=380 l=1 nf=38 ad=55.1 as=55.1 pd=391.4 ps=391.4
+xlvl7 source lvl7 tailsw7 vss sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11.02 as=11.02 pd=80.64 ps=80.64
+xrel7 source ready tailsw7 vss sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11.02 as=11.02 pd=80.64 ps=80.64
 
 * Bias the gates
 * The replica runs at the pair's density over 60 kohm, so the tail keeps 0.3 V

@@ -418,14 +418,17 @@ Corner and trust landings
      - Serious
      - The decoded lines set only a start-up ceiling, released once READY is
        high.
-     - open, taken with the core of R41
+     - crystal_start, the loopgain sweep at each code's ceiling; the running
+       tail over the ceiling is not printed
    * - R49
      - The mode still starts over most of the highest level, where the crystal
        was never read.
      - Serious
      - The loopgain bench runs each code with its own ceiling and reads the
        crystal at 48,0, 56,0, 63,0 and the code nearest 26/3 MHz.
-     - open, taken with the core of R41
+     - crystal_start at the code nearest 26/3 MHz, or at 56,0 and 55,1023
+       where the mode runs at fewer than two codes read; 48,0 and 63,0 are
+       not read
    * - R50
      - The period qualifier's edges and test case did not match the mode that
        runs (3.8 to 11.2 MHz, clipped, 1.0 to 1.4 V differential).
@@ -463,3 +466,9 @@ Corner and trust landings
      - Units, fixed MIM and pin wire sized for the extracted wiring, which the
        schematic view carries.
      - tuning rows of komet_xtal_drawn
+   * - R55
+     - At ff_hot the crystal could not start at coarse 18 to 22: the running
+       high-pass mode's third harmonic sat on 26 MHz.
+     - Serious
+     - A start-up tail ceiling stepping every 8 coarse codes, released by READY.
+     - crystal_start, crystal_under_high_pass
