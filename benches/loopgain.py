@@ -142,13 +142,19 @@ def sweep_control(vdd):
     return control
 
 
-def tone_control(label, sign):
-    """High-pass mode with the tone in one sign."""
+def closed_loop():
+    """Close the loop, let the detector drive vpeak and kick the pins through 1 Mohm."""
     return [
-        # Close the loop, open the motional arm and let the detector drive vpeak
         f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
         f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
         f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+    ]
+
+
+def tone_control(label, sign):
+    """High-pass mode with the tone in one sign."""
+    return closed_loop() + [
+        # Open the motional arm
         f"alter @r.xcrystal.r1[resistance] = {OPEN}",
         f"alter r{sign}p {TONE_OHMS}", f"alter r{sign}n {TONE_OHMS}",
         f"tran {STEP} {STOP} 0 {STEP}",
@@ -161,10 +167,7 @@ def tone_control(label, sign):
 
 def mode_control(coarse):
     """High-pass mode alone, no tone and no motional arm."""
-    return [
-        f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
-        f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
-        f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+    return closed_loop() + [
         f"alter @r.xcrystal.r1[resistance] = {OPEN}",
         f"tran {STEP} {SCAN_STOP} 0 {STEP}",
         "linearize",
@@ -175,10 +178,7 @@ def mode_control(coarse):
 
 def start_control(coarse):
     """High-pass mode beside the seeded motional arm."""
-    return [
-        f"alter rdrivep {OPEN}", f"alter rclosep {SHORT}", f"alter rreplicap {OPEN}",
-        f"alter rdriven {OPEN}", f"alter rclosen {SHORT}", f"alter rreplican {OPEN}",
-        f"alter rhold {OPEN}", f"alter rsense {SHORT}", f"alter rkick {TONE_OHMS}",
+    return closed_loop() + [
         f"tran {STEP} {START_STOP} 0 {STEP}",
         "linearize",
         "let vdiff = v(xp) - v(xn)",

@@ -21,6 +21,7 @@ rpeakbot vpeak vss 100k
 
 * Load the pins with every block
 xbias vdd vss pd ibias gm_bias
+* READY low: the core's tail at the start-up ceiling of the code
 xcore vdd vss xp xn ibias vpeak pd hp_sel0 hp_sel1 vss code code code code code code code xtal_core
 xsquarer vdd vss xp xn sq_pd clk_out squarer
 cclkload clk_out vss 20f

@@ -105,6 +105,7 @@ vsquarep xp squarep 0
 vsquaren xn squaren 0
 xbias vdd 0 pd ibias gm_bias
 vhold vhold 0 {held}
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 corep coren ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 squarep squaren sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector

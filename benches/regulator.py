@@ -102,6 +102,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 0.6
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
@@ -126,6 +127,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 dc {vpeak} ac 1
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
@@ -203,6 +205,7 @@ vsq sq_pd 0 0
 vforce vhold 0 {vpeak}
 inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {nudge})
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vddcore 0 xp xn ibias vhold pd 0 0 vddcore vddcore vddcore vddcore vddcore vddcore vddcore vddcore xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
@@ -240,6 +243,7 @@ vxn xn 0 {level}
 vforce vhold 0 {vpeak}
 inudge 0 xcore.tailgate pwl(0 0 {at} 0 {at + 2e-9} {TAIL_NUDGE_A})
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .options method=trap
 .control
@@ -272,6 +276,7 @@ vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)
 vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)
 vforce vhold 0 {vpeak}
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vhold pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector

@@ -41,6 +41,7 @@ vxp xp 0 {level}
 vxn xn 0 {level}
 vforce vpeak 0 {VPEAK}
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 .control
 set num_threads=1
@@ -68,6 +69,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 {chr(10).join(lines)}
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
 xcrystal xp xn crystal_26m vseed={seed:.6g}

@@ -21,6 +21,7 @@ INJECT_FARAD = 1.0
 START_PHASE_LIMIT_DEG = 45.0
 PIN_MIM = "sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"
 CONNECTIONS = {
+    # READY high: the running state, with the core's start-up ceiling released
     "xcore": "vdd 0 xp xn ibias vpeak_core pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd",
     "xsquarer": "vdd 0 xp xn sq_pd clk_out",
     "xdetector": "vdd 0 xp xn pd ready vpeak",

@@ -10,6 +10,7 @@ rpd0 pdsrc0 pd0 1k
 xbias0 vdd0 vss pd0 ibias0 gm_bias
 vbias0 ibias0 coreibias0 0
 vcore0 vdd0 corevdd0 0
+* READY low and the lowest code: the core's tail at its lowest start-up ceiling
 xcore0 corevdd0 vss xp0 xn0 coreibias0 vpeak0 pd0 vss vss vss vss vss vss vss vss vss vss xtal_core
 rpeaktop0 vdd0 vpeak0 250k
 rpeakbot0 vpeak0 vss 100k

@@ -64,6 +64,7 @@ vh1 hp_sel1 0 0
 iacp 0 xp dc 0 ac 1
 iacn xn 0 dc 0 ac 1
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
@@ -161,6 +162,7 @@ vxp xp 0 sin({level} {amplitude} {FREQUENCY} 0 0 90)
 vxn xn 0 sin({level} {amplitude} {FREQUENCY} 0 0 270)
 xbias vdd 0 pd ibias gm_bias
 vhold vhold 0 {held}
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector

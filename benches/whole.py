@@ -110,6 +110,7 @@ vxp xp 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 90)
 vxn xn 0 sin({pin_dc} {amplitude} {crystal.NOMINAL_HZ} 0 0 270)
 xbias vdd 0 pd ibias gm_bias
 vhold vhold 0 {held}
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vhold pd hp_sel0 hp_sel1 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector

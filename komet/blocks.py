@@ -24,6 +24,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vsq sq_pd 0 0
 xbias vdd 0 pd ibias gm_bias
+* READY high: the running state, with the core's start-up ceiling released
 xcore vdd 0 xp xn ibias vpeak pd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd xtal_core
 xsquarer vdd 0 xp xn sq_pd clk_out squarer
 xdetector vdd 0 xp xn pd ready vpeak amp_detector
