@@ -57,41 +57,87 @@ xtaildiode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.
 * mode's loop gain is at most 0.8 at each level's lightest load and the mode never starts; READY releases the
 * full 90:1. The full tail's mode gain falls from 1.87 at codes 0,0 to 1.27 at 48,0 and goes as fingers^0.85
 * (loopgain sweep, tt, the highest corner), so a level of n fingers holds 90 (0.8 / gain)^1.18. From code 56
-* the running mode lies below 7.7 MHz at every corner, far enough from 26/3 MHz, so the full tail serves there
-* and R_neg at 13.9 pF keeps it. The ceiling sets the tail's size only, not the running capacitance
-* G_loss/(2 pi f x), so no frequency jumps at a level. Each level is a group of the tail's 10 um fingers behind
-* a switch closed by its decoded coarse line (lvl1 to lvl7 are csel7, 15, 23, 31, 39, 47 and 55) or by READY;
-* 1 um of switch per finger keeps its drop under 10 mV at ff_hot
+* the running mode lies below 7.7 MHz at every corner, far enough from 26/3 MHz, so the full tail serves there.
+* Each level is a group of the tail's 10 um fingers whose gate a switch ties to tailgate when its decoded
+* coarse line (lvl1 to lvl7 are csel7, 15, 23, 31, 39, 47 and 55) or READY is high, and to vss otherwise.
+* The drains stay on source, so the switches add no node to the signal path, and their on-resistance only
+* filters the gate: 1 um pass devices of a few kohm against at most 3 pF of group gate keep it under 20 ns,
+* far below the regulator's 19 kHz pole
+* One inverter gives READY's complement to every level
+xreadyn readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadynn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Codes 0 to 7: 33 fingers, gain 0.80 at codes 0,0
 xtail0 source tailgate vss vss sky130_fd_pr__nfet_01v8 w=330 l=1 nf=33 ad=47.85 as=47.85 pd=339.9 ps=339.9
 * From code 8: 2 more fingers
-xtail1 tailsw1 tailgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xlvl1 source lvl1 tailsw1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrel1 source ready tailsw1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail1 source gtail1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Level 1 is on when csel7 or READY is high: pass from tailgate, else pull the gate to vss
+xpass1a gtail1 lvl1 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass1b gtail1 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl1 low and READY low: both pull-downs in series ground the gate
+xlvlb1p lvlb1 lvl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb1n lvlb1 lvl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff1a gtail1 lvlb1 mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff1b mid1 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 16: 3 more fingers
-xtail2 tailsw2 tailgate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=4.35 as=4.35 pd=30.9 ps=30.9
-xlvl2 source lvl2 tailsw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrel2 source ready tailsw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtail2 source gtail2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=4.35 as=4.35 pd=30.9 ps=30.9
+* Level 2 is on when csel15 or READY is high: pass from tailgate, else pull the gate to vss
+xpass2a gtail2 lvl2 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass2b gtail2 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl2 low and READY low: both pull-downs in series ground the gate
+xlvlb2p lvlb2 lvl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb2n lvlb2 lvl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff2a gtail2 lvlb2 mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff2b mid2 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 24: 2 more fingers
-xtail3 tailsw3 tailgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xlvl3 source lvl3 tailsw3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrel3 source ready tailsw3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 source gtail3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Level 3 is on when csel23 or READY is high: pass from tailgate, else pull the gate to vss
+xpass3a gtail3 lvl3 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass3b gtail3 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl3 low and READY low: both pull-downs in series ground the gate
+xlvlb3p lvlb3 lvl3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb3n lvlb3 lvl3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff3a gtail3 lvlb3 mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff3b mid3 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 32: 4 more fingers
-xtail4 tailsw4 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xlvl4 source lvl4 tailsw4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrel4 source ready tailsw4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 source gtail4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+* Level 4 is on when csel31 or READY is high: pass from tailgate, else pull the gate to vss
+xpass4a gtail4 lvl4 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass4b gtail4 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl4 low and READY low: both pull-downs in series ground the gate
+xlvlb4p lvlb4 lvl4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb4n lvlb4 lvl4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff4a gtail4 lvlb4 mid4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff4b mid4 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 40: 4 more fingers
-xtail5 tailsw5 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xlvl5 source lvl5 tailsw5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrel5 source ready tailsw5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 source gtail5 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+* Level 5 is on when csel39 or READY is high: pass from tailgate, else pull the gate to vss
+xpass5a gtail5 lvl5 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass5b gtail5 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl5 low and READY low: both pull-downs in series ground the gate
+xlvlb5p lvlb5 lvl5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb5n lvlb5 lvl5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff5a gtail5 lvlb5 mid5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff5b mid5 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 48: 4 more fingers
-xtail6 tailsw6 tailgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xlvl6 source lvl6 tailsw6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrel6 source ready tailsw6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail6 source gtail6 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+* Level 6 is on when csel47 or READY is high: pass from tailgate, else pull the gate to vss
+xpass6a gtail6 lvl6 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass6b gtail6 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl6 low and READY low: both pull-downs in series ground the gate
+xlvlb6p lvlb6 lvl6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb6n lvlb6 lvl6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff6a gtail6 lvlb6 mid6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff6b mid6 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * From code 56: the other 38 fingers, the full tail
-xtail7 tailsw7 tailgate vss vss sky130_fd_pr__nfet_01v8 w=380 l=1 nf=38 ad=55.1 as=55.1 pd=391.4 ps=391.4
-xlvl7 source lvl7 tailsw7 vss sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11.02 as=11.02 pd=80.64 ps=80.64
-xrel7 source ready tailsw7 vss sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11.02 as=11.02 pd=80.64 ps=80.64
+xtail7 source gtail7 vss vss sky130_fd_pr__nfet_01v8 w=380 l=1 nf=38 ad=55.1 as=55.1 pd=391.4 ps=391.4
+* Level 7 is on when csel55 or READY is high: pass from tailgate, else pull the gate to vss
+xpass7a gtail7 lvl7 tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass7b gtail7 ready tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvl7 low and READY low: both pull-downs in series ground the gate
+xlvlb7p lvlb7 lvl7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvlb7n lvlb7 lvl7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff7a gtail7 lvlb7 mid7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff7b mid7 readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias the gates
 * The replica runs at the pair's density over 60 kohm, so the tail keeps 0.3 V

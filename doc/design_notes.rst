@@ -704,7 +704,7 @@ run at coarse 21 read 185 ohm from 1 to 3 us and -343 ohm from 1 to 4.2 us. At
 ff_hot (signoff sim of the loopgain bench, schematic with the fine array's
 estimated plate wiring) the mode ran at 9.162 MHz at 16,512, the nearest code
 was 23, and the mode locked at 8.652 MHz at 22 and 23 with the arm at -588.04
-and -113.98 ohm. The row crystal_start is listed until the core is mended.
+and -113.98 ohm. Attempt 2 below mends it.
 
 Cause: the full tail gives the mode a small-signal loop gain above 1 at every
 code up to 63,0 (1.866 at codes 0,0, 1.467 at 32,0 and 1.077 at 63,0 at tt;
@@ -731,6 +731,31 @@ nodes between the tail groups and their series switches, a few femtofarads
 behind tens of ohms, which are much faster than anything else in the circuit.
 A ceiling switched at the groups' gates instead, pulled to ground when off, would
 add no such node.
+
+Attempt 2, taken: the same ceiling, switched at the groups' gates. Every
+group's drains stay on the tail node. A 1 um pass device ties a group's gate to
+tailgate while its line or READY is high, and two 1 um pull-downs in series
+ground it while both are low, so the switches add no node to the signal path.
+In signoff sim of the loopgain bench (schematic with the fine array's estimated
+plate wiring, KLU) no mode ran at codes 0,0, 16,512 or 32,512, so the bench read
+the crystal at 56,0 and 55,1023. At ff_hot it read crystal_start at 273.98 ohm
+at 55,1023 (no mode) and 585.23 ohm at 56,0 (mode at 6.789 MHz, 20 whole beats),
+crystal_under_high_pass at 485.33 ohm and nominal mode ratio 4.21; at ff,
+1.9 V, -40 C (the crossings' configuration) 196.17 and 535.99 ohm, with
+crystal_under_high_pass at 356.23 ohm. The bench took 14.7 minutes at ff_hot,
+because the tone decks no longer carry a clipped mode.
+
+The whole bench at ff_hot (signoff sim, schematic) counted 200 cycles, applied
+the update on its due edge, and counted no stray register clock pulse and no
+register mismatch, with 50.7 minutes of transient. The tree without the ceiling,
+run beside it with the same solver options, took 51.5 minutes and counted one
+stray pulse at cycle 61.19 and update_applied = 0, as attempt 1 did in its CI
+run. So neither the slower transient nor the stray pulse came from the ceiling:
+the transient's time depends on the machine and its load (35 to 53 minutes in
+earlier CI runs of the same circuits), and at ff_hot the stray pulse comes and
+goes with small numerical changes. There UPDATE rises about 0.01 cycle after the
+CLK_OUT edge that launches it, at 60.72, and the pulse comes half a cycle later,
+so a hold race at the logic's clock gate is the likely path; it is not traced.
 
 Stability bench
 ---------------
@@ -1209,7 +1234,7 @@ CI run, against a 60-minute time-out), so the bench keeps its step until a CI
 run covers the halved one, and the row is listed with both figures. The tt
 and ss_cold readings were not run again at the finer steps. The
 architecture's cure, a start-up tail that steps with the coarse code so that
-the mode does not run at codes 0,0, is not built.
+the mode does not run at codes 0,0, is now built (high-pass mode at start-up).
 
 Each line's capacitance step at tt, extracted against a schematic without
 wiring, with the units sized for the 11.5 ppm target (fine_array bench, both

@@ -470,5 +470,6 @@ Corner and trust landings
      - At ff_hot the crystal could not start at coarse 18 to 22: the running
        high-pass mode's third harmonic sat on 26 MHz.
      - Serious
-     - A start-up tail ceiling stepping every 8 coarse codes, released by READY.
+     - A start-up tail ceiling stepping every 8 coarse codes, switched at the
+       tail groups' gates and released by READY.
      - crystal_start, crystal_under_high_pass

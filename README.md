@@ -70,9 +70,7 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The loopgain bench's reading of crystal_under_high_pass at ff_hot at codes 0,0 carries the error of its time step. Its own tone decks, run outside the bench with the step halved and quartered, read 88.88 and 89.89 ohm (schematic with the estimated plate wiring), so the row is missed by about 0.1 ohm on the converged reading as well (design notes, fine array layout).
-
-The crystal can't start at ff_hot at the coarse codes whose running high-pass mode lies near 26/3 MHz: the loopgain bench (signoff sim, schematic) finds the mode locked at 8.652 MHz at coarse 22 and 23, fine 512, where the crystal reads -588.04 and -113.98 ohm, and a scratch copy of its deck at coarse 21 read -343 ohm; the codes between 16 and 32 were not all read. The bench's readings at tt and ss_cold come from CI only. This row, crystal_start, stands in `signoff/pending` (design notes, high-pass mode at start-up).
+Until READY rises, the core's tail is held to a ceiling that steps every 8 coarse codes, so the high-pass mode does not start below coarse code 56, and from code 56 it runs below 7.7 MHz, away from 26/3 MHz. The loopgain bench reads the seeded crystal at start-up where the running mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two of the codes it times. In signoff sim of the loopgain bench (schematic) it read 273.98 ohm at 55,1023 and 585.23 ohm at 56,0 at ff_hot, and 196.17 and 535.99 ohm at ff, 1.9 V, -40 C; the crystal gains energy at both codes read at both corners (design notes, high-pass mode at start-up).
 
 The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` in the same CI run, which ended SIGNOFF OPEN with trim_reach on the pending list.
 
