@@ -757,6 +757,17 @@ goes with small numerical changes. There UPDATE rises about 0.01 cycle after the
 CLK_OUT edge that launches it, at 60.72, and the pulse comes half a cycle later,
 so a hold race at the logic's clock gate is the likely path; it is not traced.
 
+In the CI run of this core (.ci/run on a clean clone, schematic, 99 minutes
+in all) the loopgain bench found no mode at codes 0,0, 16,512 or 32,512 at any
+corner, and read crystal_start at 201.64, 141.83 and 273.98 ohm at 55,1023
+(tt, ss_cold, ff_hot). At 56,0 the mode ran at 4.387, 3.431 and 6.789 MHz and
+the arm read 263.76, 276.21 and 585.23 ohm. crystal_under_high_pass read
+361.40, 259.19 and 485.33 ohm, and the nominal mode ratio 4.04, 3.75 and 4.21.
+The whole bench counted 200 cycles at every corner, with the update applied,
+no stray register clock pulse and no register mismatch (transient 46.7, 44.6
+and 47.9 minutes), and negres read 164.44 ohm at ff_hot. The codes between
+those read were not run one by one.
+
 Stability bench
 ---------------
 

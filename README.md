@@ -23,35 +23,35 @@ The duty cycle holds with CLK_OUT loaded by at most four kit flip-flop clock pin
 
 ## Results
 
-The first table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that traces crystal_under_high_pass to the loopgain bench's time step. That run ended SIGNOFF OPEN, every failed row standing in `signoff/pending`, and the whole `.ci/run` took 80 minutes. Every figure of the first table comes from the schematic (transistor netlists with junction areas and estimated wire loads, the fine array with the plate wiring of its drawing as estimated loads) at tt, ss_cold and ff_hot; none comes from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
+The first table is copied from spec/table.md of `signoff run signoff/komet_xtal.toml`, run by `.ci/run` on a clean clone of the commit that solves the fine array's own sign-off with KLU, after the core's start-up ceiling was switched at the tail groups' gates. That run ended SIGNOFF OPEN, every failed row standing in `signoff/pending`, and the whole `.ci/run` took 99 minutes. Every figure of the first table comes from the schematic (transistor netlists with junction areas and estimated wire loads, the fine array with the plate wiring of its drawing as estimated loads) at tt, ss_cold and ff_hot; none comes from the model. Each row that is missed or not measured stands in `signoff/pending` with its reason. Every figure assumes 1.0 pF from each of XP and XN to ground for the pad, ESD and board trace, besides the IP's own wiring. More pin capacitance lowers the centre frequency and narrows both tuning ranges. In that run the whole circuit counted 200 of 200 cycles at every corner, with READY high, the changed fine line held its old level until the clock edge due after UPDATE and took its new one within a quarter cycle, no register clock pulse came without UPDATE, and the 16 registers held the word after every gated edge. The detector bench drives the clipped high-pass mode at its recorded frequencies, ramps the supply from zero and releases PD with the pins at rest, with no error at any corner.
 
 The whole bench's time and memory in that run, each corner on one thread beside the others, with the decoder co-simulated in Icarus:
 
 | Corner | Bench | Transient | Peak memory |
 |---|---|---|---|
-| tt | 41.8 min | 35.7 min | 2.16 GB |
-| ss_cold | 40.0 min | 34.8 min | 2.16 GB |
-| ff_hot | 43.0 min | 36.3 min | 2.16 GB |
+| tt | 54.2 min | 46.7 min | 2.20 GB |
+| ss_cold | 51.4 min | 44.6 min | 2.20 GB |
+| ff_hot | 55.6 min | 47.9 min | 2.21 GB |
 
 Every corner is above the 35-minute budget, and the miss is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine step, smallest at any coarse code | at least 0.005 | 0.01072 | ppm | ff_hot | 0.01072 | 0.01126 | met on the schematic |
-| Fine step, largest at any coarse code | at most 0.06 | 0.04136 | ppm | ss_cold | 0.03327 | 0.04136 | met on the schematic |
-| Fine step, smallest, under mismatch | at least 0.005 | 0.00959 | ppm | ff_hot sample 9 | 0.00959 | 0.01164 | met on the schematic |
-| Fine step, largest, under mismatch | at most 0.06 | 0.04543 | ppm | ss_cold sample 2 | 0.03191 | 0.04543 | met on the schematic |
-| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.344 | ppm | ff_hot | 10.344 | 11.278 | met on the schematic |
-| Coarse range either side of the centre code | at least 20 | 20.682 | ppm | ss_cold | 20.682 | 23.833 | met on the schematic |
-| Largest coarse step over the fine range at that code | at most 0.5 | 0.0659 |  | ff_hot | 0.0524 | 0.0659 | met on the schematic |
-| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.5 | ohm | ff_hot | 164.5 | 186.45 | missed on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9608 |  | ss_cold | 2.9608 | 3.5222 | missed on the schematic |
-| Frequency pulling when the squarer powers down | at most 0.05 | 0.01902 | ppm | tt | 0.00527 | 0.01902 | met on the schematic |
-| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.01902 | ppm | tt | 0.00527 | 0.01902 | missed on the schematic (stretch) |
-| Squarer duty cycle under mismatch | at least 47, at most 53 | 51.611 | % | ss_cold sample 1 | 48.764 | 51.611 | met on the schematic |
-| Supply current, whole circuit running | at most 1000 | 643.91 | uA | tt | 643.91 | 643.91 | met on the schematic |
+| Fine step, smallest at any coarse code | at least 0.005 | 0.01077 | ppm | ff_hot | 0.01077 | 0.01108 | met on the schematic |
+| Fine step, largest at any coarse code | at most 0.06 | 0.04328 | ppm | ss_cold | 0.03319 | 0.04328 | met on the schematic |
+| Fine step, smallest, under mismatch | at least 0.005 | 0.01001 | ppm | ff_hot sample 1 | 0.01001 | 0.01161 | met on the schematic |
+| Fine step, largest, under mismatch | at most 0.06 | 0.04381 | ppm | ss_cold sample 2 | 0.03255 | 0.04381 | met on the schematic |
+| Fine range either side of mid code, at the centre coarse code | at least 10 | 10.345 | ppm | ff_hot | 10.345 | 11.28 | met on the schematic |
+| Coarse range either side of the centre code | at least 20 | 20.691 | ppm | ss_cold | 20.691 | 23.822 | met on the schematic |
+| Largest coarse step over the fine range at that code | at most 0.5 | 0.0659 |  | ff_hot | 0.0525 | 0.0659 | met on the schematic |
+| Series negative resistance at both code extremes, load up to 13.9 pF with C0 | at least 180 | 164.44 | ohm | ff_hot | 164.44 | 186.38 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, smallest over the centre codes and both code extremes | at least 4 | 2.9609 |  | ss_cold | 2.9609 | 3.522 | missed on the schematic |
+| Frequency pulling when the squarer powers down | at most 0.05 | 0.019 | ppm | tt | 0.00525 | 0.019 | met on the schematic |
+| Frequency pulling when the squarer powers down, stretch | at most 0.01 | 0.019 | ppm | tt | 0.00525 | 0.019 | missed on the schematic (stretch) |
+| Squarer duty cycle under mismatch | at least 47, at most 53 | 51.543 | % | ss_cold sample 1 | 48.764 | 51.543 | met on the schematic |
+| Supply current, whole circuit running | at most 1000 | 643.86 | uA | tt | 643.86 | 643.86 | met on the schematic |
 | Squared clock cycles of sustained oscillation in a 200-cycle window | at least 200 | 200 |  | tt | 200 | 200 | met on the schematic |
-| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4197 | ppm | tt | 4.4197 | 4.4197 | met on the schematic |
+| Frequency offset from 26 MHz at the centre codes | at most 5 | 4.4287 | ppm | tt | 4.4287 | 4.4287 | met on the schematic |
 | Bias current after a supply ramp from zero, over its operating point | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Model frequency offset against the transistors over the code map | at most 0.3 |  | ppm |  |  |  | not measured |
 | Phase noise at 10 kHz offset, estimated by the model from .noise | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -61,30 +61,31 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Wrong READY states in the detector bench, 2 us after a rise and 20 us after a fall is due | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 7.9967 | ppm | ss_cold | 7.9967 | 16.559 | missed on the schematic |
-| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 90.6 | deg | tt | 90.6 | 111.64 | met on the schematic |
-| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 86.02 | ohm | ff_hot | 86.02 | 227.44 | missed on the schematic |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, so that any crystal within its tolerance can be trimmed | at least 10 | 8.0297 | ppm | ss_cold | 8.0297 | 16.544 | missed on the schematic |
+| Phase margin of the amplitude regulation loop, from the envelope model | at least 45 | 90.57 | deg | tt | 90.57 | 112.14 | met on the schematic |
+| Incremental negative resistance at 26 MHz while the high-pass mode runs, without the motional arm, the smaller of the centre codes and codes 0,0 | at least 90 | 259.19 | ohm | ss_cold | 259.19 | 485.33 | met on the schematic |
+| Negative resistance that the seeded crystal's motional arm sees at start-up, from the power that the pins deliver to it over whole beats with any running high-pass mode, at the two codes whose mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two codes read | at least 90 | 141.83 | ohm | ss_cold | 141.83 | 273.98 | met on the schematic |
 | Smallest phase margin of the detector's inverter amplifier, the squarer's first stages and the core's common-mode loop | at least 45 | 76.76 | deg | tt | 76.76 | 83.37 | met on the schematic |
-| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.5604 |  | ss_cold | 3.5604 | 3.7803 | missed on the schematic |
+| Loop gain at parallel resonance over loop gain at the high-pass mode, the smaller of the centre codes and codes 0,0 | at least 4 | 3.7495 |  | ss_cold | 3.7495 | 4.2054 | missed on the schematic |
 | Changed fine line of the whole circuit holds its old level from the word change until the clock edge due after UPDATE, and takes its new one within a quarter cycle of that edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-Until READY rises, the core's tail is held to a ceiling that steps every 8 coarse codes, so the high-pass mode does not start below coarse code 56, and from code 56 it runs below 7.7 MHz, away from 26/3 MHz. The loopgain bench reads the seeded crystal at start-up where the running mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two of the codes it times. In signoff sim of the loopgain bench (schematic) it read 273.98 ohm at 55,1023 and 585.23 ohm at 56,0 at ff_hot, and 196.17 and 535.99 ohm at ff, 1.9 V, -40 C; the crystal gains energy at both codes read at both corners (design notes, high-pass mode at start-up).
+From coarse code 56 the full tail serves at start-up, and the high-pass mode runs at 4.39, 3.43 and 6.79 MHz at codes 56,0 at tt, ss_cold and ff_hot, away from 26/3 MHz. The loopgain bench reads the seeded crystal at start-up where the running mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two of the codes it times, as it did at every corner of that run. There the crystal read 201.64, 141.83 and 273.98 ohm at 55,1023 and 263.76, 276.21 and 585.23 ohm at 56,0 (tt, ss_cold, ff_hot), and a signoff sim at ff, 1.9 V, -40 C read 196.17 and 535.99 ohm, so the crystal gains energy at both codes read at every one of those corners. The codes between were not read one by one (design notes, high-pass mode at start-up).
 
 The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` in the same CI run, which ended SIGNOFF OPEN with trim_reach on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine step, smallest at any coarse code, drawn fine array | at least 0.005 | 0.01084 | ppm | ff_hot | 0.01084 | 0.01153 | met, fine array extracted |
-| Fine step, largest at any coarse code, drawn fine array | at most 0.06 | 0.04133 | ppm | ss_cold | 0.03363 | 0.04133 | met, fine array extracted |
-| Fine range either side of mid code, at the centre coarse code, drawn fine array | at least 10 | 10.413 | ppm | tt | 10.413 | 11.29 | met, fine array extracted |
-| Coarse range either side of the centre code, drawn fine array | at least 20 | 20.644 | ppm | ss_cold | 20.644 | 23.789 | met, fine array extracted |
-| Largest coarse step over the fine range at that code, drawn fine array | at most 0.5 | 0.0653 |  | ff_hot | 0.052 | 0.0653 | met, fine array extracted |
-| Frequency offset from 26 MHz at the centre codes, drawn fine array | at most 5 | 4.4989 | ppm | tt | 4.4989 | 4.4989 | met, fine array extracted |
-| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, drawn fine array | at least 10 | 7.8687 | ppm | ss_cold | 7.8687 | 16.432 | missed, fine array extracted |
+| Fine step, smallest at any coarse code, drawn fine array | at least 0.005 | 0.01084 | ppm | ff_hot | 0.01084 | 0.01126 | met, fine array extracted |
+| Fine step, largest at any coarse code, drawn fine array | at most 0.06 | 0.04421 | ppm | ss_cold | 0.03332 | 0.04421 | met, fine array extracted |
+| Fine range either side of mid code, at the centre coarse code, drawn fine array | at least 10 | 10.412 | ppm | tt | 10.412 | 11.293 | met, fine array extracted |
+| Coarse range either side of the centre code, drawn fine array | at least 20 | 20.658 | ppm | ss_cold | 20.658 | 23.784 | met, fine array extracted |
+| Largest coarse step over the fine range at that code, drawn fine array | at most 0.5 | 0.0653 |  | ff_hot | 0.0521 | 0.0653 | met, fine array extracted |
+| Frequency offset from 26 MHz at the centre codes, drawn fine array | at most 5 | 4.5063 | ppm | tt | 4.5063 | 4.5063 | met, fine array extracted |
+| Offset of coarse codes 0 and 63 at fine 512 from 26 MHz, the smaller, drawn fine array | at least 10 | 7.9193 | ppm | ss_cold | 7.9193 | 16.422 | missed, fine array extracted |
 
-The fine array is drawn by `layout/fine_array.py` and signed off on its own in `signoff/fine_array.toml`: Magic's and KLayout's DRC find nothing, LVS matches 2048 devices and 193 ports, and on its extraction the fine step from code n to n + 1 lies between 3.33 fF (ff_hot) and 9.14 fF (ss_cold) in that CI run (SIGNOFF PASS). The chip's benches simulate `circuits/fine_array_estimated.spice`, the same devices with the plate wiring that the extraction finds as estimated loads, and the fine step rows under mismatch are not run on the extraction; both stand in `signoff/pending` with their reasons.
+The fine array is drawn by `layout/fine_array.py` and signed off on its own in `signoff/fine_array.toml`: Magic's and KLayout's DRC find nothing, LVS matches 2048 devices and 193 ports, and on its extraction the fine step from code n to n + 1 lies between 3.33 fF (ff_hot) and 9.13 fF (ss_cold) in that CI run (SIGNOFF PASS). The chip's benches simulate `circuits/fine_array_estimated.spice`, the same devices with the plate wiring that the extraction finds as estimated loads, and the fine step rows under mismatch are not run on the extraction; both stand in `signoff/pending` with their reasons.
 
 ![Fine array layout](doc/fine_array_layout.png)
 
