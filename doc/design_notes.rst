@@ -768,6 +768,25 @@ no stray register clock pulse and no register mismatch (transient 46.7, 44.6
 and 47.9 minutes), and negres read 164.44 ohm at ff_hot. The codes between
 those read were not run one by one.
 
+At the five crossings of the sign-off corners (signoff sim of the loopgain
+bench in crossings/komet_xtal_crossings.toml, samples 0, schematic) no mode ran
+at codes 0,0, 16,512 or 32,512 either, so the bench read the crystal at 56,0 and
+55,1023:
+
+=================================  ==========  ==========  ============  ==============  =============
+Crossing                           Mode, 56,0  Arm, 56,0   Arm, 55,1023  Under the mode  Nominal ratio
+=================================  ==========  ==========  ============  ==============  =============
+ss, 1.7 V, 85 C                    5.239 MHz   455.52 ohm  201.91 ohm    356.76 ohm      3.98
+ff, 1.7 V, 85 C                    5.317 MHz   336.97 ohm  194.07 ohm    348.46 ohm      4.00
+ff, 1.9 V, -40 C                   4.004 MHz   535.99 ohm  196.17 ohm    356.23 ohm      4.21
+ss, 1.7 V, -40 C, res and cap low  5.560 MHz   707.58 ohm  238.16 ohm    417.60 ohm      4.20
+ff, 1.9 V, 85 C, res and cap high  4.648 MHz   130.98 ohm  156.46 ohm    288.12 ohm      3.67
+=================================  ==========  ==========  ============  ==============  =============
+
+crystal_start holds at every crossing, least at 56,0 with fast transistors
+against high resistors and capacitors (130.98 ohm, row 90). The nominal mode
+ratio misses its 4 there and at ss, 1.7 V, 85 C, as it does at ss_cold.
+
 Stability bench
 ---------------
 
@@ -822,6 +841,9 @@ make crossings runs each block's own bench once at the crossings that the three
 sign-off corners do not reach (crossings/komet_xtal_crossings.toml, signoff sim,
 samples 0, schematic, with the core's pin-to-pg MIM and the squarer's feedback
 MIMs). The bias came up to its operating point (ratio 1.00) at every crossing.
+These runs came before the core's start-up ceiling, and make crossings has not
+run since; the loopgain bench's crossings with the ceiling are under
+high-pass mode at start-up.
 
 =================================  =========  ==========  =========  ==========  =======  ===============
 Crossing                           R_neg      Trim reach  Centre     Fine range  Duty     Detector errors
