@@ -71,7 +71,7 @@ Every corner is above the 35-minute budget, and the miss is listed in `signoff/p
 | Register clock pulses of the whole circuit, runts above a quarter of the supply included, that no clock edge due for UPDATE called for | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gated clock edges of the whole circuit after which the 16 registers do not hold the word, or no gated edge at all | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-From coarse code 56 the full tail serves at start-up, and the high-pass mode runs at 4.39, 3.43 and 6.79 MHz at codes 56,0 at tt, ss_cold and ff_hot, away from 26/3 MHz. The loopgain bench reads the seeded crystal at start-up where the running mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two of the codes it times, as it did at every corner of that run. There the crystal read 201.64, 141.83 and 273.98 ohm at 55,1023 and 263.76, 276.21 and 585.23 ohm at 56,0 (tt, ss_cold, ff_hot), and signoff sim of the five crossings of supply, temperature and passives read at least 156.46 ohm at 55,1023 and 130.98 ohm at 56,0 (ff, 1.9 V, 85 C, res and cap high), so the crystal gains energy at both codes read at every one of those corners and crossings. The codes between were not read one by one (design notes, high-pass mode at start-up).
+From coarse code 56 the full tail serves at start-up, and the high-pass mode runs at 4.39, 3.43 and 6.79 MHz at codes 56,0 at tt, ss_cold and ff_hot, away from 26/3 MHz. The loopgain bench reads the seeded crystal at start-up where the running mode lies nearest 26/3 MHz, or at 56,0 and 55,1023 where the mode runs at fewer than two of the codes it times, as it did at every corner of that run. There the crystal read 201.64, 141.83 and 273.98 ohm at 55,1023 and 263.76, 276.21 and 585.23 ohm at 56,0 (tt, ss_cold, ff_hot), and signoff sim of the five crossings of supply, temperature and passives (schematic) read at least 156.46 ohm at 55,1023 and 130.98 ohm at 56,0 (ff, 1.9 V, 85 C, res and cap high), so the crystal gains energy at both codes read at every one of those corners and crossings. The codes between were not read one by one (design notes, high-pass mode at start-up).
 
 The second table judges the tuning rows with the drawn fine array's extraction (Magic, capacitance only) in place of its schematic, every other block on its schematic. It is copied from spec/table.md of `signoff run signoff/komet_xtal_drawn.toml` in the same CI run, which ended SIGNOFF OPEN with trim_reach on the pending list.
 
