@@ -61,7 +61,7 @@ xtaildiode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.
 * Each level is a group of the tail's 10 um fingers whose gate a switch ties to tailgate when its decoded
 * coarse line (lvl1 to lvl7 are csel7, 15, 23, 31, 39, 47 and 55) or READY is high, and to vss otherwise.
 * The drains stay on source, so the switches add no node to the signal path, and their on-resistance only
-* filters the gate: 1 um pass devices of a few kohm against at most 3 pF of group gate keep it under 20 ns,
+* filters the gate: 1 um pass devices of a few kohm against about 3.2 pF of the largest group's gate keep it near 10 ns,
 * far below the regulator's 19 kHz pole
 * One inverter gives READY's complement to every level
 xreadyn readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

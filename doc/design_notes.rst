@@ -787,6 +787,18 @@ crystal_start holds at every crossing, least at 56,0 with fast transistors
 against high resistors and capacitors (130.98 ohm, row 90). The nominal mode
 ratio misses its 4 there and at ss, 1.7 V, 85 C, as it does at ss_cold.
 
+What failed next: the CI run of the tree that first read crystal_start, with
+one full tail, did not finish within CI's 120 minutes. Cause: the loopgain
+bench then ran four tone decks and two seeded-arm decks of 4.6 us each through
+the clipped mode, about 15 minutes a deck two at a time, so it held two cores a
+corner for about 50 minutes, while the whole bench (51 to 56 minutes a corner on
+this machine) waits behind the tuning bench's 33 runs and the squarer's 90,
+whose rows come first. Fix: with the ceiling no tone deck carries a running
+mode (3 to 4 minutes a deck), and every configuration now solves with KLU, which
+ran the tuning bench's arrays deck 2.2 times and a tone deck 1.5 times as fast.
+The CI run above then took 99 minutes; the whole bench started 37 minutes into
+the chip's sign-off.
+
 Stability bench
 ---------------
 
